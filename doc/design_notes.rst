@@ -1,0 +1,107 @@
+Design notes
+============
+
+Failures met while designing, with their cause and the fix. Figures name the bench and corner
+that gave them; all are from schematic simulation.
+
+Capacitor array
+---------------
+
+Array simulation time
+   The first array had a standard-cell buffer on every bank driver and an OR gate gating each
+   zero-charge pull-up. An array with an ideal sampling switch took 28 s of CPU per 100 ns of
+   transient, almost all of it in device evaluation. The zero-charge pull-ups are now gated by
+   a series PMOS on ``track_hold``, and only the three largest banks keep a buffer, which
+   brought the same run to 11 s.
+
+Operating point of the whole converter
+   With the switches open, the top plates and the middle nodes of the 0.25 Cu sub-DAC pairs
+   have no DC path, and with the switches closed the boost capacitors float. Gmin and source
+   stepping both failed on the whole converter and on the array alone. The benches that hold
+   the array start from zero charge (``uic``) and spend the reset period letting the supply,
+   the reference decoupling and the boost capacitors settle, which also mirrors power-up.
+
+Quarter-unit step
+   ``cdac_step`` first gave 0.39 LSB for the 0.25 Cu step, measured as the change from code 0
+   to code 1. Every code measured in a later cycle than code 0 sat about 0.08 LSB low, so the
+   figure mixed a cycle-to-cycle shift into the step. The step is now taken as half the
+   difference between codes +1 and -1, both measured the same way, which gives 5 % error, and
+   the row uses the slope fitted over all eight codes.
+
+Simulation tolerances
+   XSPICE devices make ngspice lower ``trtol`` to 1, and with ``reltol=1e-4`` a 400 ns piece of
+   ``adc_dc`` took 178 s with a quarter of its time points rejected. With the default
+   ``reltol`` and ``xtrtol=7`` the same piece took 60 s and gave the same code, and
+   ``cdac_step`` gave the same weights to within 0.001 LSB.
+
+Comparator
+----------
+
+Input-referred noise of the first cut
+   A 2 um tail put about 0.9 V of source-gate voltage on the input pair, so gm/I was about 5
+   and the .noise estimate was 0.55 mV at 125 C. A 0.8 um tail and a 12/0.13 um input pair
+   raised the integration gain to about 4 and brought the estimate to 0.35 mV.
+
+Integrated noise from ngspice
+   ``inoise_total`` gave 5.7e-4 V2 where a trapezoid sum of the same spectrum gave 3.0e-7 V2,
+   because its power-law integration fails where the spectrum falls close to 1/f. The bench
+   sums the spectrum itself over a fixed number of points.
+
+Wrong decision at ff, 125 C
+   With ``valid`` taken from a NAND2 on the latch nodes, a +0.9 mV input decided wrong at
+   ff_hot. The NAND2's two inputs load the latch nodes unequally, and both nodes fall together
+   before regenerating, so the imbalance acted as an offset above 0.9 mV. ``valid`` is now an
+   OR2 of ``outp`` and ``outn``, so each latch node carries one identical inverter.
+
+Latch offset
+   With 1/0.13 um latch input devices the offset sigma was about 5 mV, because those devices
+   refer to the input at about 0.25 mV per mV with a threshold sigma of about 15 mV. At
+   3/0.5 um the sigma is 3.83 mV over 30 samples at tt.
+
+Slow valid reset
+   Clock fall to valid fall took 0.32 ns because 0.5 um precharge devices fought the latch.
+   2 um precharge and 1.5 um reset devices bring it to 0.23 ns.
+
+Offset bench time step
+   The offset run stopped with "timestep too small" where the ramp's end fell on a clock edge,
+   and a 2 ps step made one sample take 5.5 minutes. The ramp now runs past the last cycle and
+   the step is 20 ps, for about 60 s a sample.
+
+Sampling switch and bit clock
+-----------------------------
+
+Input kicked at turn-off
+   Grounding the boost capacitor's bottom plate together with the gate turn-off drew charge
+   from the input through the bottom-plate switch while the main switch still conducted. The
+   input dipped 43 mV and the held value was 10 mV low. The grounding is delayed by a
+   ``dlygate4sd1`` cell.
+
+Boosted gate stuck half-way
+   With a PMOS gated by ``boot`` and no keeper, the gate-connect node latched low in hold:
+   ``boot`` sat at 0.45 V, the boost capacitor charged to 0.73 V only, and Ron read 560 ohm.
+   A weak PMOS keeper to vdd, gated by ``sample``, fixed it.
+
+Operating point of the block benches
+   ``bootstrap_idle`` and ``delay_cell_timing`` failed with "timestep too small" at ss_cold on
+   floating nodes. The switch bench starts with ``uic`` and its first hold charges the boost
+   capacitors, and the delay bench sets ``.nodeset`` on its loop.
+
+Delay set by the ladder's own capacitance
+   Shrinking the ramp capacitor from 97 to 28 fF barely moved the delay or the power, because
+   each 15.7 kohm rppd segment carries about 2.9 fF of its own. The ladder is sized against the
+   total capacitance, and the long ramp starts when the short one ends, so it charges fully
+   only in calibration cycles.
+
+Controller
+----------
+
+Co-simulation ports wider than 32 bits
+   Through ``d_cosim``, output bits 33 and up copied bits 1 and up, so the sub-DAC and code
+   bits followed the array bits. The Verilator glue of ngspice builds each bit mask as an
+   ``int`` shift, which wraps at 32. The bench wrapper splits each vector into ports of at
+   most 32 bits, high part first, so the node order seen from the deck is unchanged.
+
+Registers that reset on an edge only
+   In the first testbench run ``busy`` was unknown and no conversion ran, because reset was
+   high from time zero with no rising edge, so the registers clocked by ``valid`` were never
+   cleared. The testbench and the whole-converter benches raise reset a few ns after time zero.

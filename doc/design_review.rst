@@ -1,0 +1,108 @@
+Design review
+=============
+
+The plan was reviewed before design work by working concrete
+cases through it by hand and with small arithmetic models. A second reading of the plan and the
+requirements added the cases R1 to R4. Every case below was accepted; the fix column says
+what changed and the last column names the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - A vote sign taken from d11 and d12 alone averages to zero over the two codes of a
+       pattern, so an injected error of 3 LSB on C256 was never learned while the done flag
+       still rose.
+     - serious
+     - No vote when d12 equals d11. Otherwise the weight's own decision dk sets the sign (see
+       R4 for the sign itself).
+     - controller testbench ``dr1_injection``
+   * - DR2
+     - Sub-DAC steps of 0.5 Cu moved a weight by 1 LSB, so the loop stopped up to 1 LSB off.
+     - serious
+     - Steps of 0.25 Cu per side (0.5 LSB of weight), the smallest being two minimum MIM
+       capacitors in series with the middle node reset while tracking.
+     - ``cdac_step`` bench, row ``calibration_step``
+   * - DR3
+     - With all 527 Cu sampling, one code was at most 1.708 mV and a -0.5 dBFS tone clipped.
+     - serious
+     - Only 512 Cu including the top-plate parasitic takes input charge. C16r, the sub-DACs and
+       about Cp - 1 further units are zero-charge, tied to the top plate while tracking.
+     - ``adc_dc`` prints ``lsb_mv``; inputs of +-0.93 V must read 1023 and 0 (row
+       ``dc_saturation``)
+   * - DR4
+     - The model's gain must match the transistors to 0.2 % for codes to agree within 1 LSB,
+       and a drawn comparator offset shifts every model code.
+     - serious
+     - For the agreement run the model takes the top-plate capacitance measured on the same
+       netlist and corner, and the comparator without drawn offset or noise.
+     - ``adc_dc`` ``model_error_lsb``; not built yet (the model is pending)
+   * - DR5
+     - ``adc_dc`` could only get calibration codes by learning them.
+     - serious
+     - A load port sets codes and done flags at a sampling edge.
+     - controller testbench ``dr5_load``; ``adc_dc`` and ``adc_timing`` load through it
+   * - DR6
+     - The flip and the array reset through weak pull-ups overran the period at ss, 125 C,
+       and the C256 flip never ran on transistors.
+     - serious
+     - Pull-ups four times the pull-down width, a longer delay for the calibration cycle, and
+       ``adc_timing`` loaded with C64 and C128 done so that the C256 flip runs.
+     - ``adc_timing`` at ss, 1.14 V, -40 and 125 C (row ``decision_margin``)
+   * - DR7
+     - The stop rule could stop a step past the optimum or at once after ``recal``, and an
+       8-vote filter was too slow.
+     - serious
+     - A 4-vote filter, a detector armed by the first filtered vote, state cleared at reset,
+       ``recal`` and each hand-over, and a return to the last code before the reversal.
+     - controller testbench ``dr7_recal`` and ``mismatch_converges``
+   * - DR8
+     - MSB settling used the whole redundancy, so the comparator's offset shift and the short
+       delay of bcs resistors at ss gave a wrong d2.
+     - moderate
+     - C256, C128 and C64 settle to 8 LSB, the rest of the redundancy is kept for offset shift,
+       droop and noise, and the delay is sized at ss, 1.14 V, -40 C with bcs resistors.
+     - ``comparator_offset`` at the last common mode; the crossings run is not done yet
+   * - DR9
+     - A ``tm`` change after ``done_cal`` moved an applied code while its loop was idle, and
+       a change during a conversion moved the sub-DAC mid-decision.
+     - moderate
+     - The ``tm`` pins are sampled at the sampling edge and a change restarts the sequence
+       (see R3 for the restart point).
+     - controller testbench ``dr9_tm_after_done``
+   * - R1
+     - With ``start`` low the switches stay closed and the boost capacitor cannot recharge,
+       so after a long idle the first conversion samples through a drooped gate, and so does
+       the first conversion after reset.
+     - serious
+     - While ``start`` is low the controller opens the switches for the high half of every
+       clock period, which refreshes the boost capacitor. The switches are open during reset,
+       and the first conversion after reset gives no ``eoc``.
+     - ``bootstrap_idle`` bench; controller testbench ``idle_refresh``
+   * - R2
+     - No row checked that the transistor flip gives the right d12, so a flip that fails on
+       transistors (plates pulled below ground, an unsettled flip, a swapped sub-DAC side)
+       passed every row.
+     - serious
+     - ``adc_timing`` loads the C256 code 3 LSB too large and then too small, with inputs that
+       give the C256 patterns, and gives no margin unless each flip's d12 shows the error's sign.
+     - ``adc_timing``, row ``calibration_flip``
+   * - R3
+     - Restarting at the weight that ``tm_sel`` names left a weight that lost its injection
+       marked done, and selecting C256 during C64's calibration blocked ``done_cal``.
+     - serious
+     - On a change the sequence restarts at the lowest weight that is not done or whose
+       effective injection changed, and clears that flag and those above it.
+     - controller testbench ``dr9_tm_after_done``
+   * - R4
+     - The sign rule was inverted. With C64 at 65 Cu and a residue of -5.5 Cu before d3, d11
+       differs from d3 and the flip gives d12 = 0, which the rule read as too small.
+     - serious
+     - The weight is too large when d11 differs from dk, and too small when they are equal.
+     - controller testbench ``case_sign`` (the worked example and its mirror)

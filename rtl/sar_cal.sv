@@ -1,0 +1,166 @@
+module sar_cal (
+    input  logic             clk,
+    input  logic             reset,
+    input  logic             cal_enable,
+    input  logic             recal,
+    input  logic             tm,
+    input  logic [1:0]       tm_sel,
+    input  logic [3:0]       tm_inj,
+    input  logic             cal_load,
+    input  logic [14:0]      cal_load_code,
+    input  logic [2:0]       cal_load_done,
+    input  logic             conversion_end,
+    input  logic             vote_valid,
+    input  logic             vote_down,
+    output logic             cal_active,
+    output logic [1:0]       cal_weight,
+    output logic [2:0]       apply_sign,
+    output logic [2:0][3:0]  apply_mag,
+    output logic [2:0][4:0]  learned,
+    output logic             done_cal,
+    output logic [15:0]      cal_count
+);
+
+  logic [2:0]  done;
+  logic        enable_q;
+  logic        tm_q;
+  logic [1:0]  tm_sel_q;
+  logic [3:0]  tm_inj_q;
+  logic [1:0]  window_votes;
+  logic [1:0]  window_down;
+  logic        armed;
+  logic        armed_down;
+
+  function automatic logic signed [5:0] injection(input logic mode, input logic [1:0] select,
+                                                   input logic [3:0] amount, input logic [1:0] weight);
+    if (mode && select == weight)
+      return 6'(signed'(amount));
+    return 6'sd0;
+  endfunction
+
+  function automatic logic [4:0] saturate(input logic signed [5:0] value);
+    if (value > 6'sd15)
+      return 5'sd15;
+    if (value < -6'sd15)
+      return -5'sd15;
+    return value[4:0];
+  endfunction
+
+  function automatic logic [4:0] step(input logic [4:0] value, input logic down);
+    return saturate(6'(signed'(value)) + (down ? -6'sd1 : 6'sd1));
+  endfunction
+
+  assign done_cal   = &done;
+  assign cal_active = enable_q && !done_cal;
+
+  always_comb begin
+    if (!done[0])
+      cal_weight = 2'd0;
+    else if (!done[1])
+      cal_weight = 2'd1;
+    else
+      cal_weight = 2'd2;
+  end
+
+  // applied codes from the sampled test mode
+  always_comb begin
+    for (int k = 0; k < 3; k++) begin
+      logic [4:0] applied;
+      applied = saturate(6'(signed'(learned[k])) + injection(tm_q, tm_sel_q, tm_inj_q, 2'(k)));
+      apply_sign[k] = applied[4];
+      apply_mag[k] = applied[4] ? 4'(-applied) : applied[3:0];
+    end
+  end
+
+  // test mode restart point
+  logic       tm_changed;
+  logic [2:0] injection_changed;
+  logic [2:0] done_kept;
+
+  always_comb begin
+    tm_changed = {tm, tm_sel, tm_inj} != {tm_q, tm_sel_q, tm_inj_q};
+    for (int k = 0; k < 3; k++)
+      injection_changed[k] = injection(tm, tm_sel, tm_inj, 2'(k)) !=
+                             injection(tm_q, tm_sel_q, tm_inj_q, 2'(k));
+    done_kept[0] = done[0] && !injection_changed[0];
+    done_kept[1] = done_kept[0] && done[1] && !injection_changed[1];
+    done_kept[2] = done_kept[1] && done[2] && !injection_changed[2];
+  end
+
+  // majority of four votes
+  logic [2:0] downs;
+  logic       window_full;
+  logic       filtered;
+  logic       filtered_down;
+
+  always_comb begin
+    downs = {1'b0, window_down} + {2'b0, vote_down};
+    window_full = window_votes == 2'd3;
+    filtered = window_full && (downs >= 3'd3 || downs <= 3'd1);
+    filtered_down = downs >= 3'd3;
+  end
+
+  always_ff @(posedge clk or posedge reset) begin
+    if (reset) begin
+      done <= '0;
+      learned <= '0;
+      enable_q <= 1'b0;
+      tm_q <= 1'b0;
+      tm_sel_q <= '0;
+      tm_inj_q <= '0;
+      window_votes <= '0;
+      window_down <= '0;
+      armed <= 1'b0;
+      armed_down <= 1'b0;
+      cal_count <= '0;
+    end else begin
+      enable_q <= cal_enable;
+      tm_q <= tm;
+      tm_sel_q <= tm_sel;
+      tm_inj_q <= tm_inj;
+
+      if (cal_load) begin
+        for (int k = 0; k < 3; k++)
+          learned[k] <= saturate(6'(signed'(cal_load_code[5*k +: 5])));
+        done <= cal_load_done;
+        window_votes <= '0;
+        window_down <= '0;
+        armed <= 1'b0;
+        cal_count <= '0;
+      end else if (recal) begin
+        done <= '0;
+        window_votes <= '0;
+        window_down <= '0;
+        armed <= 1'b0;
+        cal_count <= '0;
+      end else if (tm_changed && done_kept != 3'b111) begin
+        done <= done_kept;
+        window_votes <= '0;
+        window_down <= '0;
+        armed <= 1'b0;
+        cal_count <= '0;
+      end else if (conversion_end && cal_active) begin
+        if (cal_count != 16'hffff)
+          cal_count <= cal_count + 16'd1;
+
+        if (vote_valid) begin
+          window_votes <= window_votes + 2'd1;
+          window_down <= window_full ? 2'd0 : downs[1:0];
+
+          if (filtered && !armed) begin
+            armed <= 1'b1;
+            armed_down <= filtered_down;
+            learned[cal_weight] <= step(learned[cal_weight], filtered_down);
+          end else if (filtered && filtered_down == armed_down) begin
+            learned[cal_weight] <= step(learned[cal_weight], filtered_down);
+          end else if (filtered) begin
+            // reversal: keep the code from before it and hand over
+            done[cal_weight] <= 1'b1;
+            armed <= 1'b0;
+          end
+        end
+      end
+    end
+  end
+
+endmodule

@@ -1,0 +1,208 @@
+module sar_ctrl (
+    input  logic        clk,
+    input  logic        reset,
+    input  logic        start,
+    input  logic        cal_enable,
+    input  logic        recal,
+    input  logic        tm,
+    input  logic [1:0]  tm_sel,
+    input  logic [3:0]  tm_inj,
+    input  logic        cal_load,
+    input  logic [14:0] cal_load_code,
+    input  logic [2:0]  cal_load_done,
+    input  logic        valid,
+    input  logic        comp,
+    output logic [9:0]  code,
+    output logic        eoc,
+    output logic        done_cal,
+    output logic [4:0]  cal_code0,
+    output logic [4:0]  cal_code1,
+    output logic [4:0]  cal_code2,
+    output logic [15:0] cal_count,
+    output logic        sample,
+    output logic        busy,
+    output logic        cal_cycle,
+    output logic [9:0]  dac_p,
+    output logic [9:0]  dac_n,
+    output logic [11:0] sub_p,
+    output logic [11:0] sub_n
+);
+
+  // Flags that are set on one clock and cleared on another are kept as a
+  // pair of toggles, one per clock, and read through an xor. Only one
+  // toggle of a pair moves at a time, so the xor cannot glitch.
+  logic start_toggle;
+  logic end_toggle;
+  logic refresh_rise;
+  logic refresh_fall;
+  logic eoc_set;
+  logic eoc_clear;
+  logic primed;
+  logic report;
+
+  assign busy = start_toggle ^ end_toggle;
+  assign eoc = eoc_set ^ eoc_clear;
+  assign sample = !(reset || busy || (refresh_rise ^ refresh_fall));
+
+  // calibration loops
+  logic             cal_active;
+  logic [1:0]       cal_weight;
+  logic [2:0]       apply_sign;
+  logic [2:0][3:0]  apply_mag;
+  logic [2:0][4:0]  learned;
+  logic             vote_valid;
+  logic             vote_down;
+
+  sar_cal cal (
+      .clk,
+      .reset,
+      .cal_enable,
+      .recal,
+      .tm,
+      .tm_sel,
+      .tm_inj,
+      .cal_load,
+      .cal_load_code,
+      .cal_load_done,
+      .conversion_end(eoc),
+      .vote_valid,
+      .vote_down,
+      .cal_active,
+      .cal_weight,
+      .apply_sign,
+      .apply_mag,
+      .learned,
+      .done_cal,
+      .cal_count
+  );
+
+  assign cal_code0 = learned[0];
+  assign cal_code1 = learned[1];
+  assign cal_code2 = learned[2];
+
+  // sampling edge
+  always_ff @(posedge clk or posedge reset) begin
+    if (reset) begin
+      start_toggle <= 1'b0;
+      refresh_rise <= 1'b0;
+      eoc_clear <= 1'b0;
+      primed <= 1'b0;
+      report <= 1'b0;
+    end else begin
+      if (eoc)
+        eoc_clear <= !eoc_clear;
+
+      // a conversion still running at the edge is dropped, and the next edge converts
+      if (busy) begin
+        start_toggle <= !start_toggle;
+      end else if (start) begin
+        start_toggle <= !start_toggle;
+        report <= primed;
+        primed <= 1'b1;
+      end
+
+      refresh_rise <= start ? refresh_fall : !refresh_fall;
+    end
+  end
+
+  always_ff @(negedge clk or posedge reset) begin
+    if (reset)
+      refresh_fall <= 1'b0;
+    else
+      refresh_fall <= refresh_rise;
+  end
+
+  // SAR register
+  logic [3:0]  position;
+  logic [10:0] decisions;
+  logic        pattern;
+  logic [9:0]  flip_mask;
+  logic        flip;
+  logic        last;
+  logic        clear;
+
+  always_comb begin
+    pattern = 1'b1;
+    for (int j = 5; j < 10; j++)
+      if (j < 32'(cal_weight) + 8 && decisions[j] == decisions[8 + 32'(cal_weight)])
+        pattern = 1'b0;
+    flip_mask = '0;
+    for (int j = 4; j < 10; j++)
+      flip_mask[j] = j <= 32'(cal_weight) + 7;
+    flip = position == 4'd10 && report && cal_active && pattern;
+    last = (position == 4'd10 && !flip) || position == 4'd11;
+  end
+
+  // The register is held clear whenever no conversion runs, which also
+  // returns the array to vref at the end and on an overrun.
+  assign clear = reset || !busy;
+
+  always_ff @(posedge valid or posedge clear) begin
+    if (clear) begin
+      position <= '0;
+      decisions <= '0;
+      dac_p <= '0;
+      dac_n <= '0;
+      cal_cycle <= 1'b0;
+    end else if (position < 4'd10) begin
+      decisions[4'd10 - position] <= comp;
+      dac_p[4'd9 - position] <= comp;
+      dac_n[4'd9 - position] <= !comp;
+      position <= position + 4'd1;
+    end else if (position == 4'd10) begin
+      decisions[0] <= comp;
+      if (flip) begin
+        dac_p <= (dac_p & ~flip_mask) | (dac_n & flip_mask);
+        dac_n <= (dac_n & ~flip_mask) | (dac_p & flip_mask);
+        cal_cycle <= 1'b1;
+        position <= 4'd11;
+      end
+    end
+  end
+
+  // end of conversion
+  logic [10:0] raw;
+  logic        last_decision;
+  logic        weight_decision;
+
+  always_comb begin
+    last_decision = position == 4'd10 ? comp : decisions[0];
+    raw = {1'b0, decisions[10:6], 5'b0} + {5'b0, decisions[5], 5'b0} + {6'b0, decisions[4:1], last_decision};
+    weight_decision = decisions[8 + 32'(cal_weight)];
+  end
+
+  always_ff @(posedge valid or posedge reset) begin
+    if (reset) begin
+      end_toggle <= 1'b0;
+      eoc_set <= 1'b0;
+      code <= '0;
+      vote_valid <= 1'b0;
+      vote_down <= 1'b0;
+    end else if (busy && last) begin
+      end_toggle <= !end_toggle;
+      if (report) begin
+        eoc_set <= !eoc_set;
+        if (raw < 11'd16)
+          code <= '0;
+        else if (raw > 11'd1039)
+          code <= '1;
+        else
+          code <= 10'(raw - 11'd16);
+        vote_valid <= position == 4'd11 && comp != decisions[0];
+        vote_down <= decisions[0] != weight_decision;
+      end
+    end
+  end
+
+  // calibration sub-DACs follow their weight's own capacitor
+  for (genvar k = 0; k < 3; k++) begin : gen_sub
+    logic own_p;
+    logic own_n;
+
+    assign own_p = apply_sign[k] ? dac_n[7 + k] : dac_p[7 + k];
+    assign own_n = apply_sign[k] ? dac_p[7 + k] : dac_n[7 + k];
+    assign sub_p[4*k +: 4] = apply_mag[k] & {4{own_p}};
+    assign sub_n[4*k +: 4] = apply_mag[k] & {4{own_n}};
+  end
+
+endmodule

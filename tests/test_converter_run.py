@@ -1,0 +1,62 @@
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "tools"))
+
+from adc_timing_post import flip_error  # noqa: E402
+from converter_run import CODE_BITS, conversions_in  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+VDD = 1.2
+
+
+def pulse(time, start, stop):
+    return np.where((time >= start) & (time < stop), VDD, 0.0)
+
+
+def record(codes, inputs, eoc_after_edge=True):
+    """Two conversions at 5 MS/s: sampling edges at 100 and 300 ns, eoc 150 ns after each."""
+    time = np.arange(0, 500e-9, 0.05e-9)
+    data = {"time": time, "clk": pulse(time, 100e-9, 200e-9) + pulse(time, 300e-9, 400e-9)}
+    eoc_times = [250e-9, 450e-9] if eoc_after_edge else [50e-9, 450e-9]
+    data["eoc"] = sum(pulse(time, start, start + 50e-9) for start in eoc_times)
+    for bit, name in enumerate(CODE_BITS):
+        level = np.zeros_like(time)
+        for start, code in zip(eoc_times, codes):
+            if (code >> (9 - bit)) & 1:
+                level += pulse(time, start - 1e-9, start + 50e-9)
+        data[name] = level
+    differential = np.where(time < 200e-9, inputs[0], inputs[1])
+    data["source_p"] = 0.45 + differential / 2
+    data["source_n"] = 0.45 - differential / 2
+    return data
+
+
+def test_codes_and_inputs_paired_in_order():
+    results = conversions_in(record([5, 1000], [-0.85, 0.85]), VDD)
+    assert [code for _, code in results] == [5, 1000]
+    assert [vin for vin, _ in results] == pytest.approx([-0.85, 0.85])
+
+
+def test_code_bit_order_is_msb_first():
+    results = conversions_in(record([512, 1], [0.1, 0.2]), VDD)
+    assert [code for _, code in results] == [512, 1]
+
+
+def test_eoc_before_any_sampling_edge_fails():
+    with pytest.raises(MeasureError):
+        conversions_in(record([5, 1000], [0.1, 0.2], eoc_after_edge=False), VDD)
+
+
+def test_flip_expectations_both_signs():
+    too_large = [1] + [0] * 10 + [1]
+    assert flip_error(1, too_large) is None
+    assert flip_error(4, too_large) is not None
+    too_small = [0] + [1] * 10 + [1]
+    assert flip_error(4, too_small) is None
+    assert flip_error(1, too_small) is not None
+    assert flip_error(2, [1] * 11) is not None
+    assert flip_error(0, [1] * 11) is None
