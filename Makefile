@@ -21,10 +21,12 @@ build/netlist/%.spice: xschem/%.sch | build/netlist
 xschem/cdac.sch: xschem/gen_cdac.py
 	python3 $< $@
 
+# xschem exits without a netlist when HOME has no .xschem folder
 build/netlist:
-	mkdir -p $@
+	mkdir -p $@ $(HOME)/.xschem
 
 test: all
+	python3 -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	python3 -m pytest -q tests
 
 # one bench at one corner, e.g. make bench BENCH=adc_dc CORNER=tt

@@ -42,7 +42,8 @@ iload out_ron 0 pwl(0 0 950n 0 952n 50u 990n 50u 992n 0)
 * hold leakage: each plate is preset through a small switch that opens at 20 ns,
 * then left with the sampling switch open
 vlow low 0 0
-vpreset_gate preset_gate 0 pwl(0 1.8 20n 1.8 20.1n -0.3)
+vpreset_gate preset_gate 0 pwl(0 1.2 20n 1.2 20.1n -0.3)
+vpreset_gate_high preset_gate_high 0 pwl(0 2.2 20n 2.2 20.1n -0.3)
 
 vsource_leak_low src_leak_low 0 0.9
 rsource_leak_low src_leak_low in_leak_low 200
@@ -60,7 +61,7 @@ xswitch_leak_high in_leak_high out_leak_high sample_leak_high boot_leak_high vdd
 xplate_leak_high out_leak_high 0 cap_cmim w=39.55u l=39.55u m=1
 xties_leak_high boot_leak_high 0 cap_cmim w=5.1u l=5.1u m=1
 vpreset_high preset_high 0 0.93
-xpreset_high out_leak_high preset_gate preset_high 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+xpreset_high out_leak_high preset_gate_high preset_high 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 
 * the calibration flip takes a plate below ground for a few ns only
 vsource_leak_neg src_leak_neg 0 0.9
@@ -77,10 +78,9 @@ xpreset_neg out_leak_neg preset_gate preset_neg 0 sg13_lv_nmos w=0.5u l=0.13u ng
 save v(vdd) v(sample) v(in) v(out) v(boot) v(in_mid) v(out_mid) v(in_zero) v(out_zero)
 + v(sample_zero) v(boot_zero) v(in_ron) v(out_ron) v(out_leak_low) v(out_leak_high) v(out_leak_neg)
 + v(xswitch.ctop) v(xswitch.cbot) v(xswitch.pgate) v(xswitch.off1) v(xswitch.off2)
-+ v(xswitch.sample_b) v(xswitch.sample_early) v(xswitch.sample_delayed) v(xswitch.sample_late)
++ v(xswitch.sample_b) v(xswitch.sample_early) v(xswitch.sample_late)
 + v(xswitch_zero.ctop) v(xswitch_zero.cbot) v(xswitch_zero.pgate) v(xswitch_zero.off1)
-+ v(xswitch_zero.off2) v(xswitch_zero.sample_b) v(xswitch_zero.sample_early)
-+ v(xswitch_zero.sample_delayed) v(xswitch_zero.sample_late)
++ v(xswitch_zero.off2) v(xswitch_zero.sample_b) v(xswitch_zero.sample_early) v(xswitch_zero.sample_late)
 * start from zero: the operating point of the floating plates fails at ss and -40 C,
 * and the first 100 ns of hold charge the boost capacitors anyway
 tran 50p 1410n uic
@@ -222,7 +222,6 @@ while copy < 2
     let n_o2 = v(xswitch.off2)
     let n_sb = v(xswitch.sample_b)
     let n_se = v(xswitch.sample_early)
-    let n_sd = v(xswitch.sample_delayed)
     let n_sl = v(xswitch.sample_late)
   else
     let n_in = v(in_zero)
@@ -236,7 +235,6 @@ while copy < 2
     let n_o2 = v(xswitch_zero.off2)
     let n_sb = v(xswitch_zero.sample_b)
     let n_se = v(xswitch_zero.sample_early)
-    let n_sd = v(xswitch_zero.sample_delayed)
     let n_sl = v(xswitch_zero.sample_late)
   end
 
@@ -260,7 +258,7 @@ while copy < 2
   let body = abs(n_ctop)
   let moff1_gb = (body le channel) * body + (body gt channel) * channel
 
-  let peak = vector(43)
+  let peak = vector(39)
   let peak[0] = vecmax(late * abs(n_in - n_out))
   let peak[1] = vecmax(late * abs(n_boot - n_in))
   let peak[2] = vecmax(late * abs(n_boot - n_out))
@@ -297,13 +295,9 @@ while copy < 2
   let peak[33] = vecmax(late * abs(n_s - n_sb))
   let peak[34] = vecmax(late * abs(n_se - n_0))
   let peak[35] = vecmax(late * abs(n_se - n_vdd))
-  let peak[36] = vecmax(late * abs(n_s - n_se))
-  let peak[37] = vecmax(late * abs(n_sd - n_0))
-  let peak[38] = vecmax(late * abs(n_sd - n_vdd))
-  let peak[39] = vecmax(late * abs(n_se - n_sd))
-  let peak[40] = vecmax(late * abs(n_sl - n_vdd))
-  let peak[41] = vecmax(late * abs(n_s - n_sl))
-  let peak[42] = vecmax(late * abs(n_sd - n_sl))
+  let peak[36] = vecmax(late * abs(n_sb - n_se))
+  let peak[37] = vecmax(late * abs(n_se - n_sl))
+  let peak[38] = vecmax(late * abs(n_sl - n_vdd))
   let worst_mv = (vecmax(peak) - supply) * 1000
   if worst_mv > overstress_mv
     let overstress_mv = worst_mv

@@ -6,7 +6,7 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 from converter_run import conversions  # noqa: E402
-from measure import MeasureError, environment, fit_error, best_fit, print_figure  # noqa: E402
+from measure import MeasureError, best_fit, environment, fit_error, print_figure, run_post  # noqa: E402
 
 FULL_SCALE = 0.9
 IN_RANGE = 16
@@ -36,8 +36,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasureError as error:
-        print(f"adc_dc: {error}")
-        sys.exit(1)
+    run_post("adc_dc", main)

@@ -8,7 +8,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from measure import MeasureError, environment, average, crossings, print_figure, read_wrdata  # noqa: E402
+from measure import MeasureError, environment, average, crossings, print_figure, read_wrdata, run_post  # noqa: E402
 
 CONVERSIONS = 8
 
@@ -39,8 +39,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasureError as error:
-        print(f"adc_power: {error}")
-        sys.exit(1)
+    run_post("adc_power", main)

@@ -12,7 +12,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from measure import (MeasureError, environment, crossings, print_figure, read_wrdata,  # noqa: E402
+from measure import (MeasureError, environment, crossings, print_figure, read_wrdata, run_post,  # noqa: E402
                      settle_time, value_at)
 
 LSB = 0.9 / 512
@@ -79,8 +79,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasureError as error:
-        print(f"adc_timing: {error}")
-        sys.exit(1)
+    run_post("adc_timing", main)

@@ -2,6 +2,7 @@
 
 import math
 import os
+import sys
 
 import numpy as np
 
@@ -136,3 +137,12 @@ def print_figure(name, value, unit_scale=1.0):
     if value is None or not math.isfinite(value):
         raise MeasureError(f"{name} has no finite value")
     print(f"{name} = {value * unit_scale:.6g}")
+
+
+def run_post(bench, main):
+    """Runs a bench's post script; a failed measurement prints why and exits non-zero."""
+    try:
+        main()
+    except MeasureError as error:
+        print(f"{bench}: {error}")
+        sys.exit(1)

@@ -26,24 +26,24 @@ C {lab_pin.sym} 580 0 0 0 {name=l8 sig_type=std_logic lab=boot}
 C {lab_pin.sym} 620 30 0 0 {name=l9 sig_type=std_logic lab=cbot}
 C {lab_pin.sym} 620 0 0 0 {name=l10 sig_type=std_logic lab=vss}
 T {lifts the bottom plate to vin} 640 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 0 0 0 {name=Mchgn model=sg13_lv_nmos w=4u l=0.13u ng=2 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 0 0 0 {name=Mchgn model=sg13_lv_nmos w=8u l=0.13u ng=4 m=1 spiceprefix=X}
 C {lab_pin.sym} 920 -30 0 0 {name=l11 sig_type=std_logic lab=cbot}
 C {lab_pin.sym} 880 0 0 0 {name=l12 sig_type=std_logic lab=sample_late}
 C {lab_pin.sym} 920 30 0 0 {name=l13 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 920 0 0 0 {name=l14 sig_type=std_logic lab=vss}
-T {4u: boot charge current drops under 25 mv} 940 40 0 0 0.2 0.2 {}
+T {8u: carries the boot charging current with under 30 mv drop} 940 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=Mchgp model=sg13_lv_pmos w=2u l=0.13u ng=1 m=1 spiceprefix=X}
 C {lab_pin.sym} 1220 30 0 0 {name=l15 sig_type=std_logic lab=ctop}
 C {lab_pin.sym} 1180 0 0 0 {name=l16 sig_type=std_logic lab=boot}
 C {lab_pin.sym} 1220 -30 0 0 {name=l17 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1220 0 0 0 {name=l18 sig_type=std_logic lab=ctop}
 T {well on ctop, which rises above vdd} 1240 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 300 0 0 {name=Mgate model=sg13_lv_pmos w=4u l=0.13u ng=2 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 300 0 0 {name=Mgate model=sg13_lv_pmos w=2u l=0.13u ng=1 m=1 spiceprefix=X}
 C {lab_pin.sym} 20 330 0 0 {name=l19 sig_type=std_logic lab=boot}
 C {lab_pin.sym} -20 300 0 0 {name=l20 sig_type=std_logic lab=pgate}
 C {lab_pin.sym} 20 270 0 0 {name=l21 sig_type=std_logic lab=ctop}
 C {lab_pin.sym} 20 300 0 0 {name=l22 sig_type=std_logic lab=ctop}
-T {boot up in about 0.5 ns at ss, still weaker than the turn-off stack} 40 340 0 0 0.2 0.2 {}
+T {weaker than the turn-off stack, and wider drags cbot at turn-off} 40 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 300 0 0 {name=Mpgoff model=sg13_lv_pmos w=1u l=0.13u ng=1 m=1 spiceprefix=X}
 C {lab_pin.sym} 320 330 0 0 {name=l23 sig_type=std_logic lab=pgate}
 C {lab_pin.sym} 280 300 0 0 {name=l24 sig_type=std_logic lab=boot}
@@ -61,7 +61,7 @@ C {lab_pin.sym} 620 270 0 0 {name=l31 sig_type=std_logic lab=pgate}
 C {lab_pin.sym} 580 300 0 0 {name=l32 sig_type=std_logic lab=sample}
 C {lab_pin.sym} 620 330 0 0 {name=l33 sig_type=std_logic lab=cbot}
 C {lab_pin.sym} 620 300 0 0 {name=l34 sig_type=std_logic lab=vss}
-T {starts the turn-on, narrow so that the falling sample edge hardly kicks pgate} 640 340 0 0 0.2 0.2 {}
+T {starts the turn-on against mpgoff, no wider: sample kicks pgate} 640 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 300 0 0 {name=Mpgdn2 model=sg13_lv_nmos w=0.15u l=1u ng=1 m=1 spiceprefix=X}
 C {lab_pin.sym} 920 270 0 0 {name=l35 sig_type=std_logic lab=pgate}
 C {lab_pin.sym} 880 300 0 0 {name=l36 sig_type=std_logic lab=boot}
@@ -90,16 +90,12 @@ C {sg13g2_stdcells/sg13g2_inv_2.sym} 900 600 0 0 {name=xinv VDD=vdd VSS=vss pref
 C {lab_pin.sym} 860 600 0 0 {name=l51 sig_type=std_logic lab=sample}
 C {lab_pin.sym} 940 600 0 0 {name=l52 sig_type=std_logic lab=sample_b}
 C {sg13g2_stdcells/sg13g2_dlygate4sd1_1.sym} 1200 600 0 0 {name=xdelay1 VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 1160 600 0 0 {name=l53 sig_type=std_logic lab=sample}
+C {lab_pin.sym} 1160 600 0 0 {name=l53 sig_type=std_logic lab=sample_b}
 C {lab_pin.sym} 1240 600 0 0 {name=l54 sig_type=std_logic lab=sample_early}
 C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} 1500 600 0 0 {name=xdelay2 VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 1460 600 0 0 {name=l63 sig_type=std_logic lab=sample_early}
-C {lab_pin.sym} 1540 600 0 0 {name=l64 sig_type=std_logic lab=sample_delayed}
-C {sg13g2_stdcells/sg13g2_nand2_1.sym} 1800 600 0 0 {name=xrelease VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 1740 580 0 0 {name=l65 sig_type=std_logic lab=sample}
-C {lab_pin.sym} 1740 620 0 0 {name=l66 sig_type=std_logic lab=sample_delayed}
-C {lab_pin.sym} 1860 600 0 0 {name=l67 sig_type=std_logic lab=sample_late}
-T {the bottom plate is grounded at once when sample falls and let go about 0.7 ns after it rises, once boot has charged. an earlier release lets the boost current pull cbot below ground.} 1200 660 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1540 600 0 0 {name=l64 sig_type=std_logic lab=sample_late}
+T {cbot is let go about 0.5 ns (tt) after sample rises, once boot has charged, because an earlier release lets the boost current pull it below ground. the same delay at turn-off keeps mchgn from pulling the input low through min before msw is off.} 1200 660 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 0 900 0 0 {name=Cw1 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 0 870 0 0 {name=l55 sig_type=std_logic lab=boot}
 C {lab_pin.sym} 0 930 0 0 {name=l56 sig_type=std_logic lab=vss}
