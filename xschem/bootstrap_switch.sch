@@ -15,17 +15,17 @@ C {lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=in}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=boot}
 C {lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=out}
 C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=vss}
-T {main switch: ron 200 ohm at vin 0.9 v, ss} 40 40 0 0 0.2 0.2 {}
+T {main switch: ron 150 ohm at vin 0.9 v, ss} 40 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 300 0 0 0 {name=Cboost model=cap_cmim w=22u l=22u m=1 spiceprefix=X}
 C {lab_pin.sym} 300 -30 0 0 {name=l5 sig_type=std_logic lab=ctop}
 C {lab_pin.sym} 300 30 0 0 {name=l6 sig_type=std_logic lab=cbot}
 T {about 10x the boot node load} 340 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=Min model=sg13_lv_nmos w=2u l=0.13u ng=1 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=Min model=sg13_lv_nmos w=1u l=0.13u ng=1 m=1 spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 0 {name=l7 sig_type=std_logic lab=in}
 C {lab_pin.sym} 580 0 0 0 {name=l8 sig_type=std_logic lab=boot}
 C {lab_pin.sym} 620 30 0 0 {name=l9 sig_type=std_logic lab=cbot}
 C {lab_pin.sym} 620 0 0 0 {name=l10 sig_type=std_logic lab=vss}
-T {lifts the bottom plate to vin} 640 40 0 0 0.2 0.2 {}
+T {lifts cbot to vin, 1u: less of the turn-off drag on cbot reaches the input} 640 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 0 0 0 {name=Mchgn model=sg13_lv_nmos w=8u l=0.13u ng=4 m=1 spiceprefix=X}
 C {lab_pin.sym} 920 -30 0 0 {name=l11 sig_type=std_logic lab=cbot}
 C {lab_pin.sym} 880 0 0 0 {name=l12 sig_type=std_logic lab=sample_late}
@@ -95,7 +95,7 @@ C {lab_pin.sym} 1240 600 0 0 {name=l54 sig_type=std_logic lab=sample_early}
 C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} 1500 600 0 0 {name=xdelay2 VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 1460 600 0 0 {name=l63 sig_type=std_logic lab=sample_early}
 C {lab_pin.sym} 1540 600 0 0 {name=l64 sig_type=std_logic lab=sample_late}
-T {cbot is let go about 0.5 ns (tt) after sample rises, once boot has charged, because an earlier release lets the boost current pull it below ground. the same delay at turn-off keeps mchgn from pulling the input low through min before msw is off.} 1200 660 0 0 0.2 0.2 {}
+T {cbot is let go about 0.5 ns after sample rises, once boot has charged, because an earlier release lets the boost current pull it below ground. at turn-off the same delay keeps mchgn from pulling the input low through min while msw is still on.} 1200 660 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 0 900 0 0 {name=Cw1 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 0 870 0 0 {name=l55 sig_type=std_logic lab=boot}
 C {lab_pin.sym} 0 930 0 0 {name=l56 sig_type=std_logic lab=vss}
