@@ -12,21 +12,27 @@ vpattern pattern 0 pwl(0 0 100n 0 100.1n {vdd} 200n {vdd} 200.1n 0 300n 0 300.1n
 vsource src 0 0.9
 rsource src in 200
 xdriver sample pattern vdd 0 sg13g2_buf_2
-xswitch in out sample boot vdd 0 bootstrap_switch
+vsource_cross src_cross 0 0
+rsource_cross src_cross cross 200
+xswitch in cross out sample boot vdd 0 bootstrap_switch
 xplate out 0 cap_cmim w=39.55u l=39.55u m=1
 xties boot 0 cap_cmim w=5.1u l=5.1u m=1
 
 vsource_mid src_mid 0 0.45
 rsource_mid src_mid in_mid 200
 xdriver_mid sample_mid pattern vdd 0 sg13g2_buf_2
-xswitch_mid in_mid out_mid sample_mid boot_mid vdd 0 bootstrap_switch
+vsource_cross_mid src_cross_mid 0 0.45
+rsource_cross_mid src_cross_mid cross_mid 200
+xswitch_mid in_mid cross_mid out_mid sample_mid boot_mid vdd 0 bootstrap_switch
 xplate_mid out_mid 0 cap_cmim w=39.55u l=39.55u m=1
 xties_mid boot_mid 0 cap_cmim w=5.1u l=5.1u m=1
 
 vsource_zero src_zero 0 0
 rsource_zero src_zero in_zero 200
 xdriver_zero sample_zero pattern vdd 0 sg13g2_buf_2
-xswitch_zero in_zero out_zero sample_zero boot_zero vdd 0 bootstrap_switch
+vsource_cross_zero src_cross_zero 0 0.9
+rsource_cross_zero src_cross_zero cross_zero 200
+xswitch_zero in_zero cross_zero out_zero sample_zero boot_zero vdd 0 bootstrap_switch
 xplate_zero out_zero 0 cap_cmim w=39.55u l=39.55u m=1
 xties_zero boot_zero 0 cap_cmim w=5.1u l=5.1u m=1
 
@@ -34,7 +40,9 @@ xties_zero boot_zero 0 cap_cmim w=5.1u l=5.1u m=1
 vsource_ron src_ron 0 0.9
 rsource_ron src_ron in_ron 200
 xdriver_ron sample_ron pattern vdd 0 sg13g2_buf_2
-xswitch_ron in_ron out_ron sample_ron boot_ron vdd 0 bootstrap_switch
+vsource_cross_ron src_cross_ron 0 0
+rsource_cross_ron src_cross_ron cross_ron 200
+xswitch_ron in_ron cross_ron out_ron sample_ron boot_ron vdd 0 bootstrap_switch
 xplate_ron out_ron 0 cap_cmim w=39.55u l=39.55u m=1
 xties_ron boot_ron 0 cap_cmim w=5.1u l=5.1u m=1
 iload out_ron 0 pwl(0 0 950n 0 952n 50u 990n 50u 992n 0)
@@ -48,7 +56,9 @@ vpreset_gate_high preset_gate_high 0 pwl(0 2.2 20n 2.2 20.1n -0.3)
 vsource_leak_low src_leak_low 0 0.9
 rsource_leak_low src_leak_low in_leak_low 200
 xdriver_leak_low sample_leak_low low vdd 0 sg13g2_buf_2
-xswitch_leak_low in_leak_low out_leak_low sample_leak_low boot_leak_low vdd 0 bootstrap_switch
+vsource_cross_leak_low src_cross_leak_low 0 0
+rsource_cross_leak_low src_cross_leak_low cross_leak_low 200
+xswitch_leak_low in_leak_low cross_leak_low out_leak_low sample_leak_low boot_leak_low vdd 0 bootstrap_switch
 xplate_leak_low out_leak_low 0 cap_cmim w=39.55u l=39.55u m=1
 xties_leak_low boot_leak_low 0 cap_cmim w=5.1u l=5.1u m=1
 vpreset_low preset_low 0 0.03
@@ -57,7 +67,9 @@ xpreset_low out_leak_low preset_gate preset_low 0 sg13_lv_nmos w=0.5u l=0.13u ng
 vsource_leak_high src_leak_high 0 0
 rsource_leak_high src_leak_high in_leak_high 200
 xdriver_leak_high sample_leak_high low vdd 0 sg13g2_buf_2
-xswitch_leak_high in_leak_high out_leak_high sample_leak_high boot_leak_high vdd 0 bootstrap_switch
+vsource_cross_leak_high src_cross_leak_high 0 0.9
+rsource_cross_leak_high src_cross_leak_high cross_leak_high 200
+xswitch_leak_high in_leak_high cross_leak_high out_leak_high sample_leak_high boot_leak_high vdd 0 bootstrap_switch
 xplate_leak_high out_leak_high 0 cap_cmim w=39.55u l=39.55u m=1
 xties_leak_high boot_leak_high 0 cap_cmim w=5.1u l=5.1u m=1
 vpreset_high preset_high 0 0.93
@@ -67,16 +79,34 @@ xpreset_high out_leak_high preset_gate_high preset_high 0 sg13_lv_nmos w=2u l=0.
 vsource_leak_neg src_leak_neg 0 0.9
 rsource_leak_neg src_leak_neg in_leak_neg 200
 xdriver_leak_neg sample_leak_neg low vdd 0 sg13g2_buf_2
-xswitch_leak_neg in_leak_neg out_leak_neg sample_leak_neg boot_leak_neg vdd 0 bootstrap_switch
+vsource_cross_leak_neg src_cross_leak_neg 0 0
+rsource_cross_leak_neg src_cross_leak_neg cross_leak_neg 200
+xswitch_leak_neg in_leak_neg cross_leak_neg out_leak_neg sample_leak_neg boot_leak_neg vdd 0 bootstrap_switch
 xplate_leak_neg out_leak_neg 0 cap_cmim w=39.55u l=39.55u m=1
 xties_leak_neg boot_leak_neg 0 cap_cmim w=5.1u l=5.1u m=1
 vpreset_neg preset_neg 0 -0.1
 xpreset_neg out_leak_neg preset_gate preset_neg 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 
 
+* differential hold leakage: a p and n pair at full scale, both plates at 0.03 V
+vsource_leak_p src_leak_p 0 0.9
+rsource_leak_p src_leak_p in_leak_p 200
+vsource_leak_n src_leak_n 0 0
+rsource_leak_n src_leak_n in_leak_n 200
+xdriver_leak_pair sample_leak_pair low vdd 0 sg13g2_buf_2
+xswitch_leak_p in_leak_p in_leak_n out_leak_p sample_leak_pair boot_leak_p vdd 0 bootstrap_switch
+xswitch_leak_n in_leak_n in_leak_p out_leak_n sample_leak_pair boot_leak_n vdd 0 bootstrap_switch
+xplate_leak_p out_leak_p 0 cap_cmim w=39.55u l=39.55u m=1
+xplate_leak_n out_leak_n 0 cap_cmim w=39.55u l=39.55u m=1
+xties_leak_p boot_leak_p 0 cap_cmim w=5.1u l=5.1u m=1
+xties_leak_n boot_leak_n 0 cap_cmim w=5.1u l=5.1u m=1
+xpreset_leak_p out_leak_p preset_gate preset_low 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+xpreset_leak_n out_leak_n preset_gate preset_low 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+
 .control
 save v(vdd) v(sample) v(in) v(out) v(boot) v(in_mid) v(out_mid) v(in_zero) v(out_zero)
 + v(sample_zero) v(boot_zero) v(in_ron) v(out_ron) v(out_leak_low) v(out_leak_high) v(out_leak_neg)
++ v(out_leak_p) v(out_leak_n)
 + v(xswitch.ctop) v(xswitch.cbot) v(xswitch.pgate) v(xswitch.off1) v(xswitch.off2)
 + v(xswitch.sample_b) v(xswitch.sample_early) v(xswitch.sample_late)
 + v(xswitch_zero.ctop) v(xswitch_zero.cbot) v(xswitch_zero.pgate) v(xswitch_zero.off1)
@@ -198,6 +228,16 @@ if leak_high_mv > leak_mv
   let leak_mv = leak_high_mv
 end
 let leak_neg_mv = abs(leak_v[5] - leak_v[4]) * 1000
+let pair_start = 1e3
+let pair_end = 1e3
+let leak_pair = v(out_leak_p) - v(out_leak_n)
+meas tran pair_start find leak_pair at=30n
+meas tran pair_end find leak_pair at=230n
+if abs(pair_start) > 100 or abs(pair_end) > 100
+  echo "differential hold leakage not found"
+  let missing = missing + 1
+end
+let leak_diff_mv = abs(pair_end - pair_start) * 1000
 
 * largest voltage across any device of the switch over the supply, after start-up, at 0.9 V and 0 V in
 * every MOS is judged gate to source, gate to drain, drain to source and gate to body, and the
@@ -306,7 +346,7 @@ while copy < 2
 end
 
 if missing = 0 and in_ron_v > 0 and out_ron_v > 0
-  print track_error_mv pedestal_mv pedestal_spread_mv gate_drop_mv ron_ohm leak_mv leak_neg_mv overstress_mv boost_v
+  print track_error_mv pedestal_mv pedestal_spread_mv gate_drop_mv ron_ohm leak_mv leak_neg_mv leak_diff_mv overstress_mv boost_v
 else
   echo "bootstrap_idle: measurement failed"
 end

@@ -9,8 +9,8 @@
 + comp valid
 
 * sampling switches
-xswitch_p vinp top_p sample boot_p vdd vss bootstrap_switch
-xswitch_n vinn top_n sample boot_n vdd vss bootstrap_switch
+xswitch_p vinp vinn top_p sample boot_p vdd vss bootstrap_switch
+xswitch_n vinn vinp top_n sample boot_n vdd vss bootstrap_switch
 
 * capacitor array
 xarray top_p top_n boot_p boot_n sample

@@ -5,6 +5,7 @@ V {}
 S {}
 E {}
 C {iopin.sym} -600 -400 0 0 {name=p_in lab=in}
+C {iopin.sym} -600 -380 0 0 {name=p_cross lab=cross}
 C {iopin.sym} -600 -360 0 0 {name=p_out lab=out}
 C {ipin.sym} -600 -320 0 0 {name=p_sample lab=sample}
 C {opin.sym} -600 -280 0 0 {name=p_boot lab=boot}
@@ -16,6 +17,12 @@ C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=boot}
 C {lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=out}
 C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=vss}
 T {main switch: ron 150 ohm at vin 0.9 v, ss} 40 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -300 0 0 {name=Mcross model=sg13_lv_nmos w=12u l=0.13u ng=6 m=1 spiceprefix=X}
+C {lab_pin.sym} 20 -330 0 0 {name=lx1 sig_type=std_logic lab=cross}
+C {lab_pin.sym} -20 -300 0 0 {name=lx2 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 -270 0 0 {name=lx3 sig_type=std_logic lab=out}
+C {lab_pin.sym} 20 -300 0 0 {name=lx4 sig_type=std_logic lab=vss}
+T {always off, from the other side's input: its leakage matches the other switch's, so hold leakage cancels differentially} 40 -260 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 300 0 0 0 {name=Cboost model=cap_cmim w=22u l=22u m=1 spiceprefix=X}
 C {lab_pin.sym} 300 -30 0 0 {name=l5 sig_type=std_logic lab=ctop}
 C {lab_pin.sym} 300 30 0 0 {name=l6 sig_type=std_logic lab=cbot}
