@@ -30,9 +30,13 @@ Quarter-unit step
 
 Simulation tolerances
    XSPICE devices make ngspice lower ``trtol`` to 1, and with ``reltol=1e-4`` a 400 ns piece of
-   ``adc_dc`` took 178 s with a quarter of its time points rejected. With the default
-   ``reltol`` and ``xtrtol=7`` the same piece took 60 s and gave the same code, and
-   ``cdac_step`` gave the same weights to within 0.001 LSB.
+   ``adc_dc`` took 178 s with a quarter of its time points rejected. The default ``reltol``
+   with ``xtrtol=7`` took 60 s, but at ff_hot the comparator then decided 6 to 7 mV residues the
+   wrong way in the converter (4.3 LSB from the best-fit line) while the same comparator alone,
+   with the same plate voltages, decided them right. The latch regenerates from about 18 mV at
+   its inputs, and the looser tolerance let the time-step error of the regeneration exceed it.
+   With ``reltol=1e-4`` and ``xtrtol=7`` every decision of the failing conversions was right
+   again, and the piece took 82 s.
 
 Comparator
 ----------
@@ -69,6 +73,23 @@ Offset bench time step
 
 Sampling switch and bit clock
 -----------------------------
+
+Hold leakage at ff, 125 C
+   With the plate at 0.03 V and the input at 0.9 V the open switch leaked 7 mV in 200 ns at
+   ff_hot, almost all of it channel current (35 to 77 nA against 5.5 pA of junction current).
+   A longer channel leaked more (77 nA at 0.13 um, 487 nA at 0.5 um), a T-switch with a grounded
+   middle still leaked 27 nA, and the body cannot go below ground. Each switch now has an
+   always-off copy of the same size from the other side's input to its plate. Both plates then
+   carry the same pair of leakage currents, and the differential leakage of a full-scale pair at
+   ff_hot fell to 0.5 uV in 200 ns (``bootstrap_idle``, ``leak_diff_mv``). The common-mode part
+   stays.
+
+Overstress at turn-on
+   The boost capacitor's bottom plate dipped to about -0.2 V at turn-on, before the input switch
+   took over, and put up to 258 mV more than the supply across two devices. The bottom plate is
+   now released through two delay cells, after the boosted gate has charged, and the discharge
+   device is 8 um wide. The worst figure is 95 mV at ss_cold, most of it an overshoot of the
+   bench's own driver on ``sample``.
 
 Input kicked at turn-off
    Grounding the boost capacitor's bottom plate together with the gate turn-off drew charge
