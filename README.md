@@ -32,7 +32,29 @@ Figures from the last whole run of CI (`signoff run signoff/quanta_sentry.toml`,
 on the schematic with estimated wire loads. No figure comes from an extracted layout or from the
 model yet.
 
-RESULTS_TABLE
+| Row | Limit | Figure | Worst at | From |
+|---|---|---|---|---|
+| `dc_linearity_typ`: 16 DC inputs, largest error from the best-fit line | at most 2 LSB | 0.46 LSB | tt | schematic, zero calibration codes loaded |
+| `dc_linearity`: the same at every corner | at most 3 LSB | 0.46 LSB (0.29 to 0.46) | tt | schematic, zero codes loaded |
+| `decision_margin`: last decision, flip and array reset included, to the next sample | at least 20 ns | 77.7 ns (77.7 to 81.0) | ss_cold, -40 C | schematic |
+| `analog_power`: supply and reference, calibration running | at most 150 uW | 41.1 uW | tt | schematic |
+| `comparator_noise`: input-referred, .noise estimate at 125 C | at most 0.5 mV | 0.372 mV (0.330 to 0.372) | ff_hot | schematic estimate |
+| `comparator_offset`: sigma of 30 fixed-seed samples | at most 5 mV | 3.83 mV | tt | schematic |
+| `model_agreement`, `sndr`, `calibration_time` | | not measured | | the model is not built |
+| `logic_bench`, `logic_reset`, `logic_setup_slack`, `logic_hold_slack`, `logic_routing` | | not measured | | not built |
+| `speed_10msps` (stretch): the 16 DC inputs at 10 MS/s | at most 2 LSB | 0.46 LSB | tt | schematic |
+| `sfdr`, `logic_power` (stretch) | | not measured | | not built |
+| `dc_saturation`: inputs of ±0.93 V read 1023 and 0 | 0 errors | 0 | every corner | schematic |
+| `calibration_flip`: d12 of every C256 flip shows the loaded error's sign | 0 errors | 0 | ss_cold, -40 and 125 C | schematic |
+| `calibration_step`: C64 weight change per calibration code | 0.4 to 0.6 LSB | 0.51 LSB (0.499 to 0.510) | ff_hot | schematic |
+| `idle_tracking`: plate error at the sampling edges after 1 us of idle refresh | at most 0.2 mV | 0.0071 mV | ff_hot | schematic |
+| `hold_leakage`: differential droop of a full-scale pair in 200 ns | at most 0.18 mV | 0.0005 mV | ff_hot | schematic |
+
+The printed LSB of `adc_dc` is 1.761 mV at tt (1.758 mV ideal), and the codes sit at
+mid-scale 511.5 for a zero input. The rows from `dc_saturation` down are the project's own.
+The first two rows ask for the extracted array and calibration codes from the model; until both
+exist the array is the schematic with estimated wire loads and the codes are loaded as zero
+through the load port, so these figures are a first cut, not the rows' final conditions.
 
 Rows not met yet, and parts not built yet, are listed with their reasons in `signoff/pending`,
 which CI prints.
@@ -51,7 +73,9 @@ failed is on the pending list.
 the whole sign-off. `.ci/run` builds everything, runs the tests and signs off each configuration
 in `signoff/`.
 
-CI_TIMING
+On 8 cores the whole sign-off run took 1,080 s; its longest bench was `adc_dc` at ss_cold,
+1,002 s of ngspice. The sign-off command runs the corners and samples in parallel, so a machine
+with 2 cores takes roughly three times as long.
 
 ## Ports
 
