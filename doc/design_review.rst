@@ -68,7 +68,8 @@ what changed and the last column names the test or run that covers it.
      - moderate
      - C256, C128 and C64 settle to 8 LSB, the rest of the redundancy is kept for offset shift,
        droop and noise, and the delay is sized at ss, 1.14 V, -40 C with bcs resistors.
-     - ``comparator_offset`` at the last common mode; the crossings run is not done yet
+     - ``comparator_offset`` at the last common mode; the crossings run of ``adc_timing`` and
+       ``adc_dc`` is not done yet and stands on the pending list
    * - DR9
      - A ``tm`` change after ``done_cal`` moved an applied code while its loop was idle, and
        a change during a conversion moved the sub-DAC mid-decision.
@@ -84,7 +85,8 @@ what changed and the last column names the test or run that covers it.
      - While ``start`` is low the controller opens the switches for the high half of every
        clock period, which refreshes the boost capacitor. The switches are open during reset,
        and the first conversion after reset gives no ``eoc``.
-     - ``bootstrap_idle`` bench; controller testbench ``idle_refresh``
+     - ``bootstrap_idle`` after 1 us of idle refresh at a 0.9 V input (row ``idle_tracking``);
+       controller testbench ``idle_refresh``
    * - R2
      - No row checked that the transistor flip gives the right d12, so a flip that fails on
        transistors (plates pulled below ground, an unsettled flip, a swapped sub-DAC side)

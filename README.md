@@ -28,8 +28,8 @@ wire loads, and the controller is synthesisable SystemVerilog co-simulated in ng
 
 ## Results
 
-Figures from the last whole run of CI (`signoff run signoff/quanta_sentry.toml`, see below), all
-on the schematic with estimated wire loads. No figure comes from an extracted layout or from the
+Figures from the last CI run (`signoff run signoff/quanta_sentry.toml` inside `.ci/run`), all on
+the schematic with estimated wire loads. No figure comes from an extracted layout or from the
 model yet.
 
 | Row | Limit | Figure | Worst at | From |
@@ -73,9 +73,10 @@ failed is on the pending list.
 the whole sign-off. `.ci/run` builds everything, runs the tests and signs off each configuration
 in `signoff/`.
 
-On 8 cores the whole sign-off run took 1,080 s; its longest bench was `adc_dc` at ss_cold,
-1,002 s of ngspice. The sign-off command runs the corners and samples in parallel, so a machine
-with 2 cores takes roughly three times as long.
+The last CI run (`.ci/run` in a fresh clone with an empty HOME, 8 cores) took 1,223 s in all,
+of which the sign-off run took about 1,190 s. Its longest bench was `adc_dc` at ss_cold, 1,133 s
+of ngspice and post-processing. The sign-off command runs the corners and samples in parallel,
+so a machine with 2 cores takes roughly three times as long.
 
 ## Ports
 
