@@ -74,7 +74,7 @@ the whole sign-off. `.ci/run` builds everything, runs the tests and signs off ea
 in `signoff/`.
 
 The last CI run (`.ci/run` in a fresh clone with an empty HOME, 8 cores) took 1,223 s in all,
-of which the sign-off run took about 1,190 s. Its longest bench was `adc_dc` at ss_cold, 1,133 s
+almost all of it in the sign-off run. Its longest bench was `adc_dc` at ss_cold, 1,133 s
 of ngspice and post-processing. The sign-off command runs the corners and samples in parallel,
 so a machine with 2 cores takes roughly three times as long.
 
