@@ -7,7 +7,7 @@ import pytest
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "tools"))
 
 from measure import (MeasureError, average, best_fit, bits_to_code, crossings, environment, fit_error,  # noqa: E402
-                     read_wrdata, settle_time, worst)
+                     read_wrdata, settle_time, smallest)
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 
@@ -62,13 +62,25 @@ def test_bits_to_code_order_and_undecided():
         bits_to_code([1.2, 0.6], 0.6)
 
 
-def test_worst_picks_largest_magnitude_in_both_orders():
-    assert worst([0.5, -2.0, 1.0]) == -2.0
-    assert worst([1.0, -2.0, 0.5][::-1]) == -2.0
-    assert worst([3.0, -2.0]) == 3.0
-    assert worst([-2.0, 3.0]) == 3.0
+def test_smallest_in_both_orders():
+    assert smallest([80e-9, 77e-9]) == 77e-9
+    assert smallest([77e-9, 80e-9]) == 77e-9
     with pytest.raises(MeasureError):
-        worst([])
+        smallest([])
+
+
+def test_fit_error_takes_largest_outlier_of_either_sign_in_both_orders():
+    inputs = np.linspace(-0.9, 0.9, 16)
+    ideal = 512 + inputs / 1.7578125e-3
+    first = ideal.copy()
+    first[3] += 2.0
+    first[12] -= 1.0
+    second = ideal.copy()
+    second[3] -= 1.0
+    second[12] += 2.0
+    assert fit_error(inputs, first) > 1.5
+    assert fit_error(inputs, second) > 1.5
+    assert fit_error(inputs, first) == pytest.approx(fit_error(inputs, -first + 2 * ideal), rel=1e-9)
 
 
 def test_settle_time_known_answer():

@@ -13,7 +13,7 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 from measure import (MeasureError, environment, crossings, print_figure, read_wrdata, run_post,  # noqa: E402
-                     settle_time, value_at)
+                     settle_time, smallest, value_at)
 
 LSB = 0.9 / 512
 TOLERANCE = LSB / 4
@@ -74,8 +74,8 @@ def main():
     print_figure("d12_errors", float(len(errors)))
     if errors:
         raise MeasureError("the calibration flip did not show the loaded weight error, so no margin is given")
-    print_figure("margin_ns", min(margins), 1e9)
-    print_figure("decision_ns", min(decision_margins), 1e9)
+    print_figure("margin_ns", smallest(margins), 1e9)
+    print_figure("decision_ns", smallest(decision_margins), 1e9)
 
 
 if __name__ == "__main__":

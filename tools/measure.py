@@ -90,16 +90,12 @@ def fit_error(inputs, codes):
     return float(np.max(np.abs(residual)))
 
 
-def worst(values, key=abs):
-    """The value with the largest key; ties keep the first."""
+def smallest(values):
+    """The smallest of the values, for figures whose worst case is the least one."""
     values = list(values)
     if not values:
         raise MeasureError("no values")
-    best = values[0]
-    for value in values[1:]:
-        if key(value) > key(best):
-            best = value
-    return best
+    return min(values)
 
 
 def settle_time(time, signal, start, stop, tolerance):
