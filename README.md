@@ -73,9 +73,9 @@ failed is on the pending list.
 the whole sign-off. `.ci/run` builds everything, runs the tests and signs off each configuration
 in `signoff/`.
 
-The last CI run (`.ci/run` in a fresh clone with an empty HOME, 8 cores) took 1,223 s in all,
-almost all of it in the sign-off run. Its longest bench was `adc_dc` at ss_cold, 1,133 s
-of ngspice and post-processing. The sign-off command runs the corners and samples in parallel,
+The last CI run (`.ci/run` in a fresh clone with an empty HOME, 8 cores) took 1,416 s in all,
+almost all of it in the sign-off run (1,376 s). Its longest bench was `adc_dc` at ss_cold,
+1,183 s of ngspice and post-processing. The sign-off command runs the corners and samples in parallel,
 so a machine with 2 cores takes roughly three times as long.
 
 ## Ports
