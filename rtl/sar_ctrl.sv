@@ -130,7 +130,7 @@ module sar_ctrl (
     for (int j = 4; j < 10; j++)
       flip_mask[j] = j <= 32'(cal_weight) + 7;
     flip = position == 4'd10 && report && cal_active && pattern;
-    last = (position == 4'd10 && !flip) || position == 4'd11;
+    last = (position == 4'd10 && !flip) || position == 4'd12;
   end
 
   // The register is held clear whenever no conversion runs, which also
@@ -152,11 +152,17 @@ module sar_ctrl (
     end else if (position == 4'd10) begin
       decisions[0] <= comp;
       if (flip) begin
-        dac_p <= (dac_p & ~flip_mask) | (dac_n & flip_mask);
-        dac_n <= (dac_n & ~flip_mask) | (dac_p & flip_mask);
-        cal_cycle <= 1'b1;
+        dac_p <= dac_p & ~flip_mask;
+        dac_n <= dac_n & ~flip_mask;
         position <= 4'd11;
       end
+    end else if (position == 4'd11) begin
+      // The flipped banks of each side fall one bit cycle after all of them have risen, so
+      // the top plates never go below ground. The decision of that cycle is not used.
+      dac_p <= dac_p | (~decisions[10:1] & flip_mask);
+      dac_n <= dac_n | (decisions[10:1] & flip_mask);
+      cal_cycle <= 1'b1;
+      position <= 4'd12;
     end
   end
 
@@ -188,7 +194,7 @@ module sar_ctrl (
           code <= '1;
         else
           code <= 10'(raw - 11'd16);
-        vote_valid <= position == 4'd11 && comp != decisions[0];
+        vote_valid <= position == 4'd12 && comp != decisions[0];
         vote_down <= decisions[0] != weight_decision;
       end
     end

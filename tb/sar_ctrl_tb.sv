@@ -159,6 +159,21 @@ module sar_ctrl_tb;
   always @(posedge cal_cycle)
     flip_count = flip_count + 1;
 
+  // a bank that rises and one that falls in the same step pull the top plates below ground
+  int          mixed_steps = 0;
+  int          rise_steps = 0;
+  logic [19:0] last_dac = '0;
+
+  always @(dac_p or dac_n) begin
+    logic [19:0] now;
+    now = {dac_p, dac_n};
+    if (busy === 1'b1 && (now & ~last_dac) != '0 && (~now & last_dac) != '0)
+      mixed_steps = mixed_steps + 1;
+    if (busy === 1'b1 && (now & ~last_dac) == '0 && (~now & last_dac) != '0)
+      rise_steps = rise_steps + 1;
+    last_dac = now;
+  end
+
   always @(negedge clk)
     if (sample === 1'b1 && (dac_p !== '0 || dac_n !== '0 || sub_p !== '0 || sub_n !== '0))
       tracking_errors = tracking_errors + 1;
@@ -387,6 +402,29 @@ module sar_ctrl_tb;
     end_check("case_sign");
   endtask
 
+  // every flip raises its banks one bit cycle before it lowers the others
+  task automatic check_flip_order();
+    begin_check();
+    for (int k = 0; k < 3; k++) begin
+      setup(0.0, 32'd3);
+      sine_input = 1'b1;
+      cal_enable = 1'b1;
+      if (k > 0)
+        load(0, 0, 0, k == 1 ? 3'b001 : 3'b011);
+      run_in();
+      flip_count = 0;
+      mixed_steps = 0;
+      rise_steps = 0;
+      repeat (300) @(negedge clk);
+      expect_true(flip_count > 0, $sformatf("weight %0d: no calibration cycle", k));
+      expect_true(mixed_steps == 0, $sformatf("weight %0d: %0d steps raised and lowered banks together",
+                                              k, mixed_steps));
+      expect_true(rise_steps == flip_count, $sformatf("weight %0d: %0d rising steps for %0d flips",
+                                                      k, rise_steps, flip_count));
+    end
+    end_check("flip_order");
+  endtask
+
   // recal clears the detector and the filter
   task automatic check_recal();
     int conversions;
@@ -611,6 +649,7 @@ module sar_ctrl_tb;
     check_codes();
     check_injection();
     check_case_sign();
+    check_flip_order();
     check_recal();
     check_tm_after_done();
     check_load();

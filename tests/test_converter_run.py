@@ -6,7 +6,7 @@ import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "tools"))
 
-from adc_timing_post import flip_error  # noqa: E402
+from adc_timing_post import flip_error, lowest_plate  # noqa: E402
 from converter_run import CODE_BITS, conversions_in  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
@@ -52,11 +52,29 @@ def test_eoc_before_any_sampling_edge_fails():
 
 
 def test_flip_expectations_both_signs():
-    too_large = [1] + [0] * 10 + [1]
+    # d1 to d11, the unused cycle while the rising banks lead, then d12
+    too_large = [1] + [0] * 10 + [0] + [1]
     assert flip_error(1, too_large) is None
     assert flip_error(4, too_large) is not None
-    too_small = [0] + [1] * 10 + [1]
+    too_small = [0] + [1] * 10 + [0] + [1]
     assert flip_error(4, too_small) is None
     assert flip_error(1, too_small) is not None
     assert flip_error(2, [1] * 11) is not None
     assert flip_error(0, [1] * 11) is None
+
+
+def test_flip_reads_d12_not_the_unused_cycle():
+    assert flip_error(1, [1] + [0] * 10 + [1] + [0]) is not None
+    assert flip_error(1, [1] + [0] * 10 + [1]) is not None
+
+
+def test_lowest_plate_takes_either_side_inside_the_window():
+    time = np.linspace(0, 10e-9, 101)
+    data = {"top_p": np.full_like(time, 0.05), "top_n": np.full_like(time, 0.04)}
+    data["top_p"][30] = -0.2
+    data["top_n"][80] = -0.1
+    assert lowest_plate(time, data, 2e-9, 5e-9) == pytest.approx(-0.2)
+    assert lowest_plate(time, data, 5e-9, 9e-9) == pytest.approx(-0.1)
+    assert lowest_plate(time, data, 4e-9, 6e-9) == pytest.approx(0.04)
+    with pytest.raises(MeasureError):
+        lowest_plate(time, data, 3.01e-9, 3.02e-9)

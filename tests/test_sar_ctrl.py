@@ -10,6 +10,7 @@ CHECKS = [
     "codes",
     "dr1_injection",
     "case_sign",
+    "flip_order",
     "dr7_recal",
     "dr9_tm_after_done",
     "dr5_load",

@@ -10,6 +10,8 @@ zero towards d1, so d12 equals d1; too small, d12 differs from d1.
 import os
 import sys
 
+import numpy as np
+
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 from measure import (MeasureError, environment, crossings, print_figure, read_wrdata, run_post,  # noqa: E402
@@ -23,16 +25,29 @@ READ_DELAY = 0.1e-9
 EXPECTED = {1: "large", 2: "large", 4: "small", 5: "small"}
 
 
+# a flip takes two more comparator cycles: the rising banks lead by one whose decision is
+# not used, and d12 follows
+FLIP_DECISIONS = 13
+
+
 def flip_error(index, bits):
     """None if the conversion's twelfth decision shows its loaded weight error, else why not."""
     if index not in EXPECTED:
         return None
-    if len(bits) != 12:
-        return f"conversion {index} took no twelfth decision"
+    if len(bits) != FLIP_DECISIONS:
+        return f"conversion {index} took {len(bits)} comparator cycles, not a flip's {FLIP_DECISIONS}"
     wanted = bits[0] if EXPECTED[index] == "large" else 1 - bits[0]
-    if bits[11] != wanted:
-        return f"conversion {index}: d12 = {bits[11]}, expected {wanted} for a weight too {EXPECTED[index]}"
+    if bits[-1] != wanted:
+        return f"conversion {index}: d12 = {bits[-1]}, expected {wanted} for a weight too {EXPECTED[index]}"
     return None
+
+
+def lowest_plate(time, data, start, stop):
+    """Lowest voltage of either top plate in [start, stop]."""
+    window = (time >= start) & (time <= stop)
+    if np.count_nonzero(window) < 2:
+        raise MeasureError("flip window holds no samples")
+    return float(min(np.min(data["top_p"][window]), np.min(data["top_n"][window])))
 
 
 def decisions(time, data, start, stop, vdd):
@@ -52,7 +67,7 @@ def main():
     if edges.size < 7:
         raise MeasureError(f"expected 7 sampling edges, found {edges.size}")
 
-    margins, decision_margins, errors = [], [], []
+    margins, decision_margins, errors, flip_lows = [], [], [], []
     for index in range(6):
         start, stop = edges[index], edges[index + 1]
         rises, bits = decisions(time, data, start, stop, vdd)
@@ -68,12 +83,16 @@ def main():
         error = flip_error(index, bits)
         if error:
             errors.append(error)
+        if index in EXPECTED and len(rises) == FLIP_DECISIONS:
+            flip_lows.append(lowest_plate(time, data, rises[10], rises[-1]))
+            print(f"conversion {index}: lowest top plate during the flip {flip_lows[-1] * 1e3:.1f} mV")
 
     for error in errors:
         print(f"adc_timing: {error}")
     print_figure("d12_errors", float(len(errors)))
     if errors:
         raise MeasureError("the calibration flip did not show the loaded weight error, so no margin is given")
+    print_figure("flip_plate_min_mv", smallest(flip_lows), 1e3)
     print_figure("margin_ns", smallest(margins), 1e9)
     print_figure("decision_ns", smallest(decision_margins), 1e9)
 

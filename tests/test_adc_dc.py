@@ -1,0 +1,70 @@
+import os
+import sys
+
+import pytest
+
+ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
+CASES = os.path.join(ROOT, "tests", "cases", "adc_dc")
+sys.path.insert(0, os.path.join(ROOT, "tools"))
+
+from adc_dc import INPUTS, PER_PIECE, join, log_error, piece_deck, split  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+
+def test_inputs_span_the_range_and_beyond():
+    assert len(INPUTS) == 18
+    assert min(INPUTS[:16]) == pytest.approx(-0.85)
+    assert max(INPUTS[:16]) == pytest.approx(0.85)
+    assert INPUTS[16:] == [0.93, -0.93]
+
+
+def test_split_keeps_order_and_sizes():
+    pieces = split(list(range(8)), 3)
+    assert pieces == [[0, 1, 2], [3, 4, 5], [6, 7]]
+    assert sum(split(INPUTS, PER_PIECE), []) == INPUTS
+
+
+def test_join_keeps_input_order():
+    levels = [[0.1, -0.2], [0.3]]
+    found = [[(0.1002, 600), (-0.1999, 400)], [(0.2998, 700)]]
+    assert join(found, levels) == [(0.1002, 600), (-0.1999, 400), (0.2998, 700)]
+
+
+def test_join_rejects_a_short_piece():
+    with pytest.raises(MeasureError):
+        join([[(0.1, 600)]], [[0.1, 0.2]])
+
+
+def test_join_rejects_a_swapped_input():
+    with pytest.raises(MeasureError):
+        join([[(0.2, 700), (0.1, 600)]], [[0.1, 0.2]])
+
+
+def test_piece_deck_places_models_and_levels_after_the_title():
+    with open(os.path.join(CASES, "piece.sp")) as handle:
+        template = handle.read()
+    deck = piece_deck(template, ROOT, "/h/header.spice", "/h/cells.spice", [0.25, -0.5])
+    lines = deck.splitlines()
+    assert lines[0] == "test piece deck"
+    assert lines[1] == ".include /h/header.spice"
+    assert lines[2] == ".include /h/cells.spice"
+    assert lines[3] == ".param level1=0.250000 level2=-0.500000 level3=0"
+    assert "$ROOT" not in deck
+    assert f'simulation="{ROOT}/build/cosim/sar_ctrl_cosim.so"' in deck
+    assert not any(line.startswith(".include") and "fixture" in line for line in lines)
+
+
+def test_piece_deck_fails_on_a_missing_include():
+    template = "title\n.include $ROOT/tests/cases/adc_dc/missing.spice\n.end\n"
+    with pytest.raises(MeasureError):
+        piece_deck(template, ROOT, "/h/header.spice", "/h/cells.spice", [0.1])
+
+
+def test_log_error_finds_a_failed_cosimulation():
+    assert "failed to load" in log_error(os.path.join(CASES, "cosim_failed.log"))
+    assert log_error(os.path.join(CASES, "clean.log")) is None
+
+
+def test_log_error_of_a_missing_log_fails():
+    with pytest.raises(OSError):
+        log_error(os.path.join(CASES, "missing.log"))
