@@ -113,6 +113,16 @@ Delay set by the ladder's own capacitance
    total capacitance, and the long ramp starts when the short one ends, so it charges fully
    only in calibration cycles.
 
+Calibration flip below ground
+   The first flip swapped its banks in one step. The NMOS pull-downs of the falling banks lead
+   the PMOS pull-ups of the rising ones, so both top plates fell to -0.18 V at ss, -40 C and
+   -0.12 V at ff_hot before recovering, and the open sampling switches saw a positive
+   gate-source voltage. The controller now raises every flipped bank at d11 and lowers the
+   others one bit cycle later, and the decision of that cycle is not used. In ``adc_timing`` at
+   ss_cold (schematic) the lowest plate is now -2.3 mV at -40 C and +28.9 mV at 125 C, which is
+   the flip's own end level a few LSB from the plates' level near ground. The extra cycle took
+   the decision margin from 77.7 to 67.6 ns.
+
 Controller
 ----------
 
@@ -121,6 +131,13 @@ Co-simulation ports wider than 32 bits
    bits followed the array bits. The Verilator glue of ngspice builds each bit mask as an
    ``int`` shift, which wraps at 32. The bench wrapper splits each vector into ports of at
    most 32 bits, high part first, so the node order seen from the deck is unchanged.
+
+Library path of the co-simulation
+   ``d_cosim`` takes its ``simulation`` path literally, and a library it cannot load leaves the
+   controller outputs at zero while ngspice still exits with status 0. The first parallel
+   ``adc_dc`` pieces, which named the library through ``$ROOT``, ran to the end with no
+   conversion. The piece runner now writes the project's includes into each deck with the
+   path resolved, and fails a piece whose log reports an error or a library that did not load.
 
 Registers that reset on an edge only
    In the first testbench run ``busy`` was unknown and no conversion ran, because reset was
