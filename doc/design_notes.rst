@@ -113,6 +113,9 @@ Delay set by the ladder's own capacitance
    total capacitance, and the long ramp starts when the short one ends, so it charges fully
    only in calibration cycles.
 
+Controller
+----------
+
 Calibration flip below ground
    The first flip swapped its banks in one step. The NMOS pull-downs of the falling banks lead
    the PMOS pull-ups of the rising ones, so both top plates fell to -0.18 V at ss, -40 C and
@@ -122,9 +125,6 @@ Calibration flip below ground
    ss_cold (schematic) the lowest plate is now -2.3 mV at -40 C and +28.9 mV at 125 C, which is
    the flip's own end level a few LSB from the plates' level near ground. The extra cycle took
    the decision margin from 77.7 to 67.6 ns.
-
-Controller
-----------
 
 Co-simulation ports wider than 32 bits
    Through ``d_cosim``, output bits 33 and up copied bits 1 and up, so the sub-DAC and code
