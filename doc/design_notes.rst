@@ -113,6 +113,15 @@ Delay set by the ladder's own capacitance
    total capacitance, and the long ramp starts when the short one ends, so it charges fully
    only in calibration cycles.
 
+Schematics
+----------
+
+Valid gate inputs swapped in the redrawn comparator
+   When the comparator was redrawn with wires, ``outn`` first reached input A of the ``valid``
+   OR2 and ``outp`` input B. The gate is symmetric, but the netlist no longer matched the
+   earlier one pin for pin. The comparison of the two netlists showed it, and the OR2 is now
+   drawn mirrored so that ``outp`` stays on A.
+
 Controller
 ----------
 
