@@ -206,7 +206,8 @@ T {clears dn while clk is low} 560 -150 0 0 0.2 0.2 {}
 T {precharge: valid falls within 0.3 ns} 860 -690 0 0 0.2 0.2 {}
 T {latch pull-up} 1230 -690 0 0 0.2 0.2 {}
 T {latch pull-down} 1460 -430 0 0 0.2 0.2 {}
-T {long: its mismatch dominated the offset} 1400 -140 0 0 0.2 0.2 {}
+T {long: its mismatch dominated the offset} 820 -140 0 0 0.2 0.2 {}
+T {matches Mip} 1400 -140 0 0 0.2 0.2 {}
 T {equal loads keep the latch symmetric} 1740 -410 0 0 0.2 0.2 {}
 T {either output resolved} 2000 -470 0 0 0.2 0.2 {}
 T {pair source strap} 20 -500 0 0 0.2 0.2 {}
