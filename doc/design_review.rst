@@ -3,8 +3,9 @@ Design review
 
 The plan was reviewed before design work by working concrete
 cases through it by hand and with small arithmetic models. A second reading of the plan and the
-requirements added the cases R1 to R4. Every case below was accepted; the fix column says
-what changed and the last column names the test or run that covers it.
+requirements added the cases R1 to R4, and a reading of the first converter, with its runs
+repeated, added RV1 to RV6. Every case below was accepted; the fix column says what changed
+and the last column names the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -108,3 +109,44 @@ what changed and the last column names the test or run that covers it.
      - serious
      - The weight is too large when d11 differs from dk, and too small when they are equal.
      - controller testbench ``case_sign`` (the worked example and its mirror)
+   * - RV1
+     - The sign-off run lasted as long as ``adc_dc`` at ss_cold, which ran its 18 conversions
+       in one ngspice run and finished last and alone, so a slower machine or the extracted
+       array would reach its time-out.
+     - serious
+     - ``adc_dc`` runs its inputs as six parallel pieces of three conversions, each with its
+       own reset and dropped first conversion, and takes its figures over all of them.
+     - CI time and the longest bench, recorded in the README
+   * - RV2
+     - During the C256 flip both top plates fell to -0.18 V at ss, -40 C, because the falling
+       banks' pull-downs led the rising banks' pull-ups.
+     - moderate
+     - The controller raises the flipped banks at d11 and lowers the others one bit cycle
+       later.
+     - ``adc_timing`` prints the lowest plate during flips (row ``flip_plate_low``);
+       controller testbench ``flip_order``
+   * - RV3
+     - The comparator's offset was measured at the last common mode only, so the shift that
+       the redundancy must absorb as the common mode falls was not known.
+     - moderate
+     - The offset is measured at both common modes in each mismatch sample.
+     - ``comparator_offset`` (row ``offset_shift``, the first decision's time printed)
+   * - RV4
+     - The self-biased boost loop of the sampling switch had a stuck state during design, and
+       no row showed its start-up.
+     - moderate
+     - A start-up bench ramps the supply from zero.
+     - ``bootstrap_startup`` (row ``switch_startup``) at every corner
+   * - RV5
+     - The model's SNDR and SFDR would see an ideal sampling network.
+     - moderate
+     - The model takes the held-value distortion of the switch with its array load at the
+       test tone from a short transient at the same corner.
+     - ``model_dynamic``; not built yet (the model is pending)
+   * - RV6
+     - The hand-made schematics had no wires, so their topology could not be read.
+     - moderate
+     - ``comparator``, ``bootstrap_switch``, ``delay_cell`` and ``bit_clock`` are drawn with
+       wires, signal left to right, with netlists equal to the earlier ones apart from names.
+     - netgen comparison of the old and new netlists and the four block benches at tt, run
+       once when the schematics were redrawn
