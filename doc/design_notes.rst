@@ -2,7 +2,9 @@ Design notes
 ============
 
 Failures met while designing, with their cause and the fix. Figures name the bench and corner
-that gave them; all are from schematic simulation.
+that gave them. Those under "Drawn capacitor array" come from the extracted layout
+(``cdac_weights`` at tt, nominal, run with ``signoff sim signoff/cdac.toml``); all others are
+from schematic simulation.
 
 Capacitor array
 ---------------
@@ -37,6 +39,50 @@ Simulation tolerances
    its inputs, and the looser tolerance let the time-step error of the regeneration exceed it.
    With ``reltol=1e-4`` and ``xtrtol=7`` every decision of the failing conversions was right
    again, and the piece took 82 s.
+
+Drawn capacitor array
+---------------------
+
+Smallest MIM below the area rule
+   The 0.5 and 0.25 Cu sub-DAC units were 1.14 um squares, the kit's minimum width, and the
+   kit's DRC flagged all 18 per side against MIM.f (at least 1.30 um2 a device, 1.2996 um2
+   drawn). They are now 1.145 um squares (1.311 um2) in the schematic and the layout.
+
+Top-plate links over a grounded shield
+   With the top-plate links over the gaps between plates, the bank tracks and stubs below saw
+   the top plate, and the sub-DAC bits read up to twice their value (0.25 Cu at 1.05 LSB). A
+   grounded Metal5 fill between the plates cured that but gave 447 fF from the top plate to
+   ground, a Cp of 104 Cu. The plates now grow to 0.21 um of their neighbours, and every unit
+   carries TopMetal1 halfway to each neighbour over its own plate, so each unit sees the same
+   extra capacitance (about 1.2 fF) and nothing below sees the top plate. Cp is now 14.6 Cu of
+   the effective unit and the main banks sit within 0.6 LSB of their binary values.
+
+Top-plate wire beside bottom-plate wires
+   The top plate first reached the tie switches through a jog lane next to the ``bs11`` jog
+   lane, and C256's 2 Cu bit read 18 LSB. Later a bottom-plate trunk ran 1.6 um from the
+   top-plate trunk over 65 um, and C256's 1 Cu bit read 3.3 LSB, which made its sub-DAC
+   non-monotonic. The top-plate trunk now drops straight to its own lane, no bottom-plate trunk
+   runs within 3.5 um of it, and that lane keeps 1 um from the ground lane.
+
+Middle nodes of the 0.25 Cu pairs
+   Each middle node adds its own wiring to the pair, in parallel with Cb or to ground. With the
+   ``mid1`` trunk 0.9 um from the ``bs4`` trunk (20 fF between them), C128's step read 0.89
+   LSB. Middle-node trunks now keep 3 um from every trunk, their tracks keep an empty slot to
+   the next, their jog lanes keep 1.3 um, and their sub-DAC slices sit at the left of the driver
+   row to shorten the jogs. The 0.25 Cu bits now read 0.38, 0.51 and 0.44 LSB for C64, C128
+   and C256. The ``calibration_step`` row, the slope over eight codes of C64, reads 0.529 LSB
+   (``cdac_step`` at tt on the extracted array).
+
+Half-unit bits
+   The 0.5 Cu units first carried the same TopMetal1 as a full unit and read 0.62 Cu. They now
+   reach only to their right-hand neighbour, which brought them to between 1.26 and 1.40 LSB
+   against 1.0. The remaining excess is their share of the wiring.
+
+Operating point of the weight bench
+   With a 0.25 Cu bit's bottom plate on ``vref``, the middle node sat behind an off reset
+   switch with no DC path. Gmin and source stepping failed and the transient operating point
+   took about a minute a run, eight minutes a sample. A 1 Tohm shunt on every node
+   (``rshunt``) brought a sample to 11 s.
 
 Comparator
 ----------

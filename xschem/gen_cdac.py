@@ -8,7 +8,7 @@ schematic is generated. Edit this script, not cdac.sch, and run `make xschem/cda
 import sys
 
 CU_SIDE = "1.62e-6"          # 4.2 fF unit
-CMIN_SIDE = "1.14e-6"        # smallest cap_cmim, 2.13 fF
+CMIN_SIDE = "1.145e-6"       # smallest square cap_cmim above the 1.30 um2 of MIM.f, 2.15 fF
 
 # bank index, units, name; index is the controller's dac bit
 BANKS = [
@@ -57,13 +57,6 @@ def cap(x, y, name, plus, minus, side, count=1):
                  f"w={side} l={side} m=1 spiceprefix=X}}")
     label(x, y - 30, plus)
     label(x, y + 30, minus)
-
-
-def wire_load(x, y, name, net, farad):
-    lines.append(f"C {{sg13g2_pr/cap_cpara.sym}} {x} {y} 0 0 {{name={name} model=cparasitic "
-                 f"C={farad} spiceprefix=X}}")
-    label(x, y - 30, net)
-    label(x, y + 30, "vss")
 
 
 def mos(kind, x, y, name, drain, gate, source, bulk, width, fingers=1):
@@ -144,9 +137,7 @@ def main(path):
         x0 = side_index * 3000
         top = f"top_{side}"
         text(x0, 300, f"{side} side", 0.5)
-        wire_load(x0 - 100, 400, f"Cw_top_{side}", top, "35f")
-        wire_load(x0 - 100, 520, f"Cw_boot_{side}", f"boot_{side}", "10f")
-        text(x0 - 160, 600, "top plate routing over the array; boot net to the tie switches", 0.2)
+        text(x0 - 160, 600, "no wire loads: simulated from the extracted layout (layout/cdac.py)", 0.2)
 
         # main banks
         y = 700
@@ -154,7 +145,6 @@ def main(path):
             bottom = f"b{name}_{side}"
             tag = f"{name}_{side}"
             cap(x0, y, f"C{tag}", top, bottom, CU_SIDE, units)
-            wire_load(x0 + 100, y, f"Cw{tag}", bottom, f"{2 + 0.1 * units:g}f")
             driver(x0 + 300, y, tag, bottom, f"dac_{side}[{index}]", index in ZERO_BANKS,
                    side, DRIVERS[index])
             y += 300
@@ -177,7 +167,6 @@ def main(path):
                     cap(x0, y, f"C{tag}", top, bottom, CU_SIDE)
                 else:
                     cap(x0, y, f"C{tag}", top, bottom, CU_SIDE, 2)
-                wire_load(x0 + 100, y + 200, f"Cw{tag}", bottom, "1f")
                 driver(x0 + 300, y, tag, bottom, f"sub_{side}[{index}]", True, side,
                        (0.15, 0.3, 1, 1, f"sub-dac {size} cu: minimum devices"))
                 y += 300

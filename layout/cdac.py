@@ -1,0 +1,658 @@
+import math
+import os
+import sys
+
+kit = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
+sys.path[:0] = [f"{kit}/libs.tech/klayout/python",
+                f"{kit}/libs.tech/klayout/python/pycell4klayout-api/source/python"]
+
+import pya  # noqa: E402
+import sg13g2_pycell_lib  # noqa: E402,F401
+
+OUTPUT = sys.argv[1] if len(sys.argv) > 1 else "build/gds/cdac.gds"
+STDCELLS = f"{kit}/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds"
+
+ACTIV, GATPOLY, CONT, PSD, NWELL = (1, 0), (5, 0), (6, 0), (14, 0), (31, 0)
+METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0)}
+VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0)}
+TOPVIA1, TOPMETAL1 = (125, 0), (126, 0)
+LABEL = {1: (8, 25), 2: (10, 25), 3: (30, 25), 4: (50, 25), 5: (67, 25), 6: (126, 25)}
+
+# array grid: 21 x 26 units inside a ring of dummies
+COLUMNS, ROWS = 21, 26
+PITCH_X = 5.0          # room for a mid-node island and 1.64 um top-metal spacing
+TRACK_PITCH = 0.5
+LANE_PITCH = 0.5
+DEVICE_PITCH = 1.7
+STRAP = 1.64           # TM1.a
+
+ly = pya.Layout()
+ly.dbu = 0.001
+top = ly.create_cell("cdac")
+layers = {}
+
+
+def layer(spec):
+    if spec not in layers:
+        layers[spec] = ly.layer(*spec)
+    return layers[spec]
+
+
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
+def box(spec, x0, y0, x1, y1):
+    x0, x1 = sorted((x0, x1))
+    y0, y1 = sorted((y0, y1))
+    top.shapes(layer(spec)).insert(pya.DBox(snap(x0), snap(y0), snap(x1), snap(y1)))
+
+
+def label(level, x, y, text):
+    top.shapes(layer(LABEL[level])).insert(pya.DText(text, snap(x), snap(y)))
+
+
+def via(level, x, y, pad=0.29, lower=True):
+    """Via between metal level and level + 1, with pads on both."""
+    half = 0.095
+    box(VIA[level], x - half, y - half, x + half, y + half)
+    for metal in (level, level + 1):
+        if metal > level or lower:
+            box(METAL[metal], x - pad / 2, y - pad / 2, x + pad / 2, y + pad / 2)
+
+
+def stack(x, y, low, high, pad=0.4):
+    """Via stack onto a standard-cell pin, whose own Metal1 encloses the via."""
+    for level in range(low, high):
+        via(level, x, y, pad, lower=level > low)
+
+
+def wire_v(level, x, y0, y1, width=0.29):
+    box(METAL[level], x - width / 2, min(y0, y1) - 0.145, x + width / 2, max(y0, y1) + 0.145)
+
+
+def wire_h(level, y, x0, x1, width=0.29):
+    box(METAL[level], min(x0, x1) - 0.145, y - width / 2, max(x0, x1) + 0.145, y + width / 2)
+
+
+# vertical metal4 runs, kept apart by this register
+metal4_runs = []
+
+
+def metal4_free(x, y0, y1):
+    low, high = min(y0, y1), max(y0, y1)
+    return all(abs(x - other) >= 0.55 or high < other_low - 0.5 or low > other_high + 0.5
+               for other, other_low, other_high in metal4_runs)
+
+
+def metal4_run(x, y0, y1):
+    assert metal4_free(x, y0, y1), f"metal4 clash at x={x} {y0} {y1} {metal4_runs}"
+    metal4_runs.append((x, min(y0, y1), max(y0, y1)))
+    wire_v(4, x, y0, y1)
+
+
+def free_x(candidates, y0, y1):
+    for x in candidates:
+        if metal4_free(x, y0, y1):
+            return x
+    raise RuntimeError("no free metal4 track")
+
+
+# kit cells
+pcells = {}
+
+
+def pcell(kind, **params):
+    key = (kind, tuple(sorted(params.items())))
+    if key not in pcells:
+        pcells[key] = ly.create_cell(kind, "SG13_dev", params)
+    return pcells[key]
+
+
+def place(cell, x, y):
+    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(snap(x), snap(y))))
+
+
+def shapes_of(cell, spec):
+    boxes = []
+    iterator = cell.begin_shapes_rec(layer(spec))
+    while not iterator.at_end():
+        shape = iterator.shape()
+        if not shape.is_text():
+            boxes.append(shape.dbox.transformed(iterator.dtrans()))
+        iterator.next()
+    return boxes
+
+
+stdcell_layout = pya.Layout()
+stdcell_layout.read(STDCELLS)
+stdcells = {}
+
+
+def stdcell(name):
+    if name not in stdcells:
+        source = stdcell_layout.cell(f"sg13g2_{name}")
+        target = ly.create_cell(source.name)
+        target.copy_tree(source)
+        stdcells[name] = target
+    return stdcells[name]
+
+
+# pin centres of the standard cells used, from the kit's layout
+PINS = {
+    "buf_1": {"A": (0.48, 2.095), "X": (1.45, 2.5), "width": 1.92},
+    "buf_2": {"A": (1.95, 1.68), "X": (0.95, 1.685), "width": 2.4},
+    "buf_4": {"A": (2.925, 1.68), "X": (0.66, 1.68), "width": 3.84},
+    "dlygate4sd3_1": {"A": (0.6, 1.745), "X": (3.84, 2.39), "width": 4.32},
+    "or2_1": {"A": (0.96, 1.695), "B": (0.96, 2.39), "X": (1.975, 2.9), "width": 2.4},
+}
+
+
+# ---------------------------------------------------------------- circuit
+BANKS = [(9, 256, "c256"), (8, 128, "c128"), (7, 64, "c64"), (6, 32, "c32"), (5, 16, "c16"),
+         (4, 16, "c16r"), (3, 8, "c8"), (2, 4, "c4"), (1, 2, "c2"), (0, 1, "c1")]
+ZERO_BANKS = {4, 3, 2, 1, 0}
+# pull-down and pull-up width, fingers, buffer (as in the schematic)
+DRIVERS = {9: (2.0, 8.0, 2, 4, "buf_2"), 8: (1.0, 4.0, 1, 2, "buf_2"), 7: (0.5, 2.0, 1, 1, "buf_1"),
+           6: (0.3, 1.0, 1, 1, None), 5: (0.15, 0.5, 1, 1, None), 4: (0.15, 0.5, 1, 1, None),
+           3: (0.15, 0.3, 1, 1, None), 2: (0.15, 0.3, 1, 1, None), 1: (0.15, 0.3, 1, 1, None),
+           0: (0.15, 0.3, 1, 1, None)}
+
+
+def slices(side):
+    """One driver slice a bottom-plate net, in order across the driver row."""
+    # sub-dac slices first: their short trunks keep the middle nodes' wiring short
+    result = []
+    for index in range(12):
+        result.append({"net": f"bs{index}", "control": f"sub_{side}[{index}]", "wn": 0.15, "wp": 0.3,
+                       "ngn": 1, "ngp": 1, "buffer": None, "zero": True,
+                       "reset": f"mid{index // 4}" if index % 4 == 0 else None})
+    for index, units, name in BANKS:
+        wn, wp, ngn, ngp, buffer = DRIVERS[index]
+        result.append({"net": f"b{name}", "control": f"dac_{side}[{index}]", "wn": wn, "wp": wp,
+                       "ngn": ngn, "ngp": ngp, "buffer": buffer, "zero": index in ZERO_BANKS,
+                       "reset": None})
+    return result
+
+
+# ---------------------------------------------------------------- array placement
+CENTRE_BLOCK = {
+    # column, row: unit; the 0.25 Cu pairs sit as Cb (left) and Ca (right) in three rows
+    (8, 14): "s3", (9, 14): "cb0", (10, 14): "ca0", (11, 14): "s7", (12, 14): "s1",
+    (8, 13): "s11", (9, 13): "s2", (10, 13): "c1", (11, 13): "cb4", (12, 13): "ca4",
+    (8, 12): "cb8", (9, 12): "ca8", (10, 12): "s10", (11, 12): "s6", (12, 12): "s11",
+    (8, 11): "s5", (9, 11): "s7", (10, 11): "s9", (11, 11): "tap", (12, 11): "s3",
+}
+SMALL = {"s1", "s5", "s9"}
+
+
+def assign_units(pitch_y):
+    """Bank of every grid position: centre block by hand, the rest in point-symmetric pairs."""
+    grid = {}
+    for position, unit in CENTRE_BLOCK.items():
+        grid[position] = unit
+    centre_x, centre_y = (COLUMNS - 1) / 2, (ROWS - 1) / 2
+    pairs = []
+    for column in range(COLUMNS):
+        for row in range(ROWS):
+            mirror = (COLUMNS - 1 - column, ROWS - 1 - row)
+            if (column, row) in grid or (column, row) > mirror:
+                continue
+            dx, dy = (column - centre_x) * PITCH_X, (row - centre_y) * pitch_y
+            pairs.append((round(math.hypot(dx, dy), 6), math.atan2(dy, dx), (column, row), mirror))
+    pairs.sort()
+    wanted = {name: units // 2 for index, units, name in BANKS if units > 1}
+    total = sum(wanted.values())
+    assert total == len(pairs), (total, len(pairs))
+    given = {name: 0 for name in wanted}
+    for number, (_, _, position, mirror) in enumerate(pairs):
+        # spread every bank over the whole radius range
+        name = max((name for name in wanted if given[name] < wanted[name]),
+                   key=lambda name: ((number + 1) * wanted[name] / total - given[name], wanted[name]))
+        given[name] += 1
+        grid[position] = name
+        grid[mirror] = name
+    return grid
+
+
+def plate_net(unit):
+    """Net of a unit's Metal5 bottom plate."""
+    if unit.startswith("ca"):
+        return f"mid{int(unit[2:]) // 4}"
+    if unit.startswith("cb"):
+        return f"bs{unit[2:]}"
+    return f"b{unit}"
+
+
+def is_small(unit):
+    return unit in SMALL or unit.startswith(("ca", "cb"))
+
+
+grid = assign_units(5.0)
+rows_nets = []
+for row in range(ROWS):
+    nets = sorted({plate_net(grid[(column, row)]) for column in range(COLUMNS)
+                   if grid[(column, row)] != "tap"})
+    # a middle-node track goes to the edge of the row's tracks, one empty slot from the next
+    for name in [name for name in nets if name.startswith("mid")]:
+        nets.remove(name)
+        nets[:0] = [name, None]
+    rows_nets.append(nets)
+PITCH_Y = max(5.0, snap(max(len(nets) for nets in rows_nets) * TRACK_PITCH + 0.6))
+unit_cell = pcell("cmim", w="1.62u", l="1.62u")
+small_cell = pcell("cmim", w="1.145u", l="1.145u")
+
+
+def net_order(side):
+    names = []
+    for entry in slices(side):
+        names.append(entry["net"])
+        if entry["reset"]:
+            names.append(entry["reset"])
+    return names + ["top"]
+
+
+def draw_array(origin_x, origin_y, side):
+    """Unit array of one side; returns the metal4 trunk x of every net and the array's bottom."""
+    def centre(column, row):
+        return origin_x + column * PITCH_X, origin_y + row * PITCH_Y
+
+    # trunk places: under the right rim of a plate, or between two columns
+    places = sorted([centre(column, 0)[0] + 1.11 for column in range(COLUMNS)] +
+                    [centre(column, 0)[0] + 2.0 for column in range(COLUMNS - 1)])
+    tap_x, tap_y = centre(*[position for position, unit in CENTRE_BLOCK.items() if unit == "tap"][0])
+    # no bottom-plate trunk runs beside the top-plate trunk
+    places = [spot for spot in places if abs(spot - (tap_x - 0.45)) > 3.5]
+    names = [name for name in net_order(side) if name != "top"]
+    trunks = {}
+    for number, name in enumerate(names):
+        target = places[round(number * (len(places) - 1) / (len(names) - 1))]
+        for spot in sorted(set(places) - set(trunks.values()), key=lambda spot: abs(spot - target)):
+            # a middle node's trunk keeps 3 um from every other trunk
+            near = [other for other, taken in trunks.items() if abs(taken - spot) < 3.0]
+            if not any(other.startswith("mid") for other in near) and not (name.startswith("mid") and near):
+                trunks[name] = spot
+                break
+    trunks["top"] = tap_x - 0.45
+    trunk_top = {name: -1e9 for name in trunks}
+
+    strapped = set()
+    for (column, row), unit in grid.items():
+        x, y = centre(column, row)
+        if unit == "tap":
+            # top-plate tap: TopMetal1 down to a Metal5 island and on to the top trunk
+            box(METAL[5], x - 0.6, y - 0.6, x + 0.6, y + 0.6)
+            box(TOPVIA1, x - 0.21, y - 0.21, x + 0.21, y + 0.21)
+            via(4, x - 0.45, y)
+            trunk_top["top"] = max(trunk_top["top"], y)
+            strapped.add((column, row))
+            continue
+        small = is_small(unit)
+        half = 0.5725 if small else 0.81
+        place(small_cell if small else unit_cell, x - half, y - half)
+        plate = half + 0.6
+        # plates grow to 0.21 um of their neighbours, so the top-plate links lie over bottom plates
+        grow_x, grow_y = PITCH_X / 2 - 0.105, PITCH_Y / 2 - 0.105
+        box(METAL[5], x - grow_x, y - grow_y, x + (half + 0.6 if unit.startswith("cb") else grow_x),
+            y + grow_y)
+        if unit.startswith("cb"):
+            # the 0.25 Cu pair: Cb's top plate is the middle node, taken down onto Ca's plate
+            box(TOPMETAL1, x - 0.82, y - 0.82, x + 2.34, y + 0.82)
+            box(TOPVIA1, x + 1.50, y - 0.21, x + 1.92, y + 0.21)
+            box(METAL[5], x + 1.40, y - 0.5, x + PITCH_X - 1.17, y + 0.5)
+        else:
+            strapped.add((column, row))
+        # bottom plate down to its row track
+        net = plate_net(unit)
+        nets = rows_nets[row]
+        track_y = y + (nets.index(net) - (len(nets) - 1) / 2) * TRACK_PITCH
+        stub_x = x - plate + 0.3
+        box(METAL[5], x - plate, y - plate, x + plate, y + plate)
+        via(4, stub_x, y)
+        box(METAL[4], stub_x - 0.145, y - 0.3, stub_x + 0.145, y + 0.3)
+        wire_v(4, stub_x, y, track_y)
+        via(3, stub_x, track_y)
+
+    # row tracks to the trunks
+    for row, nets in enumerate(rows_nets):
+        y = origin_y + row * PITCH_Y
+        for net in filter(None, nets):
+            track_y = y + (nets.index(net) - (len(nets) - 1) / 2) * TRACK_PITCH
+            xs = [centre(column, row)[0] - (0.8725 if is_small(grid[(column, row)]) else 1.11)
+                  for column in range(COLUMNS)
+                  if grid[(column, row)] != "tap" and plate_net(grid[(column, row)]) == net]
+            xs.append(trunks[net])
+            wire_h(3, track_y, min(xs), max(xs))
+            via(3, trunks[net], track_y)
+            trunk_top[net] = max(trunk_top[net], track_y)
+
+    # top plates: every unit reaches halfway to each neighbour, so each sees the same TopMetal1
+    # over its own plate. The 1.145 um units reach to the right only: four half-links would add
+    # a quarter of Cu to a half-Cu unit.
+    for column, row in strapped:
+        x, y = centre(column, row)
+        box(TOPMETAL1, x - STRAP / 2, y - STRAP / 2, x + STRAP / 2, y + STRAP / 2)
+        box(TOPMETAL1, x, y - STRAP / 2, x + PITCH_X / 2, y + STRAP / 2)
+        if is_small(grid[(column, row)]):
+            continue
+        box(TOPMETAL1, x - STRAP / 2, y, x + STRAP / 2, y + PITCH_Y / 2)
+        box(TOPMETAL1, x - STRAP / 2, y - PITCH_Y / 2, x + STRAP / 2, y)
+        box(TOPMETAL1, x - PITCH_X / 2, y - STRAP / 2, x, y + STRAP / 2)
+    label(6, *centre(0, 0), f"top_{side}")
+
+    # dummy ring: plates merged on Metal5, tops shorted to them through TopVia1
+    left, right = centre(-1, -1)[0], centre(COLUMNS, -1)[0]
+    bottom, upper = centre(-1, -1)[1], centre(-1, ROWS)[1]
+    for column in range(-1, COLUMNS + 1):
+        for row in (-1, ROWS):
+            place(unit_cell, centre(column, row)[0] - 0.81, centre(column, row)[1] - 0.81)
+    for row in range(ROWS):
+        for column in (-1, COLUMNS):
+            place(unit_cell, centre(column, row)[0] - 0.81, centre(column, row)[1] - 0.81)
+    for y in (bottom, upper):
+        box(METAL[5], left - 1.41, y - 1.41, right + 1.41, y + 1.41)
+        box(TOPMETAL1, left - STRAP / 2, y - STRAP / 2, right + STRAP / 2, y + STRAP / 2)
+        for column in range(-1, COLUMNS):
+            x = centre(column, 0)[0] + PITCH_X / 2
+            box(TOPVIA1, x - 0.21, y - 0.21, x + 0.21, y + 0.21)
+    for x in (left, right):
+        box(METAL[5], x - 1.41, bottom - 1.41, x + 1.41, upper + 1.41)
+        box(TOPMETAL1, x - STRAP / 2, bottom - STRAP / 2, x + STRAP / 2, upper + STRAP / 2)
+        for row in range(-1, ROWS):
+            y = centre(0, row)[1] + PITCH_Y / 2
+            box(TOPVIA1, x - 0.21, y - 0.21, x + 0.21, y + 0.21)
+    ring_tap = (left + PITCH_X / 2, bottom - 0.8)
+    via(4, *ring_tap)
+    return trunks, trunk_top, ring_tap, bottom - 1.41, right + 1.41
+
+
+# ---------------------------------------------------------------- driver row
+def mos(kind, width, x, y, gate_up):
+    """One finger at x; returns the x of its gate, left and right columns and their via y."""
+    cell = pcell(kind, w=f"{width:g}u", l="0.13u", ng="1")
+    active = shapes_of(cell, ACTIV)
+    metal1 = sorted(shapes_of(cell, METAL[1]), key=lambda b: b.left)
+    poly = shapes_of(cell, GATPOLY)[0]
+    low = min(b.bottom for b in active + metal1)
+    high = max(b.top for b in active + metal1)
+    # align the device's gate-side edge with y
+    offset_y = y - high if gate_up else y - low
+    place(cell, x, offset_y)
+    low += offset_y
+    high += offset_y
+    finger_left, finger_right = x + poly.left, x + poly.right
+    if gate_up:
+        bar = (high + 0.25, high + 0.55)
+        box(GATPOLY, finger_left, high - 0.01, finger_right, bar[1])
+    else:
+        bar = (low - 0.55, low - 0.25)
+        box(GATPOLY, finger_left, bar[0], finger_right, low + 0.01)
+    box(GATPOLY, x - 0.50, bar[0], finger_right, bar[1])
+    gate_x, gate_y = x - 0.35, (bar[0] + bar[1]) / 2
+    box(CONT, gate_x - 0.08, gate_y - 0.08, gate_x + 0.08, gate_y + 0.08)
+    box(METAL[1], gate_x - 0.16, bar[0] - 0.02, gate_x + 0.16, bar[1] + 0.02)
+    via(1, gate_x, gate_y)
+    middle = (low + high) / 2
+    left_x = x + (metal1[0].left + metal1[0].right) / 2
+    right_x = x + (metal1[-1].left + metal1[-1].right) / 2
+    for column_x in (left_x, right_x):
+        via(1, column_x, middle)
+        box(METAL[1], column_x - 0.145, middle - 0.17, column_x + 0.145, middle + 0.17)
+    return {"gate": (gate_x, gate_y), "left": (left_x, middle), "right": (right_x, middle)}
+
+
+def tap(x, y, well):
+    box(ACTIV, x, y, x + 0.5, y + 0.5)
+    box(CONT, x + 0.17, y + 0.17, x + 0.33, y + 0.33)
+    box(METAL[1], x + 0.07, y + 0.07, x + 0.43, y + 0.43)
+    if not well:
+        box(PSD, x - 0.1, y - 0.1, x + 0.6, y + 0.6)
+    via(1, x + 0.25, y + 0.25)
+    return (x + 0.25, y + 0.25)
+
+
+def draw_drivers(origin_x, base_y, side, trunks, trunk_top, ring_tap, jog_top, lanes):
+    """Driver slices below one side's array; lanes holds the y of every lane."""
+    nmos_top = lanes["nmos_top"]
+    x = origin_x
+    spans = {}
+    connections = []   # (net, x, y of terminal)
+    private = {}       # slice net -> [(lane key, x)]
+
+    def attach(lane_key, point, owner):
+        private.setdefault(owner, []).append((lane_key, point[0]))
+        wire_v(2, point[0], point[1], lanes[lane_key])
+        via(2, point[0], lanes[lane_key])
+
+    buffers = []
+    for entry in slices(side):
+        owner = entry["net"]
+        start = x
+        # pmos side
+        point = tap(x + 0.2, base_y, True)
+        attach("vref", point, "global")
+        x += DEVICE_PITCH
+        source_lane = "vref"
+        if entry["zero"]:
+            device = mos("pmos", entry["wp"], x, base_y, False)
+            attach("track_hold", device["gate"], "global")
+            attach("vref", device["left"], "global")
+            attach("pu", device["right"], owner)
+            source_lane = "pu"
+            x += DEVICE_PITCH
+        for _ in range(entry["ngp"]):
+            device = mos("pmos", entry["wp"] / entry["ngp"], x, base_y, False)
+            attach("control", device["gate"], owner)
+            attach(source_lane, device["left"], "global" if source_lane == "vref" else owner)
+            attach("bottom", device["right"], owner)
+            x += DEVICE_PITCH
+        # nmos side
+        point = tap(x + 0.2, nmos_top - 0.5, False)
+        attach("vss", point, "global")
+        x += DEVICE_PITCH
+        for _ in range(entry["ngn"]):
+            device = mos("nmos", entry["wn"] / entry["ngn"], x, nmos_top, True)
+            attach("control", device["gate"], owner)
+            attach("bottom", device["right"], owner)
+            attach("vss", device["left"], "global")
+            x += DEVICE_PITCH
+        if entry["zero"]:
+            device = mos("nmos", 0.5, x, nmos_top, True)
+            attach("boot", device["gate"], "side")
+            attach("bottom", device["right"], owner)
+            attach("top", device["left"], "side")
+            x += DEVICE_PITCH
+        if entry["reset"]:
+            device = mos("nmos", 0.3, x, nmos_top, True)
+            attach("boot", device["gate"], "side")
+            attach("bottom", device["right"], owner)
+            attach("mid", device["left"], owner)
+            x += DEVICE_PITCH
+        end = x - 0.6
+        spans[owner] = (start, end)
+        candidates = [start + 0.45 + 0.55 * step for step in range(int((end - start) / 0.55))]
+
+        # trunks from the array: bottom plate, and the middle node where there is one
+        jogs = [(owner, "bottom")]
+        if entry["reset"]:
+            jogs.append((entry["reset"], "mid"))
+        for net, lane_key in jogs:
+            # a middle node drops at the far end of its slice, away from the bottom-plate drop
+            connections.append((net, lane_key, candidates[::-1] if lane_key == "mid" else candidates,
+                                owner))
+
+        if entry["buffer"]:
+            buffers.append((entry, start, candidates))
+        else:
+            lane = lanes["control"]
+            label(3, start + 0.3, lane, entry["control"])
+            private[owner].append(("control", start + 0.3))
+        x += 0.8
+
+    side_end = x + 3.0
+
+    # bank buffers in the standard-cell row under their slices
+    for entry, start, candidates in buffers:
+        pins = PINS[entry["buffer"]]
+        cell_x = snap(start)
+        place(stdcell(entry["buffer"]), cell_x, lanes["cells"])
+        input_x, input_y = cell_x + pins["A"][0], lanes["cells"] + pins["A"][1]
+        via(1, input_x, input_y, 0.4, lower=False)
+        label(2, input_x, input_y, entry["control"])
+        output_x, output_y = cell_x + pins["X"][0], lanes["cells"] + pins["X"][1]
+        stack(output_x, output_y, 1, 4)
+        metal4_run(output_x, output_y, lanes["control"])
+        via(3, output_x, lanes["control"])
+        private[entry["net"]].append(("control", output_x))
+        cell_ends.append(cell_x + pins["width"])
+        cell_starts.append(cell_x)
+
+    # the top plate comes straight down to its lane, clear of every long bottom-plate wire
+    metal4_run(trunks["top"], trunk_top["top"], lanes["top"])
+    via(3, trunks["top"], lanes["top"])
+    private["side"].append(("top", trunks["top"]))
+    label(3, min(point for key, point in private["side"] if key == "boot"), lanes["boot"],
+          f"boot_{side}")
+
+    # jog lanes: trunk down, across on metal3, and down again into the slice
+    # middle-node jogs keep 1.3 um from their neighbours
+    jog_ys, jog_y = [], jog_top
+    for net, lane_key, candidates, owner in connections:
+        if net.startswith("mid"):
+            jog_y -= 2 * LANE_PITCH
+        jog_ys.append(jog_y)
+        jog_y -= 3 * LANE_PITCH if net.startswith("mid") else LANE_PITCH
+    for jog_y, (net, lane_key, candidates, owner) in zip(jog_ys, connections):
+        metal4_run(trunks[net], trunk_top[net], jog_y)
+    for jog_y, (net, lane_key, candidates, owner) in zip(jog_ys, connections):
+        drop_x = free_x(candidates, jog_y, lanes[lane_key])
+        metal4_run(drop_x, jog_y, lanes[lane_key])
+        via(3, trunks[net], jog_y)
+        via(3, drop_x, jog_y)
+        wire_h(3, jog_y, trunks[net], drop_x)
+        via(3, drop_x, lanes[lane_key])
+        if owner:
+            private[owner].append((lane_key, drop_x))
+        else:
+            side_lane_points.setdefault((side, lane_key), []).append(drop_x)
+
+    # private lanes, each within its slice
+    for owner, points in private.items():
+        by_lane = {}
+        for lane_key, point_x in points:
+            by_lane.setdefault(lane_key, []).append(point_x)
+        for lane_key, xs in by_lane.items():
+            if len(xs) > 1:
+                wire_h(3, lanes[lane_key], min(xs), max(max(xs), min(xs) + 0.3))
+
+    # ring of dummies to ground
+    metal4_run(ring_tap[0], ring_tap[1], lanes["vss"])
+    via(3, ring_tap[0], lanes["vss"])
+    side_lane_points.setdefault((side, "vss"), []).append(ring_tap[0])
+    return origin_x - 3.0, side_end
+
+
+side_lane_points = {}
+cell_ends, cell_starts = [], []
+
+
+def build():
+    jog_count = 3 * 5 + 10 + 12 + 1
+    sides = {}
+    origin_x = 0.0
+    array_right = 0.0
+    drivers = []
+    for side in ("p", "n"):
+        trunks, trunk_top, ring_tap, array_bottom, right = draw_array(origin_x, 0.0, side)
+        jog_top = array_bottom - 1.0
+        base_y = jog_top - LANE_PITCH * jog_count - 4.0
+        nmos_top = base_y - 3.4
+        cells_top = nmos_top - 3.7
+        lanes = {
+            "vref": base_y + 2.8, "pu": base_y + 3.3,
+            "track_hold": base_y - 1.2, "control": base_y - 1.7, "bottom": base_y - 2.2,
+            "boot": base_y - 2.7,
+            "nmos_top": nmos_top,
+            "top": nmos_top - 1.6, "vss": nmos_top - 2.6, "mid": nmos_top - 3.1,
+            "cells": cells_top - 3.78, "sample": cells_top - 3.78 - 0.8,
+        }
+        start, end = draw_drivers(origin_x, base_y, side, trunks, trunk_top, ring_tap, jog_top,
+                                  lanes)
+        drivers.append((side, start, end, lanes))
+        array_right = max(right, end)
+        sides[side] = (start, end)
+        origin_x = array_right + 12.0
+
+    lanes = drivers[0][3]
+    left, right = drivers[0][1], drivers[-1][2]
+
+    # pmos wells of both driver rows, tied to vref by the slice taps
+    for side, start, end, side_lanes in drivers:
+        box(NWELL, start, side_lanes["vref"] - 2.8 - 0.85, end, side_lanes["vref"] - 2.8 + 2.45)
+
+    # shared control cells at the far right of the cell row
+    x = snap(right + 1.0)
+    cells_y = lanes["cells"]
+    place(stdcell("dlygate4sd3_1"), x, cells_y)
+    delay = x
+    x += PINS["dlygate4sd3_1"]["width"]
+    place(stdcell("or2_1"), x, cells_y)
+    gate = x
+    x += PINS["or2_1"]["width"]
+    place(stdcell("buf_4"), x, cells_y)
+    driver = x
+    cell_starts.append(delay)
+    cell_ends.append(x + PINS["buf_4"]["width"])
+
+    def pin(cell_x, name, key):
+        return cell_x + PINS[name][key][0], cells_y + PINS[name][key][1]
+
+    sample_points = []
+    for cell_x, name in ((delay, "dlygate4sd3_1"), (gate, "or2_1")):
+        px, py = pin(cell_x, name, "A")
+        via(1, px, py, lower=False)
+        wire_v(2, px, py, lanes["sample"])
+        via(2, px, lanes["sample"])
+        sample_points.append(px)
+    wire_h(3, lanes["sample"], *sample_points)
+    label(3, sample_points[0], lanes["sample"], "sample")
+    # sample_late from the delay gate to the second input
+    delayed = pin(delay, "dlygate4sd3_1", "X")
+    second = pin(gate, "or2_1", "B")
+    stack(*delayed, 1, 3)
+    stack(*second, 1, 3)
+    wire_h(3, delayed[1], delayed[0], second[0])
+    # track_raw into the track-hold buffer
+    raw = pin(gate, "or2_1", "X")
+    buffer_input = pin(driver, "buf_4", "A")
+    stack(*raw, 1, 3)
+    stack(*buffer_input, 1, 3)
+    wire_h(3, raw[1], raw[0], buffer_input[0])
+    wire_v(3, buffer_input[0], raw[1], buffer_input[1])
+    output = pin(driver, "buf_4", "X")
+    stack(*output, 1, 4)
+    metal4_run(output[0], output[1], lanes["track_hold"])
+    via(3, output[0], lanes["track_hold"])
+    right = max(right, x + PINS["buf_4"]["width"] + 1.0)
+
+    # cell-row rails
+    rail_left = min(cell_starts) - 1.5
+    rail_right = max(cell_ends)
+    box(METAL[1], rail_left, cells_y - 0.22, rail_right, cells_y + 0.22)
+    box(METAL[1], rail_left, cells_y + 3.56, rail_right, cells_y + 4.0)
+    label(1, rail_left + 0.3, cells_y + 3.78, "vdd")
+    via(1, rail_left + 0.5, cells_y)
+    wire_v(2, rail_left + 0.5, cells_y, lanes["vss"])
+    via(2, rail_left + 0.5, lanes["vss"])
+
+    # global lanes across both sides
+    for key, name in (("vref", "vref"), ("track_hold", None), ("vss", "vss")):
+        wire_h(3, lanes[key], min(left, rail_left), max(right, rail_right))
+        if name:
+            label(3, left + 0.2, lanes[key], name)
+
+
+build()
+os.makedirs(os.path.dirname(OUTPUT) or ".", exist_ok=True)
+ly.write(OUTPUT)
+print(f"wrote {OUTPUT}: pitch {PITCH_X} x {PITCH_Y} um, bbox {top.dbbox()}")

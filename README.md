@@ -7,9 +7,10 @@ one LSB is 1.758 mV. The three largest capacitor weights are calibrated in the b
 redundancy code pattern triggers one extra comparison, and the weights are corrected from C64
 upward through 5-bit signed sub-DACs of half-LSB step, each raising its own done flag.
 
-This is the first cut: every analog block is transistor level on the schematic with estimated
-wire loads, and the controller is synthesisable SystemVerilog co-simulated in ngspice through
-`d_cosim` and Verilator. The capacitor array is not drawn yet.
+This is the first cut: every analog block is transistor level, and the controller is
+synthesisable SystemVerilog co-simulated in ngspice through `d_cosim` and Verilator. The
+capacitor array is drawn by a layout script and simulated from its extraction; the other blocks
+are schematics with estimated wire loads.
 
 ```
  vinp --200R--+--[bootstrap_switch]--+-- top_p --+---------------------+
@@ -56,17 +57,63 @@ The first two rows ask for the extracted array and calibration codes from the mo
 exist the array is the schematic with estimated wire loads and the codes are loaded as zero
 through the load port, so these figures are a first cut, not the rows' final conditions.
 
+The table above predates the drawn array. Every row of `signoff/quanta_sentry.toml` now
+simulates the extracted array; of these only `calibration_step` has been run again, and it gives
+0.529 LSB at tt (`signoff sim signoff/quanta_sentry.toml cdac_step --corner tt`).
+
 Rows not met yet, and parts not built yet, are listed with their reasons in `signoff/pending`,
 which CI prints.
+
+## Capacitor array layout
+
+![Drawn capacitor array](doc/cdac_layout.png)
+
+`layout/cdac.py` draws the `cdac` cell, and `make gds` writes `build/gds/cdac.gds`; the picture
+above is made from it by `layout/cdac_png.py`. Each side holds 21 by 26 positions of 5.0 by
+5.6 um inside a ring of shorted dummy units tied to `vss`. The sub-DAC units and C1 fill a
+5 by 4 block at the centre, with the `top` tap. The other positions are taken in
+point-symmetric pairs, sorted by distance from the centre and dealt out so that every bank is
+spread over the whole radius. Each unit's Metal5 bottom plate grows to 0.21 um of its
+neighbours and drops through Via4 to a Metal4 stub and a Metal3 track of its bank under the
+row. The tracks meet one Metal4 trunk a net under the array, and the trunks run down and
+across jog lanes into a row of driver slices below the array, one slice a bottom-plate net.
+The top plates are joined by TopMetal1 (1.64 um), each unit reaching halfway to each
+neighbour over its own plate, and the top-plate trunk drops straight to the tie switches'
+lane. The 0.25 Cu pairs take their middle node up through a TopMetal1 island onto Ca's
+plate. The bank buffers and the `track_hold` gates are kit cells from the kit's stdcell GDS in
+a row under the slices.
+
+Figures of the extracted array from `cdac_weights` (`signoff sim signoff/cdac.toml
+cdac_weights --corner tt --samples 30`, .ac on the array alone, 30 fixed-seed samples at tt).
+A weight in LSB is twice its capacitance in Cu, with Cu taken from the 527 units of the main
+banks, so it includes each unit's share of the top-plate wiring.
+
+| Figure | Nominal | Extracted, mean of 30 (both sides) | Sample sigma |
+|---|---|---|---|
+| C256 | 512 LSB | 511.4 | 0.09 |
+| C128 | 256 LSB | 255.8 | 0.06 to 0.10 |
+| C64 | 128 LSB | 127.9 | 0.07 |
+| C32, C16, C16r | 64, 32, 32 LSB | 64.4, 31.9, 32.1 | 0.04 to 0.05 |
+| C8, C4, C2, C1 | 16, 8, 4, 2 LSB | 16.1, 8.1, 4.1, 2.2 | 0.01 to 0.02 |
+| 0.25 Cu bit of C64, C128, C256 | 0.5 LSB | 0.38, 0.51, 0.44 | |
+| 0.5 Cu bits | 1.0 LSB | 1.26 to 1.40 | |
+| 1 Cu and 2 Cu bits | 2.0 and 4.0 LSB | 2.12 to 2.32 and 4.11 to 4.22 | |
+| Top-plate parasitic Cp, array alone | | 14.6 Cu | |
+| `cal_range_lsb` (row `calibration_range`, at most 7.5 LSB) | | 4.45 to 4.78 | |
+
+The sample sigmas agree with an independent draw for every unit (0.11 LSB expected for C256,
+against 1.8 LSB if a bank shared one draw). `signoff run signoff/cdac.toml` checks the kit's
+DRC, LVS against `build/netlist/cdac.spice` and the row on the extracted netlist.
 
 ## Set-up
 
 The project needs ngspice with `d_cosim`, xschem, Verilator, Icarus Verilog, Yosys, Python 3 with
-NumPy, the IHP SG13G2 kit under `$PDK_ROOT` and `signoff`, the sign-off command that judges every
+NumPy, a Python with KLayout's `klayout` module (`$PYTHON_EXE`, for the array's layout), the IHP
+SG13G2 kit under `$PDK_ROOT` and `signoff`, the sign-off command that judges every
 row. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that what
 failed is on the pending list.
 
-    make adc_dc     # builds the netlists and the controller library, then runs the main bench at tt
+    make adc_dc     # builds the netlists, the array's GDS and the controller library, then runs the main bench at tt
     make test       # installs the test requirements and runs the tests
 
 `make bench BENCH=adc_timing CORNER=ss_cold` runs any bench at one corner, and `make signoff` runs
@@ -112,4 +159,5 @@ the boost capacitors, and the first conversion after reset gives no `eoc`.
 | `benches/` | ngspice benches; `converter.spice` attaches the controller to the converter |
 | `tools/` | measurements that the benches' scripts use |
 | `signoff/` | the sign-off configuration, its locked limits and the pending list |
-| `doc/` | design review and design notes |
+| `layout/` | the layout script of the capacitor array and its picture script |
+| `doc/` | design review, design notes and the array's picture |
