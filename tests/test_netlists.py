@@ -46,3 +46,15 @@ def test_converter_level_holds_only_blocks_and_kit_capacitors():
     assert all(line[0] in "xX" for line in body)
     assert models <= set(CELLS) | {"cap_cmim", "cparasitic"}
     assert set(CELLS) <= models
+
+
+def test_drawn_array_carries_no_estimated_wire_loads():
+    body = elements(ROOT / "build" / "netlist" / "cdac.spice")
+    loads = [line for line in body if instance_model(line) == "cparasitic"]
+    assert not loads, f"cdac is simulated from its extraction, yet has wire loads: {loads[:2]}"
+
+
+def test_other_leaves_keep_estimated_wire_loads():
+    for cell in ["bootstrap_switch", "comparator", "delay_cell", "bit_clock"]:
+        body = elements(ROOT / "build" / "netlist" / f"{cell}.spice")
+        assert any(instance_model(line) == "cparasitic" for line in body), cell
