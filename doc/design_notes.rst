@@ -75,7 +75,7 @@ Middle nodes of the 0.25 Cu pairs
 
 Half-unit bits
    The 0.5 Cu units first carried the same TopMetal1 as a full unit and read 0.62 Cu. They now
-   reach only to their right-hand neighbour, which brought them to between 1.26 and 1.40 LSB
+   reach only to their right-hand neighbour, which brought them to between 1.30 and 1.40 LSB
    against 1.0. The remaining excess is their share of the wiring.
 
 Operating point of the weight bench

@@ -83,8 +83,8 @@ lane. The 0.25 Cu pairs take their middle node up through a TopMetal1 island ont
 plate. The bank buffers and the `track_hold` gates are kit cells from the kit's stdcell GDS in
 a row under the slices.
 
-Figures of the extracted array from `cdac_weights` (`signoff sim signoff/cdac.toml
-cdac_weights --corner tt --samples 30`, .ac on the array alone, 30 fixed-seed samples at tt).
+Figures of the extracted array from `cdac_weights` in `signoff run signoff/cdac.toml` (.ac on
+the array alone, 30 fixed-seed samples at tt).
 A weight in LSB is twice its capacitance in Cu, with Cu taken from the 527 units of the main
 banks, so it includes each unit's share of the top-plate wiring.
 
@@ -96,14 +96,17 @@ banks, so it includes each unit's share of the top-plate wiring.
 | C32, C16, C16r | 64, 32, 32 LSB | 64.4, 31.9, 32.1 | 0.04 to 0.05 |
 | C8, C4, C2, C1 | 16, 8, 4, 2 LSB | 16.1, 8.1, 4.1, 2.2 | 0.01 to 0.02 |
 | 0.25 Cu bit of C64, C128, C256 | 0.5 LSB | 0.38, 0.51, 0.44 | |
-| 0.5 Cu bits | 1.0 LSB | 1.26 to 1.40 | |
-| 1 Cu and 2 Cu bits | 2.0 and 4.0 LSB | 2.12 to 2.32 and 4.11 to 4.22 | |
+| 0.5 Cu bits | 1.0 LSB | 1.30 to 1.40 | |
+| 1 Cu and 2 Cu bits | 2.0 and 4.0 LSB | 2.13 to 2.32 and 4.13 to 4.15 | |
 | Top-plate parasitic Cp, array alone | | 14.6 Cu | |
 | `cal_range_lsb` (row `calibration_range`, at most 7.5 LSB) | | 4.45 to 4.78 | |
 
 The sample sigmas agree with an independent draw for every unit (0.11 LSB expected for C256,
-against 1.8 LSB if a bank shared one draw). `signoff run signoff/cdac.toml` checks the kit's
-DRC, LVS against `build/netlist/cdac.spice` and the row on the extracted netlist.
+against 1.8 LSB if a bank shared one draw), and so do those of the schematic (0.12 to 0.15 LSB
+for C256 over the same seeds, 0.14 expected). The 0.25 Cu bits are below their schematic value
+of 0.475 LSB because the middle node's wiring, about 20 fF, loads the series pair. The same run
+passes the kit's DRC (20 s on two cores), LVS against `build/netlist/cdac.spice` (1,294 devices,
+3 s) and the extraction (3 s), and catches the planted fault `fault_layout` by LVS.
 
 ## Set-up
 
