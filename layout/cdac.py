@@ -86,7 +86,7 @@ def metal4_free(x, y0, y1):
 
 
 def metal4_run(x, y0, y1):
-    assert metal4_free(x, y0, y1), f"metal4 clash at x={x} {y0} {y1} {metal4_runs}"
+    assert metal4_free(x, y0, y1), f"metal4 clash at x={x:.3f}, y {y0:.3f} to {y1:.3f}"
     metal4_runs.append((x, min(y0, y1), max(y0, y1)))
     wire_v(4, x, y0, y1)
 
@@ -148,7 +148,7 @@ PINS = {
 }
 
 
-# ---------------------------------------------------------------- circuit
+# circuit
 BANKS = [(9, 256, "c256"), (8, 128, "c128"), (7, 64, "c64"), (6, 32, "c32"), (5, 16, "c16"),
          (4, 16, "c16r"), (3, 8, "c8"), (2, 4, "c4"), (1, 2, "c2"), (0, 1, "c1")]
 ZERO_BANKS = {4, 3, 2, 1, 0}
@@ -175,7 +175,7 @@ def slices(side):
     return result
 
 
-# ---------------------------------------------------------------- array placement
+# array placement
 CENTRE_BLOCK = {
     # column, row: unit; the 0.25 Cu pairs sit as Cb (left) and Ca (right) in three rows
     (8, 14): "s3", (9, 14): "cb0", (10, 14): "ca0", (11, 14): "s7", (12, 14): "s1",
@@ -253,11 +253,11 @@ def net_order(side):
 
 
 def draw_array(origin_x, origin_y, side):
-    """Unit array of one side; returns the metal4 trunk x of every net and the array's bottom."""
+    """Unit array of one side; returns its trunks, their upper ends, the ring's ground tap and edges."""
     def centre(column, row):
         return origin_x + column * PITCH_X, origin_y + row * PITCH_Y
 
-    # trunk places: under the right rim of a plate, or between two columns
+    # trunk places: under the right rim of a plate, or 2 um right of its centre
     places = sorted([centre(column, 0)[0] + 1.11 for column in range(COLUMNS)] +
                     [centre(column, 0)[0] + 2.0 for column in range(COLUMNS - 1)])
     tap_x, tap_y = centre(*[position for position, unit in CENTRE_BLOCK.items() if unit == "tap"][0])
@@ -366,7 +366,7 @@ def draw_array(origin_x, origin_y, side):
     return trunks, trunk_top, ring_tap, bottom - 1.41, right + 1.41
 
 
-# ---------------------------------------------------------------- driver row
+# driver row
 def mos(kind, width, x, y, gate_up):
     """One finger at x; returns the x of its gate, left and right columns and their via y."""
     cell = pcell(kind, w=f"{width:g}u", l="0.13u", ng="1")
@@ -558,7 +558,6 @@ cell_ends, cell_starts = [], []
 
 def build():
     jog_count = 3 * 5 + 10 + 12 + 1
-    sides = {}
     origin_x = 0.0
     array_right = 0.0
     drivers = []
@@ -580,7 +579,6 @@ def build():
                                   lanes)
         drivers.append((side, start, end, lanes))
         array_right = max(right, end)
-        sides[side] = (start, end)
         origin_x = array_right + 12.0
 
     lanes = drivers[0][3]
@@ -655,4 +653,5 @@ def build():
 build()
 os.makedirs(os.path.dirname(OUTPUT) or ".", exist_ok=True)
 ly.write(OUTPUT)
-print(f"wrote {OUTPUT}: pitch {PITCH_X} x {PITCH_Y} um, bbox {top.dbbox()}")
+print(f"wrote {OUTPUT}: unit pitch {PITCH_X:g} x {PITCH_Y:g} um, {top.dbbox().width():.1f} x "
+      f"{top.dbbox().height():.1f} um")

@@ -70,7 +70,7 @@ which CI prints.
 
 `layout/cdac.py` draws the `cdac` cell, and `make gds` writes `build/gds/cdac.gds`; the picture
 above is made from it by `layout/cdac_png.py`. Each side holds 21 by 26 positions of 5.0 by
-5.6 um inside a ring of shorted dummy units tied to `vss`. The sub-DAC units and C1 fill a
+6.1 um inside a ring of shorted dummy units tied to `vss`. The sub-DAC units and C1 fill a
 5 by 4 block at the centre, with the `top` tap. The other positions are taken in
 point-symmetric pairs, sorted by distance from the centre and dealt out so that every bank is
 spread over the whole radius. Each unit's Metal5 bottom plate grows to 0.21 um of its
