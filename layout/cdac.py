@@ -161,9 +161,10 @@ DRIVERS = {9: (2.0, 8.0, 2, 4, "buf_2"), 8: (1.0, 4.0, 1, 2, "buf_2"), 7: (0.5, 
 
 def slices(side):
     """One driver slice a bottom-plate net, in order across the driver row."""
-    # sub-dac slices first: their short trunks keep the middle nodes' wiring short
+    # sub-dac slices first, those with a reset switch under the array's centre, so the middle
+    # nodes' wiring stays short
     result = []
-    for index in range(12):
+    for index in (1, 2, 3, 5, 0, 4, 8, 6, 7, 9, 10, 11):
         result.append({"net": f"bs{index}", "control": f"sub_{side}[{index}]", "wn": 0.15, "wp": 0.3,
                        "ngn": 1, "ngp": 1, "buffer": None, "zero": True,
                        "reset": f"mid{index // 4}" if index % 4 == 0 else None})
@@ -265,8 +266,10 @@ def draw_array(origin_x, origin_y, side):
     places = [spot for spot in places if abs(spot - (tap_x - 0.45)) > 3.5]
     names = [name for name in net_order(side) if name != "top"]
     trunks = {}
+    below_ca = {plate_net(unit): centre(*position)[0] + 1.11
+                for position, unit in CENTRE_BLOCK.items() if unit.startswith("ca")}
     for number, name in enumerate(names):
-        target = places[round(number * (len(places) - 1) / (len(names) - 1))]
+        target = below_ca.get(name, places[round(number * (len(places) - 1) / (len(names) - 1))])
         for spot in sorted(set(places) - set(trunks.values()), key=lambda spot: abs(spot - target)):
             # a middle node's trunk keeps 3 um from every other trunk
             near = [other for other, taken in trunks.items() if abs(taken - spot) < 3.0]

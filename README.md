@@ -59,7 +59,8 @@ through the load port, so these figures are a first cut, not the rows' final con
 
 The table above predates the drawn array. Every row of `signoff/quanta_sentry.toml` now
 simulates the extracted array; of these only `calibration_step` has been run again, and it gives
-0.529 LSB at tt (`signoff sim signoff/quanta_sentry.toml cdac_step --corner tt`).
+0.535 LSB at tt (`signoff sim signoff/quanta_sentry.toml cdac_step --corner tt`), against
+0.499 LSB on the schematic without wire loads. That bench took 61 s against 45 s.
 
 Rows not met yet, and parts not built yet, are listed with their reasons in `signoff/pending`,
 which CI prints.
@@ -90,23 +91,24 @@ banks, so it includes each unit's share of the top-plate wiring.
 
 | Figure | Nominal | Extracted, mean of 30 (both sides) | Sample sigma |
 |---|---|---|---|
-| C256 | 512 LSB | 511.4 | 0.09 |
-| C128 | 256 LSB | 255.8 | 0.06 to 0.10 |
-| C64 | 128 LSB | 127.9 | 0.07 |
-| C32, C16, C16r | 64, 32, 32 LSB | 64.4, 31.9, 32.1 | 0.04 to 0.05 |
-| C8, C4, C2, C1 | 16, 8, 4, 2 LSB | 16.1, 8.1, 4.1, 2.2 | 0.01 to 0.02 |
-| 0.25 Cu bit of C64, C128, C256 | 0.5 LSB | 0.38, 0.51, 0.44 | |
-| 0.5 Cu bits | 1.0 LSB | 1.30 to 1.40 | |
-| 1 Cu and 2 Cu bits | 2.0 and 4.0 LSB | 2.13 to 2.32 and 4.13 to 4.15 | |
-| Top-plate parasitic Cp, array alone | | 14.6 Cu | |
-| `cal_range_lsb` (row `calibration_range`, at most 7.5 LSB) | | 4.45 to 4.78 | |
+| C256 | 512 LSB | 511.2 | 0.11 to 0.12 |
+| C128 | 256 LSB | 255.7 | 0.10 |
+| C64 | 128 LSB | 128.0 | 0.06 to 0.07 |
+| C32, C16, C16r | 64, 32, 32 LSB | 64.4, 32.0, 32.1 | 0.03 to 0.04 |
+| C8, C4, C2, C1 | 16, 8, 4, 2 LSB | 16.2, 8.1, 4.2, 2.2 | 0.01 to 0.03 |
+| 0.25 Cu bit of C64, C128, C256 | 0.5 LSB | 0.49, 0.60, 0.42 | |
+| 0.5 Cu bits | 1.0 LSB | 1.20 to 1.29 | |
+| 1 Cu and 2 Cu bits | 2.0 and 4.0 LSB | 2.15 to 2.23 and 4.16 to 4.22 | |
+| Top-plate parasitic Cp, array alone | | 14.5 Cu | |
+| `cal_range_lsb` (row `calibration_range`, at most 7.5 LSB) | | 4.67 to 5.04 | |
 
 The sample sigmas agree with an independent draw for every unit (0.11 LSB expected for C256,
 against 1.8 LSB if a bank shared one draw), and so do those of the schematic (0.12 to 0.15 LSB
-for C256 over the same seeds, 0.14 expected). The 0.25 Cu bits are below their schematic value
-of 0.475 LSB because the middle node's wiring, about 20 fF, loads the series pair. The same run
-passes the kit's DRC (20 s on two cores), LVS against `build/netlist/cdac.spice` (1,294 devices,
-3 s) and the extraction (3 s), and catches the planted fault `fault_layout` by LVS.
+for C256 over the same seeds, 0.14 expected). The 0.25 Cu bits differ from their schematic
+value of 0.475 LSB because the middle node's own wiring loads the series pair. Every sub-DAC
+stays monotonic. The same run passes the kit's DRC (18 s on two cores), LVS against
+`build/netlist/cdac.spice` (1,294 devices, 3 s) and the extraction (2 s), and catches the planted
+fault `fault_layout` by LVS.
 
 ## Set-up
 
