@@ -68,14 +68,16 @@ Middle nodes of the 0.25 Cu pairs
    Each middle node adds its own wiring to the pair, in parallel with Cb or to ground. With the
    ``mid1`` trunk 0.9 um from the ``bs4`` trunk (20 fF between them), C128's step read 0.89
    LSB. Middle-node trunks now keep 3 um from every trunk, their tracks keep an empty slot to
-   the next, their jog lanes keep 1.3 um, and their sub-DAC slices sit at the left of the driver
-   row to shorten the jogs. The 0.25 Cu bits now read 0.38, 0.51 and 0.44 LSB for C64, C128
-   and C256. The ``calibration_step`` row, the slope over eight codes of C64, reads 0.529 LSB
-   (``cdac_step`` at tt on the extracted array).
+   the next, and their jog lanes keep 1.3 um. With the middle-node trunks at the left edge of
+   the array, C64's 0.25 Cu bit read 0.38 LSB. The trunks now run under their Ca units, and the
+   slices with a reset switch sit under the array's centre. The 0.25 Cu bits read 0.49, 0.60
+   and 0.42 LSB for C64, C128 and C256, and every sub-DAC is monotonic. The
+   ``calibration_step`` row, the slope over eight codes of C64, reads 0.535 LSB (``cdac_step``
+   at tt on the extracted array).
 
 Half-unit bits
    The 0.5 Cu units first carried the same TopMetal1 as a full unit and read 0.62 Cu. They now
-   reach only to their right-hand neighbour, which brought them to between 1.30 and 1.40 LSB
+   reach only to their right-hand neighbour, and they read between 1.20 and 1.29 LSB
    against 1.0. The remaining excess is their share of the wiring.
 
 Operating point of the weight bench
