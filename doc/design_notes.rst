@@ -54,8 +54,8 @@ Top-plate links over a grounded shield
    grounded Metal5 fill between the plates cured that but gave 447 fF from the top plate to
    ground, a Cp of 104 Cu. The plates now grow to 0.21 um of their neighbours, and every unit
    carries TopMetal1 halfway to each neighbour over its own plate, so each unit sees the same
-   extra capacitance (about 1.2 fF) and nothing below sees the top plate. Cp is now 14.6 Cu of
-   the effective unit and the main banks sit within 0.6 LSB of their binary values.
+   extra capacitance (about 1.2 fF) and nothing below sees the top plate. Cp is now 14.5 Cu of
+   the effective unit and the main banks sit within 0.8 LSB of their binary values.
 
 Top-plate wire beside bottom-plate wires
    The top plate first reached the tie switches through a jog lane next to the ``bs11`` jog
@@ -82,9 +82,9 @@ Half-unit bits
 
 Operating point of the weight bench
    With a 0.25 Cu bit's bottom plate on ``vref``, the middle node sat behind an off reset
-   switch with no DC path. Gmin and source stepping failed and the transient operating point
-   took about a minute a run, eight minutes a sample. A 1 Tohm shunt on every node
-   (``rshunt``) brought a sample to 11 s.
+   switch with no DC path. Gmin and source stepping failed, ngspice fell back to a
+   transient operating point, and a sample had not finished after ten minutes. A 1 Tohm shunt
+   on every node (``rshunt``) brought a sample to 11 s.
 
 Comparator
 ----------
