@@ -70,7 +70,7 @@ xarray top_p top_n boot_p boot_n sample
 + sub_n11 sub_n10 sub_n9 sub_n8 sub_n7 sub_n6 sub_n5 sub_n4 sub_n3 sub_n2 sub_n1 sub_n0
 + vref vdd 0 cdac
 
-* dc path for the floating top plates, 14000 times their 69 kohm at 1 mhz
+* dc path for the floating top plates, over 10000 times their impedance at 1 mhz
 rtop_p top_p 0 1e9
 rtop_n top_n 0 1e9
 * the 0.25 cu middle nodes float behind their off reset switches: a 1 tohm shunt on every node gives
@@ -117,8 +117,6 @@ let share_p = raw_p[0,21] - raw_p[22]
 let share_n = raw_n[0,21] - raw_n[22]
 
 * main banks in order c256 c128 c64 c32 c16 c16r c8 c4 c2 c1, then sub-dac bits 0 to 11
-let units = vector(22)
-compose units values 256 128 64 32 16 16 8 4 2 1 0.25 0.5 1 2 0.25 0.5 1 2 0.25 0.5 1 2
 let main_p = 10*mean(share_p[0,9])
 let main_n = 10*mean(share_n[0,9])
 let lsb_p = 2*share_p*527/main_p
