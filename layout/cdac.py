@@ -371,7 +371,11 @@ def draw_array(origin_x, origin_y, side):
 
 # driver row
 def mos(kind, width, x, y, gate_up):
-    """One finger at x; returns the x of its gate, left and right columns and their via y."""
+    """One finger at x; returns the via points of its gate and of its left and right diffusions.
+
+    A device of several fingers is drawn as that many single fingers side by side, each with its
+    own wiring: LVS merges parallel devices, and every terminal keeps a column of its own.
+    """
     cell = pcell(kind, w=f"{width:g}u", l="0.13u", ng="1")
     active = shapes_of(cell, ACTIV)
     metal1 = sorted(shapes_of(cell, METAL[1]), key=lambda b: b.left)
@@ -418,9 +422,8 @@ def draw_drivers(origin_x, base_y, side, trunks, trunk_top, ring_tap, jog_top, l
     """Driver slices below one side's array; lanes holds the y of every lane."""
     nmos_top = lanes["nmos_top"]
     x = origin_x
-    spans = {}
-    connections = []   # (net, x, y of terminal)
-    private = {}       # slice net -> [(lane key, x)]
+    connections = []   # net, lane, metal4 places in the slice, slice
+    private = {}       # slice net: [(lane, x)]
 
     def attach(lane_key, point, owner):
         private.setdefault(owner, []).append((lane_key, point[0]))
@@ -472,7 +475,6 @@ def draw_drivers(origin_x, base_y, side, trunks, trunk_top, ring_tap, jog_top, l
             attach("mid", device["left"], owner)
             x += DEVICE_PITCH
         end = x - 0.6
-        spans[owner] = (start, end)
         candidates = [start + 0.45 + 0.55 * step for step in range(int((end - start) / 0.55))]
 
         # trunks from the array: bottom plate, and the middle node where there is one
