@@ -1,21 +1,32 @@
-comparator offset, decision time and energy at the last decision's common mode
+comparator offset at the first and last decisions' common modes, decision time and energy
 
-* A differential ramp from -15 mV to +15 mV spans 200 clock cycles of 5 ns
-* (0.15 mV a cycle). The offset is the plate voltage where the decisions
-* change sides, found by counting the cycles that end with outp high, so a
-* few toggling cycles near the threshold average out.
+* One mismatch sample sees two differential ramps from -15 mV to +15 mV, each over 100 clock
+* cycles of 5 ns (0.3 mV a cycle): first at the first decision's common mode, then at the last.
+* The offset is the plate voltage where the decisions change sides, found by counting the cycles
+* that end with outp high and low. Two cycles between the ramps let the plates move to the new
+* common mode. A cycle within 1 LSB of the threshold may stay undecided for the whole 3 ns
+* evaluation, so such cycles count for neither side and are left out of the decision time.
 
-.param vcm=0.06 span=15m tstart=5n period=5n cycles=200
-.param tstop={tstart+cycles*period}
+.param vcm_first=0.48 vcm=0.06 span=15m tstart=5n period=5n cycles=100
+.param tfirst_end={tstart+cycles*period-1n}
+.param tlast_start={tstart+(cycles+2)*period-1n}
+.param tstop={tstart+(2*cycles+2)*period}
 .csparam supply={vdd}
+.csparam ramp_cycles={cycles}
 
 vsup vdd 0 {vdd}
 vdut vddc 0 {vdd}
 
 * inputs through 200 ohm onto top-plate stand-ins
-* the ramp runs on past the last cycle to keep its corner off a clock edge
-vp sp 0 pwl(0 {vcm-span/2} {tstart} {vcm-span/2} {tstop+period} {vcm+span/2+span/cycles})
-vn sn 0 pwl(0 {vcm+span/2} {tstart} {vcm+span/2} {tstop+period} {vcm-span/2-span/cycles})
+* each ramp runs on past its last cycle to keep its corners off the clock edges
+vp sp 0 pwl(0 {vcm_first-span/2} {tstart} {vcm_first-span/2}
++ {tfirst_end} {vcm_first-span/2+span*(tfirst_end-tstart)/(cycles*period)}
++ {tfirst_end+0.5n} {vcm-span/2} {tlast_start} {vcm-span/2}
++ {tstop} {vcm-span/2+span*(tstop-tlast_start)/(cycles*period)})
+vn sn 0 pwl(0 {vcm_first+span/2} {tstart} {vcm_first+span/2}
++ {tfirst_end} {vcm_first+span/2-span*(tfirst_end-tstart)/(cycles*period)}
++ {tfirst_end+0.5n} {vcm+span/2} {tlast_start} {vcm+span/2}
++ {tstop} {vcm+span/2-span*(tstop-tlast_start)/(cycles*period)})
 rsp sp inp 200
 rsn sn inn 200
 xcp inp 0 cap_cmim w=39u l=39u m=1
@@ -38,62 +49,105 @@ xload2 v2 valid vdd 0 sg13g2_inv_1
 .control
 set num_threads=1
 let half = 0.5*supply
-tran 20p 1004n
+tran 20p 1015n
 
-let cycles = 200
-let high = 0
-let unresolved = 0
-let tworst = 0
-let k = 0
-repeat 200
-  let k = k + 1
-  let tclk = -1
-  let tvalid = -1
-  let decision = -1
-  meas tran tclk when v(clk)=half rise=$&k
-  meas tran tvalid when v(valid)=half rise=$&k
-  let tsample = k*5n + 2.9n
-  meas tran decision find v(outp) at=$&tsample
-  let delay = tvalid - tclk
-  if tclk lt 0 or tvalid lt tclk or delay gt 3n or decision lt 0
-    let unresolved = unresolved + 1
-  else
-    if delay gt tworst
-      let tworst = delay
-    end
-    if decision gt half
-      let high = high + 1
-    end
-  end
-end
-
-* plate voltage on both sides of the threshold
-let switch = cycles - high
+let cycles = ramp_cycles
+let lsb = 0.9/512
 let plate = v(inp) - v(inn)
-let plate_below = 0
-let plate_above = 0
-if switch ge 1 and switch le cycles - 1
-  let tbelow = 5n + (switch - 1)*5n
-  let tabove = tbelow + 5n
-  meas tran plate_below find plate at=$&tbelow
-  meas tran plate_above find plate at=$&tabove
+let failed = 0
+let offsets = vector(2)
+let worst = vector(2)
+let level = vector(cycles)
+let delay = vector(cycles)
+let decision = vector(cycles)
+
+* first ramp from clock 1, last ramp from clock cycles+3
+let ramp = 0
+repeat 2
+  let first = 1 + ramp*(cycles + 2)
+  let low = 0
+  let high = 0
+  let k = 0
+  repeat $&cycles
+    let edge = first + k
+    let tclk = -1
+    let tvalid = -1
+    let out = -1
+    let vplate = 1e3
+    meas tran tclk when v(clk)=half rise=$&edge
+    let tread = edge*5n + 2.9n
+    meas tran out find v(outp) at=$&tread
+    let tedge = edge*5n
+    meas tran vplate find plate at=$&tedge
+    if tclk gt 0
+      meas tran tvalid when v(valid)=half rise=1 td=$&tclk
+    end
+    let level[k] = vplate
+    let delay[k] = tvalid - tclk
+    let decision[k] = -1
+    if tclk lt 0 or out lt 0 or vplate gt 100
+      let failed = failed + 1
+    else
+      if tvalid gt tclk and tvalid lt tclk + 3n
+        if out gt half
+          let decision[k] = 1
+          let high = high + 1
+        else
+          let decision[k] = 0
+          let low = low + 1
+        end
+      end
+    end
+    let k = k + 1
+  end
+
+  * threshold between the last low and the first high cycle
+  let offset = 0
+  if low ge 1 and high ge 1
+    let offset = 0.5*(level[low - 1] + level[cycles - high])
+  else
+    echo "ramp $&ramp: offset outside the ramp"
+    let failed = failed + 1
+  end
+
+  * decision time away from the threshold, and no undecided cycle there
+  let tworst = 0
+  let k = 0
+  repeat $&cycles
+    if abs(level[k] - offset) ge lsb
+      if decision[k] lt 0
+        echo "ramp $&ramp: cycle $&k undecided at $&level[k] V"
+        let failed = failed + 1
+      else
+        if delay[k] gt tworst
+          let tworst = delay[k]
+        end
+      end
+    end
+    let k = k + 1
+  end
+  let offsets[ramp] = offset*1e3
+  let worst[ramp] = tworst*1e9
+  let ramp = ramp + 1
 end
 
-meas tran charge integ i(vdut) from=5n to=1005n
-let energy_fj = -charge*supply/cycles*1e15
-let tdec_ns = tworst*1e9
-let offset_mv = 0.5*(plate_below + plate_above)*1e3
+meas tran charge integ i(vdut) from=5n to=1015n
+let energy_fj = -charge*supply/(2*cycles + 2)*1e15
+let offset_mv = offsets[1]
+let offset_first_mv = offsets[0]
+let offset_shift_mv = offset_first_mv - offset_mv
+let tdec_ns = worst[1]
+let tdec_first_ns = worst[0]
 
-if unresolved gt 0
-  echo "$&unresolved cycles did not resolve"
-  quit 1
-end
-if switch lt 1 or switch gt cycles - 1
-  echo "offset outside the ramp"
+if failed gt 0
+  echo "comparator_offset: $&failed measurements failed"
   quit 1
 end
 print offset_mv
+print offset_first_mv
+print offset_shift_mv
 print tdec_ns
+print tdec_first_ns
 print energy_fj
 .endc
 .end

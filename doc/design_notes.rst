@@ -71,6 +71,16 @@ Offset bench time step
    and a 2 ps step made one sample take 5.5 minutes. The ramp now runs past the last cycle and
    the step is 20 ps, for about 60 s a sample.
 
+Undecided cycles at the first common mode
+   With the offset ramp repeated at 0.48 V, 23 of 30 samples at ss_cold failed their first
+   ``comparator_offset`` run. Cycles that fell within a fraction of a millivolt of the threshold
+   took up to 3.07 ns to decide at that common mode and overran the testbench's 3 ns evaluation
+   phase, and counting ``valid`` rises by number then paired every later cycle with the wrong
+   edge. Each cycle now looks for ``valid`` after its own clock edge, a cycle within 1 LSB of the
+   threshold that stays undecided counts for neither side, and the decision times are taken
+   over the cycles at least 1 LSB from it. The nominal sample at ss_cold then gives 2.50 ns at
+   the first common mode and 1.35 ns at the last.
+
 Sampling switch and bit clock
 -----------------------------
 

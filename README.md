@@ -112,4 +112,5 @@ the boost capacitors, and the first conversion after reset gives no `eoc`.
 | `benches/` | ngspice benches; `converter.spice` attaches the controller to the converter |
 | `tools/` | measurements that the benches' scripts use |
 | `signoff/` | the sign-off configuration, its locked limits and the pending list |
-| `doc/` | design review and design notes |
+| `crossings/` | the configuration of the crossings run (`make -j2 crossings`), outside CI; results in `doc/crossings.rst` |
+| `doc/` | design review, design notes and the crossings results |
