@@ -13,6 +13,7 @@ vramp supply_source 0 pwl(0 0 {tdelay} 0 {tsettle} {vdd})
 rsupply supply_source supply_mid 5
 lsupply supply_mid vdd 1n
 
+* controller: 40 ns of track in each period, as after the longest conversion
 * the clock runs before the supply is up, so the driver input starts above its own supply
 vpattern pattern 0 pulse(0 {vdd} 0 60p 60p {track} {period})
 xdriver sample pattern vdd 0 sg13g2_buf_2
@@ -39,6 +40,7 @@ tran 50p $&stop_time uic
 
 let supply = v(vdd)[length(v(vdd)) - 1]
 let half = supply/2
+* a quarter LSB
 let tolerance = 0.25*0.9/512
 let failed = 0
 
