@@ -72,7 +72,7 @@ repeat 2
     let edge = first + k
     let tclk = -1
     let tvalid = -1
-    let out = -1
+    let out = 1e3
     let vplate = 1e3
     meas tran tclk when v(clk)=half rise=$&edge
     let tread = edge*5n + 2.9n
@@ -85,7 +85,7 @@ repeat 2
     let level[k] = vplate
     let delay[k] = tvalid - tclk
     let decision[k] = -1
-    if tclk lt 0 or out lt 0 or vplate gt 100
+    if tclk lt 0 or out gt 100 or vplate gt 100
       let failed = failed + 1
     else
       if tvalid gt tclk and tvalid lt tclk + 3n

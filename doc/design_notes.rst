@@ -79,7 +79,9 @@ Undecided cycles at the first common mode
    edge. Each cycle now looks for ``valid`` after its own clock edge, a cycle within 1 LSB of the
    threshold that stays undecided counts for neither side, and the decision times are taken
    over the cycles at least 1 LSB from it. The nominal sample at ss_cold then gives 2.50 ns at
-   the first common mode and 1.35 ns at the last.
+   the first common mode and 1.35 ns at the last. A low ``outp`` can read a few nanovolts below ground at
+   ss_cold, which a negative not-found value took for a failed measure in 4 of the first 6
+   samples, so every not-found value now sits far above the supply.
 
 Sampling switch and bit clock
 -----------------------------
