@@ -3,8 +3,8 @@ Crossings of the ranges
 
 The sign-off corners pair slow transistors with worst-case passives at 1.14 V and -40 C, and
 fast transistors with best-case passives at 1.32 V and 125 C. The runs below take each block's
-shortest testbench, and the whole converter's ``adc_timing``, to the crossings that the supply
-and temperature ranges allow. They are run once, outside CI.
+shortest testbench, the sampling switch's start-up and the whole converter's ``adc_timing`` to
+the crossings that the supply and temperature ranges allow. They are run once, outside CI.
 
 .. list-table::
    :header-rows: 1
@@ -57,8 +57,9 @@ Results
 
 Every figure below comes from the schematic with estimated wire loads, from the run of
 ``make crossings`` on 22 December 2026 on the leaf schematics of commit 627ee58, with the
-``comparator_offset`` testbench that measures both common modes. Figures without a row are
-printed for reference. The table is generated and copied here unchanged.
+``comparator_offset`` testbench that measures both common modes. The four ``adc_timing`` runs
+were started first with the same command, one after another, because they are the long ones.
+Figures without a row are printed for reference. The table is generated and copied here unchanged.
 
 .. list-table::
    :header-rows: 1
@@ -308,6 +309,102 @@ printed for reference. The table is generated and copied here unchanged.
      - ff_wcs_hot
      - overstress_mv
      - 63.476
+     -
+     -
+   * - bootstrap_startup
+     - ss_low_cold
+     - startup_periods
+     - 1
+     - switch_startup: at most 2 periods
+     - yes
+   * - bootstrap_startup
+     - ss_low_cold
+     - final_error_mv
+     - 2.013e-05
+     -
+     -
+   * - bootstrap_startup
+     - ss_low_cold
+     - boost_p_v
+     - 0.92507
+     -
+     -
+   * - bootstrap_startup
+     - ss_low_cold
+     - boost_n_v
+     - 1.0006
+     -
+     -
+   * - bootstrap_startup
+     - ff_low_hot
+     - startup_periods
+     - 1
+     - switch_startup: at most 2 periods
+     - yes
+   * - bootstrap_startup
+     - ff_low_hot
+     - final_error_mv
+     - 0.0097
+     -
+     -
+   * - bootstrap_startup
+     - ff_low_hot
+     - boost_p_v
+     - 0.89229
+     -
+     -
+   * - bootstrap_startup
+     - ff_low_hot
+     - boost_n_v
+     - 0.99325
+     -
+     -
+   * - bootstrap_startup
+     - ss_bcs_cold
+     - startup_periods
+     - 1
+     - switch_startup: at most 2 periods
+     - yes
+   * - bootstrap_startup
+     - ss_bcs_cold
+     - final_error_mv
+     - 2.0921e-05
+     -
+     -
+   * - bootstrap_startup
+     - ss_bcs_cold
+     - boost_p_v
+     - 0.90756
+     -
+     -
+   * - bootstrap_startup
+     - ss_bcs_cold
+     - boost_n_v
+     - 0.98765
+     -
+     -
+   * - bootstrap_startup
+     - ff_wcs_hot
+     - startup_periods
+     - 1
+     - switch_startup: at most 2 periods
+     - yes
+   * - bootstrap_startup
+     - ff_wcs_hot
+     - final_error_mv
+     - 0.0092
+     -
+     -
+   * - bootstrap_startup
+     - ff_wcs_hot
+     - boost_p_v
+     - 0.91176
+     -
+     -
+   * - bootstrap_startup
+     - ff_wcs_hot
+     - boost_n_v
+     - 1.0011
      -
      -
    * - cdac_step

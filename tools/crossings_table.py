@@ -12,6 +12,7 @@ SHOWN = {
     "comparator_offset": ["offset_first_mv", "tdec_ns", "tdec_first_ns"],
     "delay_cell_timing": ["td_short_ns", "td_long_ns"],
     "bootstrap_idle": ["ron_ohm", "overstress_mv"],
+    "bootstrap_startup": ["final_error_mv", "boost_p_v", "boost_n_v"],
 }
 
 
