@@ -100,8 +100,8 @@ let final_error_mv = error_mv[edge_count - 1]
 
 * boosted gate against the input late in the last track phase
 let t_late = t_edge - 5n
-let boot_p_v = -1
-let boot_n_v = -1
+let boot_p_v = 1e3
+let boot_n_v = 1e3
 meas tran boot_p_v find v(boot_p) at=$&t_late
 meas tran boot_n_v find v(boot_n) at=$&t_late
 let in_p_v = 1e3
@@ -111,7 +111,7 @@ meas tran in_n_v find v(in_n) at=$&t_late
 let boost_p_v = boot_p_v - in_p_v
 let boost_n_v = boot_n_v - in_n_v
 
-if failed gt 0 or boot_p_v lt 0 or boot_n_v lt 0
+if failed gt 0 or boot_p_v gt 100 or boot_n_v gt 100 or in_p_v gt 100 or in_n_v gt 100
   echo "bootstrap_startup: measurement failed"
   quit 1
 end
