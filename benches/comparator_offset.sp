@@ -1,13 +1,13 @@
 comparator offset at the first and last decisions' common modes, decision time and energy
 
-* One mismatch sample sees two differential ramps from -15 mV to +15 mV, each over 100 clock
-* cycles of 5 ns (0.3 mV a cycle): first at the first decision's common mode, then at the last.
+* One mismatch sample sees two differential ramps from -25 mV to +25 mV, each over 100 clock
+* cycles of 5 ns (0.5 mV a cycle): first at the first decision's common mode, then at the last.
 * The offset is the plate voltage where the decisions change sides, found by counting the cycles
 * that end with outp high and low. Two cycles between the ramps let the plates move to the new
 * common mode. A cycle within 1 LSB of the threshold may stay undecided for the whole 3 ns
 * evaluation, so such cycles count for neither side and are left out of the decision time.
 
-.param vcm_first=0.48 vcm=0.06 span=15m tstart=5n period=5n cycles=100
+.param vcm_first=0.48 vcm=0.06 span=25m tstart=5n period=5n cycles=100
 .param tfirst_end={tstart+cycles*period-1n}
 .param tlast_start={tstart+(cycles+2)*period-1n}
 .param tstop={tstart+(2*cycles+2)*period}
