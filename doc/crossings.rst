@@ -56,10 +56,11 @@ Results
 -------
 
 Every figure below comes from the schematic with estimated wire loads, from the run of
-``make crossings`` on 22 December 2026 on the leaf schematics of commit 627ee58, with the
-``comparator_offset`` testbench that measures both common modes. The four ``adc_timing`` runs
-were started first with the same command, one after another, because they are the long ones.
-Figures without a row are printed for reference. The table is generated and copied here unchanged.
+``make crossings`` on 22 December 2026 on the leaf schematics of commit 627ee58. The
+``comparator_offset`` testbench measured both common modes in its first form, with ramps of
+±15 mV (0.3 mV a cycle, now ±25 mV and 0.5 mV). The four ``adc_timing`` runs were started first
+with the same command, one after another, because they are the long ones. Figures without a
+row are printed for reference. The table is generated and copied here unchanged.
 
 .. list-table::
    :header-rows: 1
@@ -571,3 +572,7 @@ margin there, not the settling of C256 to 8 LSB within that delay. The crossing 
 The largest voltage across a device of the sampling switch exceeds the supply by 134 mV at
 ``ss_low_cold`` and 127 mV at ``ss_bcs_cold`` (``bootstrap_idle``, ``overstress_mv``), which has
 no row.
+
+The crossings run the nominal sample only, with no mismatch. At the sign-off corner ``ff_hot``
+the offset sigma over 30 samples is 6.75 mV at the last common mode, above the specification's
+5 mV, and the fast crossings have not been run with mismatch.

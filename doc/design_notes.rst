@@ -83,6 +83,17 @@ Undecided cycles at the first common mode
    ss_cold, which a negative not-found value took for a failed measure in 4 of the first 6
    samples, so every not-found value now sits far above the supply.
 
+Offset spread at ff, 125 C
+   Thirty fixed-seed samples of ``comparator_offset`` give an offset sigma at the last common
+   mode of 6.75 mV at ff_hot, against 3.85 mV at tt and 2.54 mV at ss_cold, with a long tail
+   on the positive side (-6.2 to +18.3 mV). Two samples fell outside the first ramp of
+   ±15 mV, so the ramps now span ±25 mV. The specification's 5 mV is judged at tt by the locked
+   row, and the project row ``offset_corners`` holds it at ss_cold and ff_hot. On copies of the
+   netlist, latch devices of four times the area (6/1 um inputs, 2/0.26 um cross-coupled pair)
+   gave 6.41 mV, and an input pair of twice the width (24/0.13 um) gave 5.55 mV. Taken in
+   quadrature these leave about 4 mV that neither part explains, so both changes together would
+   still give about 5.1 mV. The cause is not found yet.
+
 Sampling switch and bit clock
 -----------------------------
 
