@@ -76,6 +76,12 @@ row are printed for reference. The table is generated and copied here unchanged.
      - ss_low_cold
      - offset_mv
      - -0.12022
+     - offset_corners: at most 5 mV (sigma of 30 samples)
+     - yes
+   * - comparator_offset
+     - ss_low_cold
+     - offset_mv
+     - -0.12022
      - comparator_offset: at most 5 mV (sigma of 30 samples)
      - yes
    * - comparator_offset
@@ -102,6 +108,12 @@ row are printed for reference. The table is generated and copied here unchanged.
      - 2.4985
      -
      -
+   * - comparator_offset
+     - ff_low_hot
+     - offset_mv
+     - -0.11483
+     - offset_corners: at most 5 mV (sigma of 30 samples)
+     - yes
    * - comparator_offset
      - ff_low_hot
      - offset_mv
@@ -136,6 +148,12 @@ row are printed for reference. The table is generated and copied here unchanged.
      - ss_bcs_cold
      - offset_mv
      - -0.11477
+     - offset_corners: at most 5 mV (sigma of 30 samples)
+     - yes
+   * - comparator_offset
+     - ss_bcs_cold
+     - offset_mv
+     - -0.11477
      - comparator_offset: at most 5 mV (sigma of 30 samples)
      - yes
    * - comparator_offset
@@ -162,6 +180,12 @@ row are printed for reference. The table is generated and copied here unchanged.
      - 2.476
      -
      -
+   * - comparator_offset
+     - ff_wcs_hot
+     - offset_mv
+     - -0.12029
+     - offset_corners: at most 5 mV (sigma of 30 samples)
+     - yes
    * - comparator_offset
      - ff_wcs_hot
      - offset_mv
