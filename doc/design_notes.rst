@@ -85,7 +85,7 @@ Undecided cycles at the first common mode
 
 Offset spread at ff, 125 C
    Thirty fixed-seed samples of ``comparator_offset`` give an offset sigma at the last common
-   mode of 6.75 mV at ff_hot, against 3.85 mV at tt and 2.54 mV at ss_cold, with a long tail
+   mode of 6.75 mV at ff_hot, against 3.83 mV at tt and 2.51 mV at ss_cold, with a long tail
    on the positive side (-6.2 to +18.3 mV). Two samples fell outside the first ramp of
    ±15 mV, so the ramps now span ±25 mV. The specification's 5 mV is judged at tt by the locked
    row, and the project row ``offset_corners`` holds it at ss_cold and ff_hot. On copies of the
