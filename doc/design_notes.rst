@@ -119,6 +119,29 @@ Offset bench time step
    and a 2 ps step made one sample take 5.5 minutes. The ramp now runs past the last cycle and
    the step is 20 ps, for about 60 s a sample.
 
+Undecided cycles at the first common mode
+   With the offset ramp repeated at 0.48 V, 23 of 30 samples at ss_cold failed their first
+   ``comparator_offset`` run. Cycles that fell within a fraction of a millivolt of the threshold
+   took up to 3.07 ns to decide at that common mode and overran the testbench's 3 ns evaluation
+   phase, and counting ``valid`` rises by number then paired every later cycle with the wrong
+   edge. Each cycle now looks for ``valid`` after its own clock edge, a cycle within 1 LSB of the
+   threshold that stays undecided counts for neither side, and the decision times are taken
+   over the cycles at least 1 LSB from it. The nominal sample at ss_cold then gives 2.50 ns at
+   the first common mode and 1.35 ns at the last. A low ``outp`` can read a few nanovolts below ground at
+   ss_cold, which a negative not-found value took for a failed measure in 4 of the first 6
+   samples, so every not-found value now sits far above the supply.
+
+Offset spread at ff, 125 C
+   Thirty fixed-seed samples of ``comparator_offset`` give an offset sigma at the last common
+   mode of 6.75 mV at ff_hot, against 3.83 mV at tt and 2.51 mV at ss_cold, with a long tail
+   on the positive side (-6.2 to +18.3 mV). Two samples fell outside the first ramp of
+   ±15 mV, so the ramps now span ±25 mV. The specification's 5 mV is judged at tt by the locked
+   row, and the project row ``offset_corners`` holds it at ss_cold and ff_hot. On copies of the
+   netlist, latch devices of four times the area (6/1 um inputs, 2/0.26 um cross-coupled pair)
+   gave 6.41 mV, and an input pair of twice the width (24/0.13 um) gave 5.55 mV. Taken in
+   quadrature these leave about 4 mV that neither part explains, so both changes together would
+   still give about 5.1 mV. The cause is not found yet.
+
 Sampling switch and bit clock
 -----------------------------
 

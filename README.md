@@ -165,4 +165,5 @@ the boost capacitors, and the first conversion after reset gives no `eoc`.
 | `tools/` | measurements that the benches' scripts use |
 | `signoff/` | the sign-off configuration, its locked limits and the pending list |
 | `layout/` | the layout script of the capacitor array and its picture script |
-| `doc/` | design review, design notes and the array's picture |
+| `crossings/` | the configuration of the crossings run (`make -j2 crossings`), outside CI; results in `doc/crossings.rst` |
+| `doc/` | design review, design notes, the crossings results and the array's picture |
