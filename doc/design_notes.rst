@@ -138,9 +138,10 @@ Offset spread at ff, 125 C
    ±15 mV, so the ramps now span ±25 mV. The specification's 5 mV is judged at tt by the locked
    row, and the project row ``offset_corners`` holds it at ss_cold and ff_hot. On copies of the
    netlist, latch devices of four times the area (6/1 um inputs, 2/0.26 um cross-coupled pair)
-   gave 6.41 mV, and an input pair of twice the width (24/0.13 um) gave 5.55 mV. Taken in
-   quadrature these leave about 4 mV that neither part explains, so both changes together would
-   still give about 5.1 mV. The cause is not found yet.
+   gave 6.41 mV, and an input pair of twice the width (24/0.13 um) gave 5.55 mV. Both changes
+   together gave 5.15 mV over the same 30 samples at ff_hot, still above 5 mV, and doubled the
+   comparator's energy per decision (about 820 fJ). The remaining part, about 4 mV, is not
+   explained by either the input pair or the latch, and the schematic is left as it was.
 
 Sampling switch and bit clock
 -----------------------------
