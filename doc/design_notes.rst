@@ -202,10 +202,17 @@ Calibration flip below ground
    the PMOS pull-ups of the rising ones, so both top plates fell to -0.18 V at ss, -40 C and
    -0.12 V at ff_hot before recovering, and the open sampling switches saw a positive
    gate-source voltage. The controller now raises every flipped bank at d11 and lowers the
-   others one bit cycle later, and the decision of that cycle is not used. In ``adc_timing`` at
-   ss_cold (schematic) the lowest plate is now -2.3 mV at -40 C and +28.9 mV at 125 C, which is
-   the flip's own end level a few LSB from the plates' level near ground. The extra cycle took
-   the decision margin from 77.7 to 67.6 ns.
+   others one cycle later, and the decision of that cycle is not used. In ``adc_timing`` at
+   ss_cold (schematic array) the lowest plate is now -2.3 mV at -40 C and +28.9 mV at 125 C,
+   which is the flip's own end level a few LSB from the plates' level near ground.
+
+Unsettled flip at ss with bcs passives
+   With the drawn array, the crossing ``ss_bcs_cold`` of ``adc_timing`` gave the wrong d12 for
+   both conversions loaded 3 LSB too small. The rising step had only a plain bit cycle, and
+   the pull-ups, slower with the extracted bottom-plate wiring, had reached about 91 % of their
+   swing when the other banks fell. The residue was still moving by 0.5 LSB a ns at d12 and
+   stood at +0.33 LSB where it should have crossed zero. The rising step now takes a
+   calibration cycle of its own as well.
 
 Co-simulation ports wider than 32 bits
    Through ``d_cosim``, output bits 33 and up copied bits 1 and up, so the sub-DAC and code

@@ -121,16 +121,18 @@ and the last column names the test or run that covers it.
      - During the C256 flip both top plates fell to -0.18 V at ss, -40 C, because the falling
        banks' pull-downs led the rising banks' pull-ups.
      - moderate
-     - The controller raises the flipped banks at d11 and lowers the others one bit cycle
-       later.
+     - The controller raises the flipped banks at d11 and lowers the others one calibration
+       cycle later.
      - ``adc_timing`` prints the lowest plate during flips (row ``flip_plate_low``);
        controller testbench ``flip_order``
    * - RV3
      - The comparator's offset was measured at the last common mode only, so the shift that
        the redundancy must absorb as the common mode falls was not known.
      - moderate
-     - The offset is measured at both common modes in each mismatch sample.
-     - ``comparator_offset`` (row ``offset_shift``, the first decision's time printed)
+     - The offset is measured at both common modes in each mismatch sample, at every corner.
+     - ``comparator_offset`` (row ``offset_shift``, the first decision's time printed); the
+       same runs found an offset sigma of 6.75 mV at ff_hot, which stands pending under
+       ``offset_corners``
    * - RV4
      - The self-biased boost loop of the sampling switch had a stuck state during design, and
        no row showed its start-up.

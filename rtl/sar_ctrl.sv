@@ -154,14 +154,15 @@ module sar_ctrl (
       if (flip) begin
         dac_p <= dac_p & ~flip_mask;
         dac_n <= dac_n & ~flip_mask;
+        cal_cycle <= 1'b1;
         position <= 4'd11;
       end
     end else if (position == 4'd11) begin
-      // The flipped banks of each side fall one bit cycle after all of them have risen, so
-      // the top plates never go below ground. The decision of that cycle is not used.
+      // The flipped banks of each side fall one calibration cycle after all of them have
+      // risen, so the top plates never go below ground and the slow pull-ups have settled
+      // before d12. The decision of that cycle is not used.
       dac_p <= dac_p | (~decisions[10:1] & flip_mask);
       dac_n <= dac_n | (decisions[10:1] & flip_mask);
-      cal_cycle <= 1'b1;
       position <= 4'd12;
     end
   end

@@ -402,7 +402,7 @@ module sar_ctrl_tb;
     end_check("case_sign");
   endtask
 
-  // every flip raises its banks one bit cycle before it lowers the others
+  // every flip raises its banks a calibration cycle before it lowers the others
   task automatic check_flip_order();
     begin_check();
     for (int k = 0; k < 3; k++) begin
