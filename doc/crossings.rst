@@ -3,7 +3,7 @@ Crossings of the ranges
 
 The sign-off corners pair slow transistors with worst-case passives at 1.14 V and -40 C, and
 fast transistors with best-case passives at 1.32 V and 125 C. The runs below take each block's
-shortest testbench, the sampling switch's start-up and the whole converter's ``adc_timing`` to
+shortest testbench, the sampling switch's start-up and the whole converter's ``adc_timing`` and ``adc_dc`` to
 the crossings that the supply and temperature ranges allow. They are run once, outside CI.
 
 .. list-table::
@@ -55,16 +55,17 @@ mismatch, so a met there is necessary and not sufficient.
 Results
 -------
 
-Every figure below comes from the schematic with estimated wire loads, from the run of
-``make crossings`` on 22 December 2026 on the leaf schematics of commit 627ee58. The
-``comparator_offset`` testbench measured both common modes in its first form, with ramps of
-±15 mV (0.3 mV a cycle, now ±25 mV and 0.5 mV). The four ``adc_timing`` runs were started first
-with the same command, one after another, because they are the long ones. Figures without a
-row are printed for reference. The table is generated and copied here unchanged.
+Every figure below comes from ``make crossings`` on 22 December 2026. The capacitor array is
+the extraction of the drawn layout (``cdac_step``, ``adc_timing`` and ``adc_dc``), and the other
+blocks are schematics with estimated wire loads. ``adc_timing`` and ``adc_dc`` ran with the
+controller whose calibration flip raises its banks a calibration cycle before it lowers the
+others. The block benches other than ``cdac_step`` ran on the schematics of commit 627ee58,
+whose netlists equal the redrawn ones, and ``comparator_offset`` then measured both common modes
+in its first form, with ramps of ±15 mV (0.3 mV a cycle, now ±25 mV and 0.5 mV). Figures
+without a row are printed for reference. The table is generated and copied here unchanged.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 12 14 10 38 10
 
    * - Bench
      - Crossing
@@ -435,25 +436,25 @@ row are printed for reference. The table is generated and copied here unchanged.
    * - cdac_step
      - ss_low_cold
      - step_lsb
-     - 0.49856
+     - 0.53224
      - calibration_step: at least 0.4 LSB and at most 0.6 LSB
      - yes
    * - cdac_step
      - ff_low_hot
      - step_lsb
-     - 0.5104
+     - 0.54713
      - calibration_step: at least 0.4 LSB and at most 0.6 LSB
      - yes
    * - cdac_step
      - ss_bcs_cold
      - step_lsb
-     - 0.49847
+     - 0.53853
      - calibration_step: at least 0.4 LSB and at most 0.6 LSB
      - yes
    * - cdac_step
      - ff_wcs_hot
      - step_lsb
-     - 0.50848
+     - 0.5397
      - calibration_step: at least 0.4 LSB and at most 0.6 LSB
      - yes
    * - delay_cell_timing
@@ -536,8 +537,14 @@ row are printed for reference. The table is generated and copied here unchanged.
      - yes
    * - adc_timing
      - ss_low_cold
+     - flip_plate_min_mv
+     - -2.0489
+     - flip_plate_low: at least -50 mV
+     - yes
+   * - adc_timing
+     - ss_low_cold
      - margin_ns
-     - 77.663
+     - 48.85
      - decision_margin: at least 20 ns
      - yes
    * - adc_timing
@@ -548,8 +555,14 @@ row are printed for reference. The table is generated and copied here unchanged.
      - yes
    * - adc_timing
      - ff_low_hot
+     - flip_plate_min_mv
+     - 39.693
+     - flip_plate_low: at least -50 mV
+     - yes
+   * - adc_timing
+     - ff_low_hot
      - margin_ns
-     - 124.83
+     - 105.13
      - decision_margin: at least 20 ns
      - yes
    * - adc_timing
@@ -560,8 +573,14 @@ row are printed for reference. The table is generated and copied here unchanged.
      - yes
    * - adc_timing
      - ss_bcs_cold
+     - flip_plate_min_mv
+     - -0.69161
+     - flip_plate_low: at least -50 mV
+     - yes
+   * - adc_timing
+     - ss_bcs_cold
      - margin_ns
-     - 98.261
+     - 69.95
      - decision_margin: at least 20 ns
      - yes
    * - adc_timing
@@ -572,12 +591,118 @@ row are printed for reference. The table is generated and copied here unchanged.
      - yes
    * - adc_timing
      - ff_wcs_hot
+     - flip_plate_min_mv
+     - 38.466
+     - flip_plate_low: at least -50 mV
+     - yes
+   * - adc_timing
+     - ff_wcs_hot
      - margin_ns
-     - 108.04
+     - 86.661
      - decision_margin: at least 20 ns
+     - yes
+   * - adc_dc
+     - ss_low_cold
+     - fit_error_lsb
+     - 0.5662
+     - dc_linearity_typ: at most 2 LSB
+     - yes
+   * - adc_dc
+     - ss_low_cold
+     - fit_error_lsb
+     - 0.5662
+     - dc_linearity: at most 3 LSB
+     - yes
+   * - adc_dc
+     - ss_low_cold
+     - model_error_lsb
+     - not printed
+     - model_agreement: at most 1 LSB
+     - no
+   * - adc_dc
+     - ss_low_cold
+     - saturation_errors
+     - 0
+     - dc_saturation: at most 0
+     - yes
+   * - adc_dc
+     - ff_low_hot
+     - fit_error_lsb
+     - 0.98511
+     - dc_linearity_typ: at most 2 LSB
+     - yes
+   * - adc_dc
+     - ff_low_hot
+     - fit_error_lsb
+     - 0.98511
+     - dc_linearity: at most 3 LSB
+     - yes
+   * - adc_dc
+     - ff_low_hot
+     - model_error_lsb
+     - not printed
+     - model_agreement: at most 1 LSB
+     - no
+   * - adc_dc
+     - ff_low_hot
+     - saturation_errors
+     - 0
+     - dc_saturation: at most 0
+     - yes
+   * - adc_dc
+     - ss_bcs_cold
+     - fit_error_lsb
+     - 1.0777
+     - dc_linearity_typ: at most 2 LSB
+     - yes
+   * - adc_dc
+     - ss_bcs_cold
+     - fit_error_lsb
+     - 1.0777
+     - dc_linearity: at most 3 LSB
+     - yes
+   * - adc_dc
+     - ss_bcs_cold
+     - model_error_lsb
+     - not printed
+     - model_agreement: at most 1 LSB
+     - no
+   * - adc_dc
+     - ss_bcs_cold
+     - saturation_errors
+     - 0
+     - dc_saturation: at most 0
+     - yes
+   * - adc_dc
+     - ff_wcs_hot
+     - fit_error_lsb
+     - 0.78106
+     - dc_linearity_typ: at most 2 LSB
+     - yes
+   * - adc_dc
+     - ff_wcs_hot
+     - fit_error_lsb
+     - 0.78106
+     - dc_linearity: at most 3 LSB
+     - yes
+   * - adc_dc
+     - ff_wcs_hot
+     - model_error_lsb
+     - not printed
+     - model_agreement: at most 1 LSB
+     - no
+   * - adc_dc
+     - ff_wcs_hot
+     - saturation_errors
+     - 0
+     - dc_saturation: at most 0
      - yes
 
-Every row is met at every crossing, and no run failed.
+Every row is met at every crossing except ``model_agreement``, which no run can print until
+the real-number model exists. ``adc_timing`` first failed at ``ss_bcs_cold`` with the drawn
+array, because the flip's rising banks had not settled before d12. The flip now gives its
+rising step a calibration cycle (design notes, "Unsettled flip at ss with bcs passives"), and
+the table holds the runs after that change.
 
 Notes
 -----
@@ -590,8 +715,9 @@ fits the 12 ns that the plan gives a bit cycle at ss.
 
 The delay cell is shortest against its design value at ``ss_bcs_cold`` (5.9 ns from valid to the
 next clock, against 7.5 ns at ``ss_low_cold``). ``adc_timing`` checks the calibration flip and the
-margin there, not the settling of C256 to 8 LSB within that delay. The crossing run of
-``adc_dc``, which would show a wrong decision from it as a code error, was not part of this run.
+margin there, not the settling of C256 to 8 LSB within that delay. ``adc_dc`` shows such a
+wrong decision as a code error, and its 16 inputs are within 1.08 LSB of the best-fit line
+there.
 
 The largest voltage across a device of the sampling switch exceeds the supply by 134 mV at
 ``ss_low_cold`` and 127 mV at ``ss_bcs_cold`` (``bootstrap_idle``, ``overstress_mv``), which has

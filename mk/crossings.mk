@@ -1,6 +1,6 @@
 CROSSINGS_CONFIG := crossings/crossings.toml
 CROSSINGS := ss_low_cold ff_low_hot ss_bcs_cold ff_wcs_hot
-CROSSING_BENCHES := comparator_offset comparator_noise bootstrap_idle bootstrap_startup cdac_step delay_cell_timing adc_timing
+CROSSING_BENCHES := comparator_offset comparator_noise bootstrap_idle bootstrap_startup cdac_step delay_cell_timing adc_timing adc_dc
 CROSSING_LOGS := $(foreach bench,$(CROSSING_BENCHES),$(CROSSINGS:%=build/crossings/$(bench).%.log))
 
 .PHONY: crossings
