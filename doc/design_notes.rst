@@ -9,6 +9,13 @@ from schematic simulation.
 Capacitor array
 ---------------
 
+Reference power of the drawn array
+   With the extracted array, ``adc_power`` at tt gave 68.9 uW against 41.1 uW on the schematic,
+   and the reference's share rose from about 8 uW to 33.2 uW. The extraction adds 8.0 pF of
+   wiring capacitance to the cell, and the bottom-plate tracks and trunks among it swing with
+   their banks in every conversion. The figure is within the 150 uW of the specification, so
+   the routing is left as it is.
+
 Array simulation time
    The first array had a standard-cell buffer on every bank driver and an OR gate gating each
    zero-charge pull-up. An array with an ideal sampling switch took 28 s of CPU per 100 ns of

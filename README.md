@@ -29,38 +29,51 @@ are schematics with estimated wire loads.
 
 ## Results
 
-Figures from the last CI run (`signoff run signoff/quanta_sentry.toml` inside `.ci/run`), all on
-the schematic with estimated wire loads. No figure comes from an extracted layout or from the
-model yet.
+Figures from the last CI run (`.ci/run` in a fresh clone with an empty HOME at commit 67905fc,
+`signoff run` on `signoff/quanta_sentry.toml` and `signoff/cdac.toml`). The capacitor array is
+the C-only extraction of the drawn layout in every row of both configurations. The other blocks
+are schematics with estimated wire loads. signoff's own table marks the whole-converter rows
+"schematic" because they hold schematic blocks beside the extracted array. No figure comes
+from the model yet.
 
 | Row | Limit | Figure | Worst at | From |
 |---|---|---|---|---|
-| `dc_linearity_typ`: 16 DC inputs, largest error from the best-fit line | at most 2 LSB | 0.46 LSB | tt | schematic, zero calibration codes loaded |
-| `dc_linearity`: the same at every corner | at most 3 LSB | 0.46 LSB (0.29 to 0.46) | tt | schematic, zero codes loaded |
-| `decision_margin`: last decision, flip and array reset included, to the next sample | at least 20 ns | 77.7 ns (77.7 to 81.0) | ss_cold, -40 C | schematic |
-| `analog_power`: supply and reference, calibration running | at most 150 uW | 41.1 uW | tt | schematic |
+| `dc_linearity_typ`: 16 DC inputs, largest error from the best-fit line | at most 2 LSB | 0.80 LSB | tt | extracted array, zero calibration codes loaded |
+| `dc_linearity`: the same at every corner | at most 3 LSB | 1.05 LSB (0.57 to 1.05) | ff_hot | extracted array, zero codes loaded |
+| `decision_margin`: last decision, flip and array reset included, to the next sample | at least 20 ns | 48.9 ns (48.9 to 53.2) | ss_cold, -40 C | extracted array |
+| `analog_power`: supply and reference, calibration running | at most 150 uW | 68.9 uW | tt | extracted array |
 | `comparator_noise`: input-referred, .noise estimate at 125 C | at most 0.5 mV | 0.372 mV (0.330 to 0.372) | ff_hot | schematic estimate |
 | `comparator_offset`: sigma of 30 fixed-seed samples | at most 5 mV | 3.83 mV | tt | schematic |
 | `model_agreement`, `sndr`, `calibration_time` | | not measured | | the model is not built |
 | `logic_bench`, `logic_reset`, `logic_setup_slack`, `logic_hold_slack`, `logic_routing` | | not measured | | not built |
-| `speed_10msps` (stretch): the 16 DC inputs at 10 MS/s | at most 2 LSB | 0.46 LSB | tt | schematic |
+| `speed_10msps` (stretch): the 16 DC inputs at 10 MS/s | at most 2 LSB | 0.80 LSB | tt | extracted array |
 | `sfdr`, `logic_power` (stretch) | | not measured | | not built |
-| `dc_saturation`: inputs of ±0.93 V read 1023 and 0 | 0 errors | 0 | every corner | schematic |
-| `calibration_flip`: d12 of every C256 flip shows the loaded error's sign | 0 errors | 0 | ss_cold, -40 and 125 C | schematic |
-| `calibration_step`: C64 weight change per calibration code | 0.4 to 0.6 LSB | 0.51 LSB (0.499 to 0.510) | ff_hot | schematic |
+| `dc_saturation`: inputs of ±0.93 V read 1023 and 0 | 0 errors | 0 | every corner | extracted array |
+| `calibration_flip`: d12 of every C256 flip shows the loaded error's sign | 0 errors | 0 | ss_cold, -40 and 125 C | extracted array |
+| `flip_plate_low`: lowest top plate during the flips | at least -50 mV | -2.0 mV (-2.0 to 38.2) | ss_cold, -40 C | extracted array |
+| `calibration_step`: C64 weight change per calibration code | 0.4 to 0.6 LSB | 0.547 LSB (0.532 to 0.547) | ff_hot | extracted array |
+| `calibration_range`: largest MSB weight error plus 4 LSB of injection, 30 samples | at most 7.5 LSB | 5.04 LSB (4.67 to 5.04) | tt | extracted array alone |
 | `idle_tracking`: plate error at the sampling edges after 1 us of idle refresh | at most 0.2 mV | 0.0071 mV | ff_hot | schematic |
 | `hold_leakage`: differential droop of a full-scale pair in 200 ns | at most 0.18 mV | 0.0005 mV | ff_hot | schematic |
+| `switch_startup`: periods after a supply ramp from zero until both plates track | at most 2 | 1 | every corner | schematic |
+| `bit_cycle`: valid to valid of a plain bit cycle | at most 12 ns | 9.06 ns (5.56 to 9.06) | ss_cold | schematic |
+| `offset_shift`: offset at 0.48 V less offset at 0.06 V, 3 sigma of 30 samples | at most 7.03 mV | 1.65 mV | ff_hot | schematic |
+| `offset_corners`: offset sigma of 30 samples at ss_cold and ff_hot | at most 5 mV | 6.75 mV, missed (2.51 at ss_cold) | ff_hot | schematic, pending |
 
-The printed LSB of `adc_dc` is 1.761 mV at tt (1.758 mV ideal), and the codes sit at
-mid-scale 511.5 for a zero input. The rows from `dc_saturation` down are the project's own.
-The first two rows ask for the extracted array and calibration codes from the model; until both
-exist the array is the schematic with estimated wire loads and the codes are loaded as zero
-through the load port, so these figures are a first cut, not the rows' final conditions.
+The printed LSB of `adc_dc` is 1.752 mV at tt (1.758 mV ideal), and the codes sit at mid-scale
+511.5 for a zero input. The rows from `dc_saturation` down are the project's own, and
+`calibration_range` is the row of `signoff/cdac.toml`. The first two rows ask for calibration
+codes from the model; until it exists the codes are loaded as zero through the load port, so
+these figures are a first cut, not the rows' final conditions. Of the 68.9 uW, 33.2 uW is
+drawn from the reference, against about 8 uW with the schematic array. The extraction adds
+8.0 pF of wiring capacitance to the cell, and the part of it on the bottom-plate tracks and
+trunks is charged from `vref` in every conversion.
+The first decision at the 0.48 V common mode takes about 2.4 ns at ss_cold
+(`comparator_offset`, `tdec_first_ns`).
 
-The table above predates the drawn array. Every row of `signoff/quanta_sentry.toml` now
-simulates the extracted array; of these only `calibration_step` has been run again, and it gives
-0.535 LSB at tt (`signoff sim signoff/quanta_sentry.toml cdac_step --corner tt`), against
-0.499 LSB on the schematic without wire loads. That bench took 61 s against 45 s.
+The crossings of the ranges (slow and cold, fast and hot at 1.14 V, passives against
+transistors) were run once outside CI, and every row holds there except `model_agreement`,
+which needs the model (`doc/crossings.rst`).
 
 Rows not met yet, and parts not built yet, are listed with their reasons in `signoff/pending`,
 which CI prints.
@@ -106,9 +119,9 @@ The sample sigmas agree with an independent draw for every unit (0.11 LSB expect
 against 1.8 LSB if a bank shared one draw), and so do those of the schematic (0.12 to 0.15 LSB
 for C256 over the same seeds, 0.14 expected). The 0.25 Cu bits differ from their schematic
 value of 0.475 LSB because the middle node's own wiring loads the series pair. Every sub-DAC
-stays monotonic. The same run passes the kit's DRC (18 s on two cores), LVS against
-`build/netlist/cdac.spice` (1,294 devices, 3 s) and the extraction (2 s), and catches the planted
-fault `fault_layout` by LVS.
+stays monotonic. In the last CI run, `signoff run signoff/cdac.toml` passed the kit's DRC (7 s), LVS against
+`build/netlist/cdac.spice` (2 s) and the extraction (2 s), and caught the planted fault
+`fault_layout` by LVS.
 
 ## Set-up
 
@@ -125,10 +138,12 @@ failed is on the pending list.
 the whole sign-off. `.ci/run` builds everything, runs the tests and signs off each configuration
 in `signoff/`.
 
-The last CI run (`.ci/run` in a fresh clone with an empty HOME, 8 cores) took 1,416 s in all,
-almost all of it in the sign-off run (1,376 s). Its longest bench was `adc_dc` at ss_cold,
-1,183 s of ngspice and post-processing. The sign-off command runs the corners and samples in parallel,
-so a machine with 2 cores takes roughly three times as long.
+The last CI run (`.ci/run` in a fresh clone with an empty HOME, 8 cores, commit 67905fc) took
+1,324 s in all. Its longest bench was `adc_power` at tt, 867 s from start to figures while the
+other benches shared the cores, against a time-out of 30 minutes. `adc_timing` took 712 s, and
+`adc_dc` about 620 s at each corner, since it runs its inputs as six parallel pieces. The
+sign-off command runs the corners and samples in parallel, so a machine with 2 cores takes
+roughly three times as long.
 
 ## Ports
 
