@@ -1,6 +1,8 @@
-quanta-sentry adc_power: analog supply and reference power with calibration running
-* nothing is loaded, so c64 is being calibrated. the inputs put the conversions on the
-* c64 patterns, so flips with their twelfth decision are part of the average
+quanta-sentry adc_power: one piece of the power run, four conversions after a dropped first one
+* tools/adc_power.py runs two pieces of this deck in parallel and puts the models, the cells and
+* the piece's differential inputs level1 to level4 after this title. nothing is loaded, so c64
+* is being calibrated. the inputs put conversions on the c64 patterns, so flips with their
+* twelfth decision are part of the average
 
 .include $ROOT/spice/sar_adc.spice
 .include $ROOT/benches/converter.spice
@@ -14,23 +16,24 @@ vreset reset 0 pwl(0 0 5n 0 5.1n {vdd} 40n {vdd} 40.1n 0)
 vstart start 0 {vdd}
 vload cal_load 0 0
 
-* differential input per conversion: 0, +0.2, -0.25, +0.65, -0.67, +0.1, -0.1, +0.4, -0.4 V
-vin_p source_p 0 pwl(0 0.45
-+ {105n} 0.45 {106n} 0.55 {105n+period} 0.55 {106n+period} 0.325
-+ {105n+2*period} 0.325 {106n+2*period} 0.775 {105n+3*period} 0.775 {106n+3*period} 0.115
-+ {105n+4*period} 0.115 {106n+4*period} 0.50 {105n+5*period} 0.50 {106n+5*period} 0.40
-+ {105n+6*period} 0.40 {106n+6*period} 0.65 {105n+7*period} 0.65 {106n+7*period} 0.25)
-vin_n source_n 0 pwl(0 0.45
-+ {105n} 0.45 {106n} 0.35 {105n+period} 0.35 {106n+period} 0.575
-+ {105n+2*period} 0.575 {106n+2*period} 0.125 {105n+3*period} 0.125 {106n+3*period} 0.785
-+ {105n+4*period} 0.785 {106n+4*period} 0.40 {105n+5*period} 0.40 {106n+5*period} 0.50
-+ {105n+6*period} 0.50 {106n+6*period} 0.25 {105n+7*period} 0.25 {106n+7*period} 0.65)
+* differential input: zero for the dropped conversion, then one level per conversion, changed
+* 5 ns after each sampling edge
+vin_p source_p 0 pwl(0 0.45 {105n} 0.45
++ {106n} {0.45+level1/2} {105n+period} {0.45+level1/2}
++ {106n+period} {0.45+level2/2} {105n+2*period} {0.45+level2/2}
++ {106n+2*period} {0.45+level3/2} {105n+3*period} {0.45+level3/2}
++ {106n+3*period} {0.45+level4/2})
+vin_n source_n 0 pwl(0 0.45 {105n} 0.45
++ {106n} {0.45-level1/2} {105n+period} {0.45-level1/2}
++ {106n+period} {0.45-level2/2} {105n+2*period} {0.45-level2/2}
++ {106n+2*period} {0.45-level3/2} {105n+3*period} {0.45-level3/2}
++ {106n+3*period} {0.45-level4/2})
 rsource_p source_p vinp 200
 rsource_n source_n vinn 200
 
 .save v(clk) v(cal_cycle) i(vsupply) i(vreference)
 * start from zero charge: the floating top plates and middle nodes defeat the operating point
-.tran 0.1n {100.5n+9*period} uic
+.tran 0.1n {100.5n+5*period} uic
 
 .control
 set num_threads=1
