@@ -238,3 +238,46 @@ Registers that reset on an edge only
    In the first testbench run ``busy`` was unknown and no conversion ran, because reset was
    high from time zero with no rising edge, so the registers clocked by ``valid`` were never
    cleared. The testbench and the whole-converter benches raise reset a few ns after time zero.
+
+Controller flow
+---------------
+
+The figures below come from ``tools/logic_flow.py`` (the ``logic_flow`` bench) on the routed
+layout of the stock OpenROAD flow, timed with the flow's own RC extraction at nominal, one
+Liberty corner a session, with 5 % derates.
+
+Comparator decision taken on its own valid edge
+   The SAR register clocked by ``valid`` takes ``comp`` on the same edge that announces it, and
+   ``comp`` passes through the bit decoders into ``dac_p``, ``dac_n`` and ``decisions``, and
+   through the code adder into ``code``, before that edge. ``comp`` leads ``valid`` only by the
+   comparator's OR2, taken as 0.05 ns in the constraints. At the slow corner 33 register
+   inputs miss setup by up to 0.66 ns (``setup_slack_ns`` -0.66, fast corner -0.30): the input
+   buffer and a fanout buffer take 0.26 ns, the decode 0.4 ns and the register's setup 0.19
+   ns, against 0.35 ns of clock tree on ``valid``. The hold side has 0.8 ns to spare, because
+   ``comp`` stays until the comparator resets. Repair in the flow cannot reach it, and it is
+   not fixed. Delaying the register clock by about 0.8 ns would close it but takes the same
+   time from the array's budget, so the choice belongs to the comparator, the bit clock and
+   the RTL together. Every 0.1 ns that ``comp`` leads ``valid`` by adds 0.1 ns to the slack.
+
+Sub-DAC outputs over the array budget
+   The constraints give the array all but 1.5 ns of the shortest bit cycle (5.6 ns, also
+   applied at the slow corner). At the slow corner ``sub_n[9]`` arrives 0.09 ns late: the
+   sub-DAC bit passes the sign multiplexer, an AOI and the magnitude AND after its ``dac_p``
+   register, 1.14 ns after the clock. It is hidden behind the failure above in the worst slack.
+
+Reset released on the falling edge
+   With the control inputs constrained as the testbench drives them (changing on the falling
+   edge of ``clk``), the release of ``reset`` missed recovery at ``refresh_fall``, the register
+   on that same falling edge, by 0.11 ns at the slow corner. The constraints now take the
+   control inputs from logic on ``clk`` within 40 ns of its rising edge, and the recovery slack
+   is 59 ns. A ``reset`` released at any time would still need a synchroniser in front of the
+   controller.
+
+Power from the activity of an RTL simulation
+   The first power figure was 1.42 mW. ``read_vcd`` annotated only the 123 port bits of the
+   routed netlist, so every register took a default activity, and the clocks took the
+   constraint's 5.6 ns period for ``valid`` where the simulation averages 17.8 ns. The script
+   now sets each register's output from the bit of the same RTL name in the VCD (103 of 104
+   registers) and the clocks to their simulated average rates, which gave 331 uW at typical.
+   OpenSTA reads ``set_power_activity -density`` in transitions per ns, and a rate given per
+   second read as 112 mW at first.

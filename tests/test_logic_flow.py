@@ -1,0 +1,150 @@
+import os
+import sys
+
+import pytest
+
+ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
+CASES = os.path.join(ROOT, "tests", "cases", "logic_flow")
+sys.path.insert(0, os.path.join(ROOT, "tools"))
+
+from logic_flow import (FlowError, activity_tcl, antenna_violations, figures, read,  # noqa: E402
+                        read_vcd, register_name, route_violations, total_power, worst_of,
+                        worst_slack)
+
+
+def case(name):
+    return read(os.path.join(CASES, name))
+
+
+def vcd(name, scope="top/dut"):
+    with open(os.path.join(CASES, name)) as handle:
+        return read_vcd(handle, scope)
+
+
+# timing
+
+def test_worst_slack_reads_both_sides():
+    text = case("timing_slow.log")
+    assert worst_slack(text, "max") == pytest.approx(-0.6893)
+    assert worst_slack(text, "min") == pytest.approx(0.3439)
+
+
+def test_worst_of_picks_the_lower_corner_in_either_order():
+    slow = worst_slack(case("timing_slow.log"), "max")
+    fast = worst_slack(case("timing_fast.log"), "max")
+    assert worst_of({"slow": slow, "fast": fast}) == pytest.approx(-0.6893)
+    assert worst_of({"fast": fast, "slow": slow}) == pytest.approx(-0.6893)
+    slow_hold = worst_slack(case("timing_slow.log"), "min")
+    fast_hold = worst_slack(case("timing_fast.log"), "min")
+    assert worst_of({"slow": slow_hold, "fast": fast_hold}) == pytest.approx(0.1159)
+    assert worst_of({"fast": fast_hold, "slow": slow_hold}) == pytest.approx(0.1159)
+
+
+def test_garbled_slack_fails():
+    with pytest.raises(FlowError):
+        worst_slack(case("timing_garbled.log"), "max")
+
+
+def test_missing_report_fails():
+    with pytest.raises(FlowError):
+        case("no_such.log")
+
+
+def test_no_corner_fails():
+    with pytest.raises(FlowError):
+        worst_of({})
+
+
+# routing
+
+def test_route_violations_count_the_report():
+    assert route_violations(case("route_drc.rpt"), case("route.log")) == 2
+
+
+def test_clean_route_has_an_empty_report():
+    assert route_violations("", case("route_clean.log")) == 0
+
+
+def test_route_report_and_log_must_agree():
+    with pytest.raises(FlowError):
+        route_violations("", case("route.log"))
+    with pytest.raises(FlowError):
+        route_violations(case("route_drc.rpt"), case("route_clean.log"))
+
+
+def test_route_log_without_a_count_fails():
+    with pytest.raises(FlowError):
+        route_violations("", case("timing_slow.log"))
+
+
+def test_antennas_add_nets_and_pins():
+    assert antenna_violations(case("routed.log")) == 3
+
+
+def test_antennas_need_both_lines():
+    with pytest.raises(FlowError):
+        antenna_violations(case("routed_garbled.log"))
+
+
+def test_figures_and_power():
+    found = figures(case("routed.log"), ["unrouted_nets", "cells", "cell_area_um2"])
+    assert found == {"unrouted_nets": 0, "cells": 1204, "cell_area_um2": pytest.approx(16327.8)}
+    assert total_power(case("routed.log")) == pytest.approx(3.3112e-4)
+
+
+def test_garbled_figures_and_power_fail():
+    with pytest.raises(FlowError):
+        figures(case("routed_garbled.log"), ["cells"])
+    with pytest.raises(FlowError):
+        figures(case("routed_garbled.log"), ["cell_area_um2"])
+    with pytest.raises(FlowError):
+        total_power(case("routed_garbled.log"))
+
+
+# activity
+
+def test_vcd_rates_and_duties():
+    window, activity = vcd("activity.vcd")
+    assert window == pytest.approx(4e-7)
+    assert activity["clk"] == pytest.approx((1e7, 0.5))
+    assert activity["valid"] == pytest.approx((1e7, 0.125))
+    assert activity["position[0]"] == pytest.approx((7.5e6, 0.5))
+    assert activity["position[1]"] == pytest.approx((2.5e6, 0.5))
+    assert activity["position[2]"] == pytest.approx((0.0, 0.0))
+    assert activity["cal.done[0]"] == pytest.approx((2.5e6, 0.5))
+    assert activity["cal.done[1]"] == pytest.approx((0.0, 0.0))
+    assert "level" not in activity
+
+
+def test_vcd_outside_the_scope_fails():
+    with pytest.raises(FlowError):
+        vcd("activity.vcd", scope="top/nodut")
+
+
+def test_garbled_vcd_fails():
+    with pytest.raises(FlowError):
+        vcd("activity_garbled.vcd")
+
+
+def test_register_names():
+    assert register_name("cal.learned[7]$_DFFE_PP0P_") == "cal.learned[7]"
+    assert register_name("\\position[3]$_DFF_NP0_") == "position[3]"
+    assert register_name("_1220_") is None
+
+
+def test_activity_tcl_sets_clocks_and_registers():
+    window, activity = vcd("activity.vcd")
+    registers = [("position[0]$_DFFE_PP0P_", "Q"), ("cal.done[0]$_DFF_PP0_", "Q"), ("_1220_", "Y")]
+    tcl, matched = activity_tcl(activity, window, registers)
+    assert matched == 2
+    assert "create_clock -name clk -period 200 -waveform {0 100} [get_ports clk]" in tcl
+    assert "create_clock -name valid -period 200 -waveform {0 25} [get_ports valid]" in tcl
+    assert "get_pins {position\\[0\\]$_DFFE_PP0P_/Q}] -density 0.0075 -duty 0.5" in tcl
+    assert "cal.done\\[0\\]$_DFF_PP0_/Q" in tcl
+
+
+def test_activity_without_a_clock_fails():
+    window, activity = vcd("activity.vcd")
+    del activity["valid"]
+    with pytest.raises(FlowError):
+        activity_tcl(activity, window, [])
