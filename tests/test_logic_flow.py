@@ -104,7 +104,7 @@ def test_garbled_figures_and_power_fail():
 # activity
 
 def test_vcd_rates_and_duties():
-    window, activity = vcd("activity.vcd")
+    window, activity = vcd("activity_vcd.txt")
     assert window == pytest.approx(4e-7)
     assert activity["clk"] == pytest.approx((1e7, 0.5))
     assert activity["valid"] == pytest.approx((1e7, 0.125))
@@ -118,12 +118,12 @@ def test_vcd_rates_and_duties():
 
 def test_vcd_outside_the_scope_fails():
     with pytest.raises(FlowError):
-        vcd("activity.vcd", scope="top/nodut")
+        vcd("activity_vcd.txt", scope="top/nodut")
 
 
 def test_garbled_vcd_fails():
     with pytest.raises(FlowError):
-        vcd("activity_garbled.vcd")
+        vcd("activity_vcd_garbled.txt")
 
 
 def test_register_names():
@@ -133,7 +133,7 @@ def test_register_names():
 
 
 def test_activity_tcl_sets_clocks_and_registers():
-    window, activity = vcd("activity.vcd")
+    window, activity = vcd("activity_vcd.txt")
     registers = [("position[0]$_DFFE_PP0P_", "Q"), ("cal.done[0]$_DFF_PP0_", "Q"), ("_1220_", "Y")]
     tcl, matched = activity_tcl(activity, window, registers)
     assert matched == 2
@@ -144,7 +144,7 @@ def test_activity_tcl_sets_clocks_and_registers():
 
 
 def test_activity_without_a_clock_fails():
-    window, activity = vcd("activity.vcd")
+    window, activity = vcd("activity_vcd.txt")
     del activity["valid"]
     with pytest.raises(FlowError):
         activity_tcl(activity, window, [])
