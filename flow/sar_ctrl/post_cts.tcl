@@ -1,5 +1,4 @@
 # the flow drops SDC_FILE after synthesis, so the path comes as SAR_CTRL_SDC
-set ::clock_tree_built 1
 read_sdc $::env(SAR_CTRL_SDC)
 set_propagated_clock [all_clocks]
 estimate_parasitics -placement
