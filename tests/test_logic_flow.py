@@ -8,7 +8,7 @@ CASES = os.path.join(ROOT, "tests", "cases", "logic_flow")
 sys.path.insert(0, os.path.join(ROOT, "tools"))
 
 from logic_flow import (FlowError, activity_tcl, antenna_violations, figures, read,  # noqa: E402
-                        read_vcd, register_name, route_violations, total_power, worst_of,
+                        read_vcd, register_name, route_violations, scaled_spef, total_power, worst_of,
                         worst_slack)
 
 
@@ -148,3 +148,26 @@ def test_activity_without_a_clock_fails():
     del activity["valid"]
     with pytest.raises(FlowError):
         activity_tcl(activity, window, [])
+
+
+# parasitics
+
+def test_spef_scales_caps_and_resistances_only():
+    text = scaled_spef(case("final.spef"), 1.11)
+    lines = text.splitlines()
+    assert "*D_NET *1 0.000222" in lines
+    assert "2 *6:Y 8.88e-05" in lines
+    assert "3 *5:D *2:1 2.22e-05" in lines
+    assert "1 *6:Y *5:D 44.4" in lines
+    assert "1 comp *7:A 11.1" in lines
+    assert "*I *5:D I *D sg13g2_dfrbpq_1" in lines
+    assert "*C_UNIT 1 PF" in lines
+    lower = scaled_spef(case("final.spef"), 0.89).splitlines()
+    assert "*D_NET *2 0.00089" in lower
+
+
+def test_garbled_spef_fails():
+    with pytest.raises(FlowError):
+        scaled_spef(case("final_garbled.spef"), 1.11)
+    with pytest.raises(FlowError):
+        scaled_spef("*SPEF\n", 1.11)

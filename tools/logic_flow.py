@@ -27,6 +27,10 @@ LIBERTY = {
     "typical": "sg13g2_stdcell_typ_1p20V_25C.lib",
 }
 
+# The flow extracts at nominal only. Slow takes every resistance and capacitance 11 % up
+# and fast 11 % down, the spread of the kit's RC corners about nominal.
+RC_SCALE = {"slow": 1.11, "fast": 0.89, "typical": 1.0}
+
 FLOW_MINUTES = 15
 SESSION_MINUTES = 5
 
@@ -95,6 +99,34 @@ def total_power(text):
     if total <= 0 or abs(internal + switching + leakage - total) > 0.01 * total:
         raise FlowError(f"total power {total} W does not add up")
     return total
+
+
+def scaled_spef(text, factor):
+    """The SPEF with every net's capacitances and resistances multiplied by `factor`."""
+    lines = []
+    section = None
+    nets = 0
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0] in ("*CAP", "*RES"):
+            section = words[0]
+        elif words and words[0].startswith("*"):
+            section = None
+        if words and (words[0] == "*D_NET" or (section and words[0] != section)):
+            expected = {"*D_NET": (3,), "*CAP": (3, 4), "*RES": (4,)}[section or "*D_NET"]
+            if len(words) not in expected:
+                raise FlowError(f"SPEF line '{line.strip()[:60]}' not understood")
+            try:
+                value = float(words[-1])
+            except ValueError as error:
+                raise FlowError(f"SPEF line '{line.strip()[:60]}' has no value") from error
+            words[-1] = f"{value * factor:.6g}"
+            line = " ".join(words)
+            nets += words[0] == "*D_NET"
+        lines.append(line)
+    if nets == 0:
+        raise FlowError("SPEF holds no net")
+    return "\n".join(lines) + "\n"
 
 
 # activity
@@ -268,11 +300,14 @@ def read(path):
 
 
 def session(mode, corner, paths, out, extra=None):
+    spef = os.path.join(out, f"6_final_{corner}.spef")
+    with open(spef, "w") as handle:
+        handle.write(scaled_spef(read(paths["spef"]), RC_SCALE[corner]))
     env = dict(os.environ)
     env.update({
         "FIGURES_MODE": mode,
         "FIGURES_ODB": paths["odb"],
-        "FIGURES_SPEF": paths["spef"],
+        "FIGURES_SPEF": spef,
         "FIGURES_SDC": SDC,
         "FIGURES_LIBERTY": os.path.join(paths["platform"], "lib", LIBERTY[corner]),
     })

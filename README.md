@@ -128,7 +128,9 @@ stays monotonic. In the last CI run, `signoff run signoff/cdac.toml` passed the 
 `tools/logic_flow.py` takes `sar_ctrl` through the stock OpenROAD flow of the PDK (ORFS at
 `$FLOW_HOME`, sg13g2_stdcell) with the settings in `flow/sar_ctrl/`, then times the routed
 layout in one openroad session for each Liberty corner (slow 1.08 V, 125 C and fast 1.32 V,
--40 C) with 5 % derates on cells and nets, and reads power at typical (1.20 V, 25 C). It is
+-40 C) with 5 % derates on cells and nets, and reads power at typical (1.20 V, 25 C). The
+flow extracts RC at nominal only, so the script scales every resistance and capacitance 11 %
+up at slow and 11 % down at fast. It is
 the `logic_flow` bench, and `make flow` runs it alone. The flow's output stays in
 `build/flow`.
 
