@@ -150,8 +150,8 @@ testbench (mismatched weights converging on a sine input, calibration running) o
 conversions at 5 MS/s, from `make activity`. The clocks take their average simulated rates, and
 each register takes the rate of the RTL signal of its name.
 
-Figures of `signoff sim signoff/quanta_sentry.toml logic_flow --corner tt` at commit 8e150a4,
-on the routed layout with the flow's own RC extraction (nominal at both corners):
+Figures of `signoff sim signoff/quanta_sentry.toml logic_flow --corner tt` at commit 64536ea,
+on the routed layout:
 
 | Figure | Value |
 |---|---|
@@ -160,7 +160,7 @@ on the routed layout with the flow's own RC extraction (nominal at both corners)
 | routing, antenna and unrouted-net violations | 0 |
 | cells (fillers aside) | 1,207, of which 104 registers, 16,330 um2 |
 | power at typical, calibration running | 331 uW, 58 % of it in the registers |
-| flow run time on 2 cores | 207 s |
+| flow run time on 2 cores | 195 s |
 
 The setup paths that miss run from `comp` into the SAR register, which takes each decision
 on the same edge of `valid` that announces it (Design notes, "Controller flow").
