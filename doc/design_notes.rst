@@ -256,9 +256,9 @@ Comparator decision taken on its own valid edge
    buffer and a fanout buffer take 0.26 ns, the decode 0.4 ns and the register's setup 0.19
    ns, against 0.35 ns of clock tree on ``valid``. The hold side has 0.8 ns to spare, because
    ``comp`` stays until the comparator resets. Repair in the flow cannot reach it, and it is
-   not fixed. Delaying the register clock by about 0.8 ns would close it but takes the same
-   time from the array's budget, so the choice belongs to the comparator, the bit clock and
-   the RTL together. Every 0.1 ns that ``comp`` leads ``valid`` by adds 0.1 ns to the slack.
+   not fixed. Delaying the register clock by 0.7 ns would close setup but leave about 0.1 ns
+   of hold on ``comp``, and it takes the same time from the array's budget, so the choice
+   belongs to the comparator, the bit clock and the RTL together. Every 0.1 ns that ``comp`` leads ``valid`` by adds 0.1 ns to the slack.
 
 Sub-DAC outputs over the array budget
    The constraints give the array all but 1.5 ns of the shortest bit cycle (5.6 ns, also
