@@ -248,23 +248,35 @@ flow's RC extraction is nominal, and it is scaled 11 % up at the slow corner and
 the fast one, which moved no slack by more than 3 ps.
 
 Comparator decision taken on its own valid edge
-   The SAR register clocked by ``valid`` takes ``comp`` on the same edge that announces it, and
-   ``comp`` passes through the bit decoders into ``dac_p``, ``dac_n`` and ``decisions``, and
-   through the code adder into ``code``, before that edge. ``comp`` leads ``valid`` only by the
-   comparator's OR2, taken as 0.05 ns in the constraints. At the slow corner 33 register
-   inputs miss setup by up to 0.66 ns (``setup_slack_ns`` -0.66, fast corner -0.30): the input
-   buffer and a fanout buffer take 0.26 ns, the decode 0.4 ns and the register's setup 0.19
-   ns, against 0.35 ns of clock tree on ``valid``. The hold side has 0.8 ns to spare, because
-   ``comp`` stays until the comparator resets. Repair in the flow cannot reach it, and it is
-   not fixed. Delaying the register clock by 0.7 ns would close setup but leave about 0.1 ns
-   of hold on ``comp``, and it takes the same time from the array's budget, so the choice
-   belongs to the comparator, the bit clock and the RTL together. Every 0.1 ns that ``comp`` leads ``valid`` by adds 0.1 ns to the slack.
+   The SAR register clocked by ``valid`` took ``comp`` on the same edge that announced it, and
+   ``comp`` passed through the bit decoders into ``dac_p``, ``dac_n`` and ``decisions``, and
+   through the code adder into ``code``, before that edge. ``comp`` was the comparator's
+   ``outp`` and led ``valid`` only by the comparator's OR2, so at the slow corner 33 register
+   inputs missed setup by up to 0.66 ns (fast corner 0.30 ns). ``comp`` also fell about 0.5 ns
+   after ``valid`` rose, when the bit clock reset the comparator, so a delayed register clock
+   alone would have traded setup for hold. The converter now holds the decision in a NOR latch
+   set by ``outp`` and reset by ``outn``, so ``comp`` is stable for the whole bit cycle, and
+   the rising edge of ``valid`` reaches the bit clock and the controller through two
+   ``sg13g2_dlygate4sd3_1`` (``spice/sar_adc.spice``). ``comp`` then leads the register clock by
+   at least 1.0 ns in the slow library and 0.45 ns in the fast one. The first version delayed
+   both edges, which lengthened every bit cycle by twice the delay, and ``adc_timing`` at
+   ss_cold, 125 C gave a margin of 20.5 ns against 48.9 ns before. An AND of ``valid`` and its
+   delayed copy now passes the falling edge at once. The controller also keeps the bank that
+   the next decision sets as a one-hot register, and ``comp`` enters the output code as its
+   lowest bit after the clipping, so ``comp`` reaches every register through one or two
+   gates.
 
 Sub-DAC outputs over the array budget
-   The constraints give the array all but 1.5 ns of the shortest bit cycle (5.6 ns, also
-   applied at the slow corner). At the slow corner ``sub_n[9]`` arrives 0.09 ns late: the
-   sub-DAC bit passes the sign multiplexer, an AOI and the magnitude AND after its ``dac_p``
-   register, 1.14 ns after the clock. It is hidden behind the failure above in the worst slack.
+   The constraints give the controller 1.5 ns from ``valid`` to its array outputs, taken from
+   the shortest bit cycle (5.6 ns) and also applied at the slow corner. The sub-DAC bits
+   passed the sign multiplexer, an AOI and the magnitude AND after their ``dac_p`` register,
+   and ``sub_n[9]`` arrived 0.09 ns late at the slow corner. Registering all 24 sub-DAC bits
+   with the banks put the sign multiplexer and the bank decode on the ``comp`` path instead
+   (-0.48 ns). The controller now registers one bit per weight and side, the weight's own
+   bank as its code's sign selects it, and the sub-DAC bits are that register ANDed with the
+   code magnitude. With the latch above, the slow corner's worst setup slack is 0.004 ns on
+   the ``sample`` output and the fast corner's 0.128 ns on ``comp`` to ``vote_valid``
+   (``make flow``).
 
 Reset released on the falling edge
    With the control inputs constrained as the testbench drives them (changing on the falling

@@ -1,6 +1,7 @@
-TRACE_TOP := tb/sar_ctrl_trace.sv
-ACTIVITY ?= build/trace/sar_ctrl.vcd
-ACTIVITY_SCOPE ?= sar_ctrl_trace/tb/dut
+# listed here because mk/rtl.mk is read after this file
+ACTIVITY_SOURCES := rtl/sar_cal.sv rtl/sar_ctrl.sv model/sar_adc_model.sv model/sar_adc_activity.sv
+ACTIVITY ?= build/activity/sar_adc_activity.vcd
+ACTIVITY_SCOPE ?= sar_adc_activity/adc/controller
 
 .PHONY: flow activity
 
@@ -11,16 +12,17 @@ all: activity
 flow: $(ACTIVITY)
 	python3 tools/logic_flow.py --activity $(ACTIVITY) --scope $(ACTIVITY_SCOPE)
 
-# first cut of the activity: the controller testbench with calibration running
-activity: build/trace/sar_ctrl.vcd
+# the model converting a sine with calibration running
+activity: $(ACTIVITY)
 
-build/trace/sar_ctrl_trace: $(RTL_SOURCES) $(CONTROLLER_TB) $(TRACE_TOP)
-	mkdir -p build/trace
+build/activity/sar_adc_activity: $(ACTIVITY_SOURCES)
+	mkdir -p build/activity
 	verilator --binary --timing --trace -j 2 --timescale 1ns/1ps -Wno-ZERODLY \
-	  --top-module sar_ctrl_trace --Mdir build/trace/obj -o ../sar_ctrl_trace \
-	  $(RTL_SOURCES) $(CONTROLLER_TB) $(TRACE_TOP)
+	  --top-module sar_adc_activity --Mdir build/activity/obj -o ../sar_adc_activity \
+	  $(ACTIVITY_SOURCES)
 
-build/trace/sar_ctrl.vcd: build/trace/sar_ctrl_trace
-	build/trace/sar_ctrl_trace +vcd=$@.tmp | tee build/trace/sar_ctrl_trace.log
-	grep -q '^activity window' build/trace/sar_ctrl_trace.log
+$(ACTIVITY): build/activity/sar_adc_activity model/activity.params
+	build/activity/sar_adc_activity +model_parameters=model/activity.params +vcd=$@.tmp \
+	  | tee build/activity/sar_adc_activity.log
+	grep -q '^activity window' build/activity/sar_adc_activity.log
 	mv $@.tmp $@

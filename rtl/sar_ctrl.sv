@@ -133,8 +133,55 @@ module sar_ctrl (
     last = (position == 4'd10 && !flip) || position == 4'd12;
   end
 
+  // next state of the array's bank controls
+  logic [9:0]  dac_p_next;
+  logic [9:0]  dac_n_next;
+  logic [2:0]  own_p;
+  logic [2:0]  own_n;
+  logic [2:0]  own_p_next;
+  logic [2:0]  own_n_next;
+
+  // The bank that the next decision sets is kept one-hot, so comp reaches each bank
+  // register through one multiplexer: comp arrives only shortly before valid.
+  logic [9:0]  select;
+
+  always_comb begin
+    dac_p_next = dac_p;
+    dac_n_next = dac_n;
+    if (position == 4'd10 && flip) begin
+      dac_p_next = dac_p & ~flip_mask;
+      dac_n_next = dac_n & ~flip_mask;
+    end else if (position == 4'd11) begin
+      // The flipped banks of each side fall one calibration cycle after all of them have
+      // risen, so the top plates never go below ground and the slow pull-ups have settled
+      // before d12. The decision of that cycle is not used.
+      dac_p_next = dac_p | (~decisions[10:1] & flip_mask);
+      dac_n_next = dac_n | (decisions[10:1] & flip_mask);
+    end
+    for (int j = 0; j < 10; j++) begin
+      if (select[j]) begin
+        dac_p_next[j] = comp;
+        dac_n_next[j] = !comp;
+      end
+    end
+
+    // a weight's sub-DAC follows its own capacitor, on the same side or, for a negative
+    // code, on the other
+    for (int k = 0; k < 3; k++) begin
+      own_p_next[k] = apply_sign[k] ? dac_n_next[7 + k] : dac_p_next[7 + k];
+      own_n_next[k] = apply_sign[k] ? dac_p_next[7 + k] : dac_n_next[7 + k];
+    end
+  end
+
+  for (genvar k = 0; k < 3; k++) begin : gen_sub
+    assign sub_p[4*k +: 4] = apply_mag[k] & {4{own_p[k]}};
+    assign sub_n[4*k +: 4] = apply_mag[k] & {4{own_n[k]}};
+  end
+
   // The register is held clear whenever no conversion runs, which also
-  // returns the array to vref at the end and on an overrun.
+  // returns the array to vref at the end and on an overrun. The sub-DAC
+  // controls are a register and one gate, so they reach the array within
+  // the bit cycle's budget for the controller.
   assign clear = reset || !busy;
 
   always_ff @(posedge valid or posedge clear) begin
@@ -143,38 +190,47 @@ module sar_ctrl (
       decisions <= '0;
       dac_p <= '0;
       dac_n <= '0;
+      own_p <= '0;
+      own_n <= '0;
+      select <= 10'b1000000000;
       cal_cycle <= 1'b0;
-    end else if (position < 4'd10) begin
-      decisions[4'd10 - position] <= comp;
-      dac_p[4'd9 - position] <= comp;
-      dac_n[4'd9 - position] <= !comp;
-      position <= position + 4'd1;
-    end else if (position == 4'd10) begin
-      decisions[0] <= comp;
-      if (flip) begin
-        dac_p <= dac_p & ~flip_mask;
-        dac_n <= dac_n & ~flip_mask;
-        cal_cycle <= 1'b1;
-        position <= 4'd11;
+    end else begin
+      select <= select >> 1;
+      dac_p <= dac_p_next;
+      dac_n <= dac_n_next;
+      own_p <= own_p_next;
+      own_n <= own_n_next;
+      for (int j = 0; j < 10; j++)
+        if (select[j])
+          decisions[j + 1] <= comp;
+      if (position < 4'd10) begin
+        position <= position + 4'd1;
+      end else if (position == 4'd10) begin
+        decisions[0] <= comp;
+        if (flip) begin
+          cal_cycle <= 1'b1;
+          position <= 4'd11;
+        end
+      end else if (position == 4'd11) begin
+        position <= 4'd12;
       end
-    end else if (position == 4'd11) begin
-      // The flipped banks of each side fall one calibration cycle after all of them have
-      // risen, so the top plates never go below ground and the slow pull-ups have settled
-      // before d12. The decision of that cycle is not used.
-      dac_p <= dac_p | (~decisions[10:1] & flip_mask);
-      dac_n <= dac_n | (decisions[10:1] & flip_mask);
-      position <= 4'd12;
     end
   end
 
   // end of conversion
-  logic [10:0] raw;
+  // comp can only be the raw code's lowest bit, and the clipping limits never depend on that
+  // bit, so comp enters the code last; half is the raw code without it, halved
+  logic [9:0]  half;
+  logic        below;
+  logic        above;
   logic        last_decision;
   logic        weight_decision;
 
   always_comb begin
+    half = {decisions[10:6], 4'b0} + {5'b0, decisions[5], 4'b0} + {6'b0, decisions[4:1]};
+    below = half < 10'd8;
+    above = half > 10'd519;
     last_decision = position == 4'd10 ? comp : decisions[0];
-    raw = {1'b0, decisions[10:6], 5'b0} + {5'b0, decisions[5], 5'b0} + {6'b0, decisions[4:1], last_decision};
     weight_decision = decisions[8 + 32'(cal_weight)];
   end
 
@@ -189,27 +245,16 @@ module sar_ctrl (
       end_toggle <= !end_toggle;
       if (report) begin
         eoc_set <= !eoc_set;
-        if (raw < 11'd16)
+        if (below)
           code <= '0;
-        else if (raw > 11'd1039)
+        else if (above)
           code <= '1;
         else
-          code <= 10'(raw - 11'd16);
+          code <= {9'(half - 10'd8), last_decision};
         vote_valid <= position == 4'd12 && comp != decisions[0];
         vote_down <= decisions[0] != weight_decision;
       end
     end
-  end
-
-  // calibration sub-DACs follow their weight's own capacitor
-  for (genvar k = 0; k < 3; k++) begin : gen_sub
-    logic own_p;
-    logic own_n;
-
-    assign own_p = apply_sign[k] ? dac_n[7 + k] : dac_p[7 + k];
-    assign own_n = apply_sign[k] ? dac_p[7 + k] : dac_n[7 + k];
-    assign sub_p[4*k +: 4] = apply_mag[k] & {4{own_p}};
-    assign sub_n[4*k +: 4] = apply_mag[k] & {4{own_n}};
   end
 
 endmodule

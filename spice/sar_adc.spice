@@ -21,7 +21,19 @@ xarray top_p top_n boot_p boot_n sample
 + vref vdd vss cdac
 
 * comparator and asynchronous bit clock
-xcomparator top_p top_n clkc comp comp_n valid vdd vss comparator
+xcomparator top_p top_n clkc decide_p decide_n valid_latch vdd vss comparator
+
+* The decision is held in a latch while the comparator resets, and the rising edge of the
+* register clock valid trails it by two delay gates (at least 1.0 ns in the slow library),
+* so the SAR register sees comp settled through its multiplexers and held for the rest of the
+* bit cycle. The and gate passes the fall at once, so each bit cycle grows by one delay only.
+xhold_set comp_n decide_p comp vdd vss sg13g2_nor2_1
+xhold_reset comp decide_n comp_n vdd vss sg13g2_nor2_1
+xvalid_delay1 valid_delayed1 valid_latch vdd vss sg13g2_dlygate4sd3_1
+xvalid_delay2 valid_delayed2 valid_delayed1 vdd vss sg13g2_dlygate4sd3_1
+xvalid_gate valid valid_latch valid_delayed2 vdd vss sg13g2_and2_1
+xwire_comp comp vss cparasitic c=5f
+xwire_valid valid vss cparasitic c=5f
 xclock valid busy dly_out dly_in clkc vdd vss bit_clock
 xdelay dly_in cal_cycle dly_out vdd vss delay_cell
 

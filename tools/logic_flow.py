@@ -310,6 +310,7 @@ def session(mode, corner, paths, out, extra=None):
         "FIGURES_SPEF": spef,
         "FIGURES_SDC": SDC,
         "FIGURES_LIBERTY": os.path.join(paths["platform"], "lib", LIBERTY[corner]),
+        "SAR_CTRL_CORNER": corner,
     })
     env.update(extra or {})
     return run(["openroad", "-exit", "-no_init", "-threads", "1", FIGURES_TCL],
@@ -318,8 +319,8 @@ def session(mode, corner, paths, out, extra=None):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--activity", default=os.environ.get("ACTIVITY", "build/trace/sar_ctrl.vcd"))
-    parser.add_argument("--scope", default=os.environ.get("ACTIVITY_SCOPE", "sar_ctrl_trace/tb/dut"))
+    parser.add_argument("--activity", default=os.environ.get("ACTIVITY", "build/activity/sar_adc_activity.vcd"))
+    parser.add_argument("--scope", default=os.environ.get("ACTIVITY_SCOPE", "sar_adc_activity/adc/controller"))
     parser.add_argument("--work", default="build/flow")
     parser.add_argument("--cores", type=int, default=2)
     parser.add_argument("--reuse", action="store_true", help="figures of the last flow run, without running it")

@@ -25,10 +25,17 @@ set control_inputs [get_ports {reset start cal_enable recal tm tm_sel[*] tm_inj[
 set_input_delay -clock clk -max 40 $control_inputs
 set_input_delay -clock clk -min 0 $control_inputs
 
-# comp comes from the same latch as valid and leads it by the comparator's or2 (taken as
-# 0.05 ns), and it holds until the comparator resets, at the end of the 1 ns valid pulse
-set_input_delay -clock valid -max 5.55 [get_ports comp]
-set_input_delay -clock valid -min 0.8 [get_ports comp]
+# comp is held by the converter's output latch for the whole bit cycle, and the rising edge
+# of valid trails it by two sg13g2_dlygate4sd3_1 and an and gate, at least 1.0 ns in the slow
+# library and 0.45 ns in the fast one. The flow's own run, which reads this file once for
+# both corners, takes the smaller.
+if {[info exists ::env(SAR_CTRL_CORNER)] && $::env(SAR_CTRL_CORNER) eq "slow"} {
+  set comp_lead 1.0
+} else {
+  set comp_lead 0.45
+}
+set_input_delay -clock valid -max [expr {5.6 - $comp_lead}] [get_ports comp]
+set_input_delay -clock valid -min 3.0 [get_ports comp]
 
 # array outputs
 # the register must update the array within 1.5 ns of valid rising at the port, so the

@@ -139,31 +139,30 @@ the `logic_flow` bench, and `make flow` runs it alone. The flow's output stays i
 | `valid` | clock of 5.6 ns, the shortest bit cycle, high for 1 ns |
 | `clk` | clock of 200 ns |
 | `clk` and `valid` | asynchronous groups, because every crossing is a toggle pair or a clear |
-| `comp` | against `valid`: 0.05 ns before the edge at the latest, held 0.8 ns after it |
+| `comp` | against `valid`: at least 1.0 ns before the edge in the slow library and 0.45 ns in the fast one (two delay gates), held for the rest of the bit cycle by the converter's output latch |
 | `dac_p`, `dac_n`, `sub_p`, `sub_n`, `cal_cycle`, `sample`, `busy`, `eoc`, `code` | against `valid`: within 1.5 ns of the edge |
 | control inputs and `reset` | against `clk`: within 40 ns of the rising edge |
 | outputs that `clk` launches | against `clk`: 40 ns before the next rising edge |
 
 Power uses the activity of a simulation (`ACTIVITY`, with the controller instance in
-`ACTIVITY_SCOPE`). Until the model writes one, it is the last check of the controller
-testbench (mismatched weights converging on a sine input, calibration running) over 500
-conversions at 5 MS/s, from `make activity`. The clocks take their average simulated rates, and
-each register takes the rate of the RTL signal of its name.
+`ACTIVITY_SCOPE`): the real-number model converting a -0.5 dBFS near-Nyquist sine at 5 MS/s
+with 3 LSB injected on C256, so calibration runs through the window of 500 conversions
+(`model/sar_adc_activity.sv`, `make activity`). The clocks take their average simulated rates,
+and each register takes the rate of the RTL signal of its name.
 
-Figures of `signoff sim signoff/quanta_sentry.toml logic_flow --corner tt` at commit 64536ea,
-on the routed layout:
+Figures of `make flow` on the routed layout (the same script as the `logic_flow` bench),
+365 s on 2 cores while other runs shared the machine:
 
 | Figure | Value |
 |---|---|
-| worst setup slack | -0.66 ns at slow, missed (-0.30 ns at fast) |
-| worst hold slack | 0.12 ns at fast (0.37 ns at slow) |
-| routing, antenna and unrouted-net violations | 0 |
-| cells (fillers aside) | 1,207, of which 104 registers, 16,330 um2 |
-| power at typical, calibration running | 331 uW, 58 % of it in the registers |
-| flow run time on 2 cores | 195 s |
+| `setup_slack_ns` (worst of slow and fast) | 0.004 ns at slow, 0.128 ns at fast |
+| `hold_slack_ns` | 0.099 ns at fast, 0.306 ns at slow |
+| `violations` (routing DRC, antennas, unrouted nets) | 0 |
+| `power_uw` at typical | 391 uW |
+| cells without fillers | 1190 |
 
-The setup paths that miss run from `comp` into the SAR register, which takes each decision
-on the same edge of `valid` that announces it (Design notes, "Controller flow").
+Most of the logic power is in the registers clocked by `valid` on every bit cycle, which
+have no clock gating.
 
 ## Set-up
 
