@@ -1,0 +1,106 @@
+import os
+import statistics
+import sys
+
+import pytest
+
+ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
+CASES = os.path.join(ROOT, "tests", "cases", "logic_bench")
+sys.path.insert(0, os.path.join(ROOT, "tools"))
+
+from logic_bench import (GROUP_CHECKS, MISMATCH_SCALE, drawn_caps, nominal_caps, parameters,  # noqa: E402
+                         parse_bench_log, parse_reset_log, runs, sign_parameters, single_count,
+                         write_parameters)
+from measure import MeasureError  # noqa: E402
+
+
+def case(name):
+    with open(os.path.join(CASES, name)) as handle:
+        return handle.read()
+
+
+def test_passed_run_is_counted():
+    assert parse_bench_log(case("sign_passed.log"), "sign") == (2, 0, [])
+
+
+def test_failed_check_is_counted_and_kept():
+    checks, failures, failed = parse_bench_log(case("sign_failed.log"), "sign")
+    assert (checks, failures) == (2, 1)
+    assert failed == ["FAIL dr7_recal_small: recal left the detector or filter (3 errors)"]
+
+
+@pytest.mark.parametrize("name", ["sign_no_failures_line.log", "sign_lost_check.log", "sign_garbled.log"])
+def test_incomplete_or_garbled_run_fails(name):
+    with pytest.raises(MeasureError):
+        parse_bench_log(case(name), "sign")
+
+
+def test_run_with_the_wrong_number_of_checks_fails():
+    with pytest.raises(MeasureError):
+        parse_bench_log(case("sign_passed.log"), "directed")
+    with pytest.raises(MeasureError):
+        parse_bench_log(case("sign_passed.log"), "nogroup")
+
+
+def test_repeated_count_line_fails():
+    with pytest.raises(MeasureError):
+        single_count("failures = 0\nfailures = 0\n", "failures")
+    assert single_count("x = 1\nfailures = 12\n", "failures") == 12
+
+
+def test_reset_counts():
+    assert parse_reset_log(case("reset_clean.log")) == (0, 70)
+    assert parse_reset_log(case("reset_unknown.log")) == (8288, 70)
+
+
+def test_reset_run_cut_short_fails():
+    with pytest.raises(MeasureError):
+        parse_reset_log(case("reset_cut_short.log"))
+    with pytest.raises(MeasureError):
+        parse_reset_log("")
+
+
+def test_nominal_banks():
+    assert nominal_caps() == [1, 2, 4, 8, 16, 16, 32, 64, 128, 256]
+    assert sum(nominal_caps()[5:]) + 16 == 512
+
+
+def test_sign_files_keep_512_units_of_sampling():
+    large = dict(sign_parameters(65.0))
+    small = dict(sign_parameters(63.0))
+    assert large["cap_p_7"] == 65.0 and large["cap_n_7"] == 65.0
+    assert large["parasitic_p"] == 15.0 and large["parasitic_n"] == 15.0
+    assert small["parasitic_p"] == 17.0
+
+
+def test_draws_repeat_for_a_seed_and_differ_between_seeds():
+    assert drawn_caps(3) == drawn_caps(3)
+    assert drawn_caps(3) != drawn_caps(4)
+    p_side, n_side = drawn_caps(3)
+    assert p_side != n_side
+
+
+def test_draw_spread_follows_the_bank_size():
+    samples = [drawn_caps(seed) for seed in range(1, 801)]
+    for bank in (4, 9):
+        units = nominal_caps()[bank]
+        values = [sides[0][bank] for sides in samples]
+        assert statistics.mean(values) == pytest.approx(units, abs=0.15 * MISMATCH_SCALE * units ** 0.5)
+        assert statistics.stdev(values) == pytest.approx(MISMATCH_SCALE * units ** 0.5, rel=0.1)
+
+
+def test_parameter_file_lines(tmp_path):
+    path = tmp_path / "quiet.par"
+    write_parameters(path, parameters(nominal_caps(), nominal_caps()))
+    lines = path.read_text().splitlines()
+    assert len(lines) == 27
+    assert lines[0] == "vref 0.900000"
+    assert "noise_mv 0.000000" in lines and "sampling_noise 0.000000" in lines
+    assert lines[-1] == "cap_n_9 256.000000"
+
+
+def test_every_run_names_a_known_group_and_a_distinct_file():
+    table = runs()
+    assert all(group in GROUP_CHECKS for _, group, _, _, _, _ in table)
+    assert len({name for name, _, _, _, _, _ in table}) == len(table)
+    assert sum(1 for _, group, _, _, _, _ in table if group == "calibration") >= 3
