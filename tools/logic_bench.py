@@ -156,7 +156,8 @@ def simulate(command, log_path):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR", os.getcwd())
+    folder = os.environ.get("SIGNOFF_DIR") or os.path.join("build", "logic", "run")
+    os.makedirs(folder, exist_ok=True)
     build = subprocess.run(["make", "--no-print-directory", "logic"], capture_output=True, text=True)
     if build.returncode != 0:
         print(build.stdout[-3000:] + build.stderr[-3000:])
