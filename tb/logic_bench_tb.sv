@@ -349,9 +349,16 @@ module logic_bench_tb;
     end
   end
 
+  // Unknown bits are counted from the first reset on. They can only show in a four-state
+  // simulator, so the pin trials are run in Icarus as well.
+  bit powered = 1'b0;
+  int unknown_total = 0;
+
   always @(posedge clk or posedge eoc)
-    if (unknown_bits() != 0)
+    if (powered && unknown_bits() != 0) begin
       unknown_errors = unknown_errors + 1;
+      unknown_total = unknown_total + unknown_bits();
+    end
 
   always @(posedge dut.cal_cycle)
     flip_count = flip_count + 1;
@@ -450,6 +457,8 @@ module logic_bench_tb;
   task automatic setup();
     @(negedge clk);
     reset = 1'b1;
+    #0.1;
+    powered = 1'b1;
     start = 1'b0;
     cal_enable = 1'b0;
     recal = 1'b0;
@@ -948,7 +957,7 @@ module logic_bench_tb;
     endcase
   endtask
 
-  task automatic check_disturbance(input int trials);
+  task automatic check_disturbance(input int trials, input bit completion);
     int         pin_errors [PINS];
     int         pin_trials [PINS];
     string      pin_detail [PINS];
@@ -1038,6 +1047,8 @@ module logic_bench_tb;
       end_check($sformatf("disturb_%s", pin_names[i]));
     end
     $display("  disturbance: %0d trials, %0d placed in a calibration cycle", trials, flips_hit);
+    if (!completion)
+      return;
 
     // calibration still completes from wherever the trials left it
     begin_check();
@@ -1070,36 +1081,35 @@ module logic_bench_tb;
     if (!$value$plusargs("trials=%d", trials))
       trials = 1000;
 
-    case (group)
-      "directed": begin
-        check_codes();
-        check_saturation();
-        check_idle_refresh();
-        check_overrun();
-        check_flip_order();
-        check_load();
+    if (group == "directed") begin
+      check_codes();
+      check_saturation();
+      check_idle_refresh();
+      check_overrun();
+      check_flip_order();
+      check_load();
+    end else if (group == "sign") begin
+      check_case_sign();
+      check_recal();
+    end else if (group == "test_mode") begin
+      for (int k = 0; k < 3; k++) begin
+        check_injection(k, 6);
+        check_injection(k, -6);
       end
-      "sign": begin
-        check_case_sign();
-        check_recal();
-      end
-      "test_mode": begin
-        for (int k = 0; k < 3; k++) begin
-          check_injection(k, 6);
-          check_injection(k, -6);
-        end
-        check_tm_restart();
-        check_tm_relearn();
-      end
-      "calibration":
-        check_calibration();
-      "disturbance":
-        check_disturbance(trials);
-      default:
-        $fatal(1, "logic_bench_tb: unknown group %s", group);
-    endcase
+      check_tm_restart();
+      check_tm_relearn();
+    end else if (group == "calibration") begin
+      check_calibration();
+    end else if (group == "disturbance") begin
+      check_disturbance(trials, 1'b1);
+    end else if (group == "pins") begin
+      check_disturbance(trials, 1'b0);
+    end else begin
+      $fatal(1, "logic_bench_tb: unknown group %s", group);
+    end
     $display("checks = %0d", passed + failed);
     $display("failures = %0d", failed);
+    $display("unknown_outputs = %0d", unknown_total);
     $finish;
   end
 

@@ -20,13 +20,20 @@ def case(name):
 
 
 def test_passed_run_is_counted():
-    assert parse_bench_log(case("sign_passed.log"), "sign") == (2, 0, [])
+    assert parse_bench_log(case("sign_passed.log"), "sign") == (2, 0, 0, [])
 
 
 def test_failed_check_is_counted_and_kept():
-    checks, failures, failed = parse_bench_log(case("sign_failed.log"), "sign")
-    assert (checks, failures) == (2, 1)
+    checks, failures, unknown, failed = parse_bench_log(case("sign_failed.log"), "sign")
+    assert (checks, failures, unknown) == (2, 1, 0)
     assert failed == ["FAIL dr7_recal_small: recal left the detector or filter (3 errors)"]
+
+
+def test_unknown_bits_of_the_pin_trials_are_counted():
+    checks, failures, unknown, failed = parse_bench_log(case("pins_unknown.log"), "pins")
+    assert (checks, failures, unknown) == (9, 1, 16)
+    with pytest.raises(MeasureError):
+        parse_bench_log(case("pins_unknown.log").replace("unknown_outputs = 16\n", ""), "pins")
 
 
 @pytest.mark.parametrize("name", ["sign_no_failures_line.log", "sign_lost_check.log", "sign_garbled.log"])
@@ -101,6 +108,7 @@ def test_parameter_file_lines(tmp_path):
 
 def test_every_run_names_a_known_group_and_a_distinct_file():
     table = runs()
-    assert all(group in GROUP_CHECKS for _, group, _, _, _, _ in table)
-    assert len({name for name, _, _, _, _, _ in table}) == len(table)
-    assert sum(1 for _, group, _, _, _, _ in table if group == "calibration") >= 3
+    assert all(group in GROUP_CHECKS for _, _, group, _, _, _, _ in table)
+    assert all(simulator in ("verilator", "icarus") for _, simulator, _, _, _, _, _ in table)
+    assert len({name for name, _, _, _, _, _, _ in table}) == len(table)
+    assert sum(1 for _, _, group, _, _, _, _ in table if group == "calibration") >= 3

@@ -1,7 +1,8 @@
-"""logic_bench: the self-checking testbench around the model in Verilator, and the reset test in Icarus.
+"""logic_bench: the self-checking testbench around the model, and the reset test in Icarus.
 
 Each run of the testbench takes one parameter file, written here into the run folder, and
-one group of checks. The figures are summed over every run.
+one group of checks. The testbench runs in Verilator, and its pin trials run again in Icarus,
+where unknown bits can show. The figures are summed over every run.
 """
 
 import os
@@ -15,20 +16,22 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 from measure import MeasureError, print_figure, run_post  # noqa: E402
 
-BENCH = "build/logic/logic_bench"
-RESET_TEST = "build/logic/logic_reset.vvp"
+BENCH = {"verilator": ["build/logic/logic_bench"], "icarus": ["vvp", "-n", "build/logic/logic_bench.vvp"]}
+RESET_TEST = ["vvp", "-n", "build/logic/logic_reset.vvp"]
 
 NOISE_MV = 0.35
 CALIBRATION_SEEDS = [1, 2, 3, 4, 5, 6]
 DISTURBANCE_SEED = 7
 DISTURBANCE_TRIALS = 1000
+PIN_SEED = 11
+PIN_TRIALS = 300
 
 # Bank sigma in Cu is this times the square root of the bank's units, about six times the
 # kit's unit mismatch, so that most learned codes are several steps from zero.
 MISMATCH_SCALE = 0.04
 OFFSET_SIGMA_MV = 3.0
 
-GROUP_CHECKS = {"directed": 6, "sign": 2, "test_mode": 8, "calibration": 5, "disturbance": 10}
+GROUP_CHECKS = {"directed": 6, "sign": 2, "test_mode": 8, "calibration": 5, "disturbance": 10, "pins": 9}
 RESET_PATTERNS = 14
 RESET_SAMPLES = 518
 
@@ -83,19 +86,21 @@ def write_parameters(path, values):
 
 
 def runs():
-    """Every testbench run: name, group, parameters, model seed, bench seed, extra plusargs."""
+    """Every testbench run: name, simulator, group, parameters, model seed, bench seed, plusargs."""
     quiet = parameters(nominal_caps(), nominal_caps())
     noisy = parameters(nominal_caps(), nominal_caps(), noise_mv=NOISE_MV)
     table = [
-        ("directed", "directed", quiet, 1, 1, []),
-        ("sign_large", "sign", sign_parameters(65.0), 1, 1, []),
-        ("sign_small", "sign", sign_parameters(63.0), 1, 1, []),
-        ("test_mode", "test_mode", noisy, 3, 1, []),
+        ("directed", "verilator", "directed", quiet, 1, 1, []),
+        ("sign_large", "verilator", "sign", sign_parameters(65.0), 1, 1, []),
+        ("sign_small", "verilator", "sign", sign_parameters(63.0), 1, 1, []),
+        ("test_mode", "verilator", "test_mode", noisy, 3, 1, []),
     ]
     for seed in CALIBRATION_SEEDS:
-        table.append((f"calibration_{seed}", "calibration", drawn_parameters(seed), seed, seed, []))
-    table.append(("disturbance", "disturbance", drawn_parameters(DISTURBANCE_SEED, noisy=False),
+        table.append((f"calibration_{seed}", "verilator", "calibration", drawn_parameters(seed), seed, seed, []))
+    table.append(("disturbance", "verilator", "disturbance", drawn_parameters(DISTURBANCE_SEED, noisy=False),
                   DISTURBANCE_SEED, DISTURBANCE_SEED, [f"+trials={DISTURBANCE_TRIALS}"]))
+    table.append(("pins_icarus", "icarus", "pins", drawn_parameters(PIN_SEED, noisy=False),
+                  PIN_SEED, PIN_SEED, [f"+trials={PIN_TRIALS}"]))
     return table
 
 
@@ -111,11 +116,12 @@ def single_count(text, name):
 
 
 def parse_bench_log(text, group):
-    """Checks, failures and the failing lines of one testbench run, held against each other."""
+    """Checks, failures, unknown output bits and the failing lines of one testbench run."""
     if group not in GROUP_CHECKS:
         raise MeasureError(f"unknown group {group}")
     checks = single_count(text, "checks")
     failures = single_count(text, "failures")
+    unknown = single_count(text, "unknown_outputs")
     lines = text.splitlines()
     passed = [line for line in lines if re.fullmatch(r"PASS \w+", line)]
     failed = [line for line in lines if re.match(r"FAIL \w+: ", line)]
@@ -124,7 +130,7 @@ def parse_bench_log(text, group):
                            f"{len(passed)} PASS and {len(failed)} FAIL lines")
     if checks != GROUP_CHECKS[group]:
         raise MeasureError(f"{group}: {checks} checks where {GROUP_CHECKS[group]} are expected")
-    return checks, failures, failed
+    return checks, failures, unknown, failed
 
 
 def parse_reset_log(text):
@@ -147,11 +153,11 @@ def simulate(command, log_path):
         try:
             status = subprocess.run(command, stdout=log, stderr=subprocess.STDOUT, timeout=TIME_LIMIT).returncode
         except subprocess.TimeoutExpired as error:
-            raise MeasureError(f"{command[0]} timed out, see {log_path}") from error
+            raise MeasureError(f"{' '.join(command[:3])} timed out, see {log_path}") from error
     with open(log_path) as handle:
         text = handle.read()
     if status != 0:
-        raise MeasureError(f"{command[0]} exited with {status}, see {log_path}")
+        raise MeasureError(f"{' '.join(command[:3])} exited with {status}, see {log_path}")
     return text
 
 
@@ -165,35 +171,36 @@ def main():
 
     total_checks = 0
     total_failures = 0
-    started = time.time()
-    for name, group, values, model_seed, bench_seed, extra in runs():
+    total_unknown = 0
+    for name, simulator, group, values, model_seed, bench_seed, extra in runs():
+        started = time.time()
         parameter_path = os.path.join(folder, f"{name}.par")
         write_parameters(parameter_path, values)
-        command = [BENCH, f"+model_parameters={parameter_path}", f"+model_seed={model_seed}",
-                   f"+bench_seed={bench_seed}", f"+group={group}"] + extra
+        command = BENCH[simulator] + [f"+model_parameters={parameter_path}", f"+model_seed={model_seed}",
+                                      f"+bench_seed={bench_seed}", f"+group={group}"] + extra
         text = simulate(command, os.path.join(folder, f"{name}.log"))
-        checks, failures, failed = parse_bench_log(text, group)
-        print(f"run {name}: {checks} checks, {failures} failed")
+        checks, failures, unknown, failed = parse_bench_log(text, group)
+        print(f"run {name} ({simulator}, {time.time() - started:.1f} s): {checks} checks, {failures} failed, "
+              f"{unknown} unknown output bits")
         for line in text.splitlines():
             if line.startswith("  ") or line in failed:
                 print(f"  {line.strip()}".replace("=", ":"))
         total_checks += checks
         total_failures += failures
-    print(f"testbench runs took {time.time() - started:.1f} s")
+        total_unknown += unknown
 
     reset_path = os.path.join(folder, "reset.par")
     write_parameters(reset_path, parameters(nominal_caps(), nominal_caps()))
-    text = simulate(["vvp", "-n", RESET_TEST, f"+model_parameters={reset_path}"],
-                    os.path.join(folder, "reset.log"))
+    text = simulate(RESET_TEST + [f"+model_parameters={reset_path}"], os.path.join(folder, "reset.log"))
     unknown, conversions = parse_reset_log(text)
     for line in text.splitlines():
         if line.startswith("unknown:"):
             print(f"  {line}".replace("=", ":"))
-    print(f"reset test: {RESET_PATTERNS} patterns, {conversions} conversions after reset")
+    print(f"reset test: {RESET_PATTERNS} patterns, {conversions} conversions after reset, {unknown} unknown output bits")
 
     print_figure("checks", total_checks)
     print_figure("failures", total_failures)
-    print_figure("unknown_outputs", unknown)
+    print_figure("unknown_outputs", unknown + total_unknown)
 
 
 if __name__ == "__main__":
