@@ -238,3 +238,36 @@ Registers that reset on an edge only
    In the first testbench run ``busy`` was unknown and no conversion ran, because reset was
    high from time zero with no rising edge, so the registers clocked by ``valid`` were never
    cleared. The testbench and the whole-converter benches raise reset a few ns after time zero.
+
+Weight beyond the code range
+   The first ``logic_bench`` draws of the bank capacitances used a sigma of 0.1 Cu times the
+   square root of each bank's units. One draw put the C256 target at +28.9 steps, and at
+   0.05 Cu another still put it at +16.45, outside the ±15 of the code. The code stayed at
+   +15, every filtered vote kept its sign, the detector never saw a reversal, and ``done_cal``
+   had not risen after 60,000 conversions. The controller has no done flag for a weight that
+   its sub-DAC cannot reach, so such a weight keeps calibrating and ``cal_count`` saturates.
+   The bench now draws at 0.04 Cu, about six times the kit's unit mismatch, and its largest
+   target is +11.8 steps (model with the controller RTL, Verilator).
+
+Learned codes past the target
+   Every weight calibrated by ``logic_bench`` stops on the first code past its target, as the
+   stop rule intends. With 0.35 mV of comparator noise the votes at the code nearest the
+   target are close to even, so a filtered vote can step once more before the reversal. At
+   the 0.1 Cu draws, three of six runs left a weight 1.06 to 1.07 steps from its exact target
+   (C64 at -5 against -3.94, for example). The bench holds each learned code within one step
+   of the code nearest its target. In the present six draws every code is within 1 step of
+   the exact target except C128 of the sixth, at -2 against -0.86.
+
+Noisy codes against the reference
+   In the first pin trials one conversion read 6 LSB below the reference, after a random
+   ``cal_load`` had left codes of 12, 3 and 10. Those codes open gaps of several LSB in the
+   transfer, and the comparator noise moved one decision at such a gap, so the controller
+   was not at fault. The pin trials now run with no comparator or sampling noise, and every
+   checked code must be within 1 LSB of the noiseless reference. Calibrated codes with noise
+   are held to 2 LSB.
+
+String case statement in Icarus
+   Under Icarus 13 a ``case`` on a ``string`` picked the wrong branch, and a run of the pin
+   trials ran the directed checks on a drawn array instead, which failed their codes. The
+   testbench selects its group with ``if`` and string equality, which both simulators read
+   alike, and the same pin trials then gave identical results in Icarus and Verilator.
