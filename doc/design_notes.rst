@@ -250,9 +250,9 @@ Weight beyond the code range
    target is +11.8 steps (model with the controller RTL, Verilator).
 
 Learned codes past the target
-   Every weight calibrated by ``logic_bench`` stops on the first code past its target, as the
-   stop rule intends. With 0.35 mV of comparator noise the votes at the code nearest the
-   target are close to even, so a filtered vote can step once more before the reversal. At
+   The stop rule ends a weight on the first code past its target. With 0.35 mV of comparator
+   noise the votes at the code nearest the target are close to even, so a filtered vote can
+   end the walk one code early or step once more before the reversal. At
    the 0.1 Cu draws, three of six runs left a weight 1.06 to 1.07 steps from its exact target
    (C64 at -5 against -3.94, for example). The bench holds each learned code within one step
    of the code nearest its target. In the present six draws every code is within 1 step of
