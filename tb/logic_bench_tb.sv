@@ -750,6 +750,16 @@ module logic_bench_tb;
     repeat (3) @(negedge clk);
     expect_true(dut.controller.cal.done == 3'b000, "first filtered vote after recal raised a done flag");
     expect_true(dut.controller.cal.armed === 1'b1, "first filtered vote after recal did not arm the detector");
+
+    // reset from the armed state
+    repeat (2) @(negedge clk);
+    reset = 1'b1;
+    #1;
+    expect_true(dut.controller.cal.armed === 1'b0 && dut.controller.cal.window_votes == 2'd0 &&
+                dut.controller.cal.window_down == 2'd0 && dut.controller.cal.done == 3'b000 && cal_code0 == 5'd0,
+                "reset left the detector, filter, flags or codes");
+    @(negedge clk);
+    reset = 1'b0;
     end_check(weight_too_large() ? "dr7_recal_large" : "dr7_recal_small");
   endtask
 
