@@ -23,7 +23,8 @@ and the last column names the test or run that covers it.
      - serious
      - No vote when d12 equals d11. Otherwise the weight's own decision dk sets the sign (see
        R4 for the sign itself).
-     - controller testbench ``dr1_injection``
+     - controller testbench ``dr1_injection``; ``logic_bench`` on the model
+       (``dr1_injection_w0_p6`` to ``dr1_injection_w2_m6``)
    * - DR2
      - Sub-DAC steps of 0.5 Cu moved a weight by 1 LSB, so the loop stopped up to 1 LSB off.
      - serious
@@ -48,7 +49,8 @@ and the last column names the test or run that covers it.
      - ``adc_dc`` could only get calibration codes by learning them.
      - serious
      - A load port sets codes and done flags at a sampling edge.
-     - controller testbench ``dr5_load``; ``adc_dc`` and ``adc_timing`` load through it
+     - controller testbench ``dr5_load``; ``logic_bench`` ``dr5_load`` on the model;
+       ``adc_dc`` and ``adc_timing`` load through it
    * - DR6
      - The flip and the array reset through weak pull-ups overran the period at ss, 125 C,
        and the C256 flip never ran on transistors.
@@ -62,7 +64,9 @@ and the last column names the test or run that covers it.
      - serious
      - A 4-vote filter, a detector armed by the first filtered vote, state cleared at reset,
        ``recal`` and each hand-over, and a return to the last code before the reversal.
-     - controller testbench ``dr7_recal`` and ``mismatch_converges``
+     - controller testbench ``dr7_recal`` and ``mismatch_converges``; ``logic_bench`` on
+       the model (``dr7_recal_large``, ``dr7_recal_small``, the hand-over check of
+       ``calibration_sequence``)
    * - DR8
      - MSB settling used the whole redundancy, so the comparator's offset shift and the short
        delay of bcs resistors at ss gave a wrong d2.
@@ -77,7 +81,8 @@ and the last column names the test or run that covers it.
      - moderate
      - The ``tm`` pins are sampled at the sampling edge and a change restarts the sequence
        (see R3 for the restart point).
-     - controller testbench ``dr9_tm_after_done``
+     - controller testbench ``dr9_tm_after_done``; ``logic_bench`` ``dr9_tm_restart`` and
+       ``dr9_tm_relearn`` on the model
    * - R1
      - With ``start`` low the switches stay closed and the boost capacitor cannot recharge,
        so after a long idle the first conversion samples through a drooped gate, and so does
