@@ -1,3 +1,4 @@
+import os
 import pathlib
 import re
 
@@ -40,12 +41,24 @@ def test_leaf_repeats_instances_rather_than_multiplying():
             assert multiplier is None or multiplier.group(1) == "1", f"{cell}: {line}"
 
 
-def test_converter_level_holds_only_blocks_and_kit_capacitors():
+def test_converter_level_holds_only_blocks_kit_capacitors_and_standard_cells():
     body = elements(ROOT / "spice" / "sar_adc.spice")
     models = {instance_model(line) for line in body}
     assert all(line[0] in "xX" for line in body)
-    assert models <= set(CELLS) | {"cap_cmim", "cparasitic"}
+    standard_cells = {model for model in models if model.startswith("sg13g2_")}
+    assert models <= set(CELLS) | {"cap_cmim", "cparasitic"} | standard_cells
     assert set(CELLS) <= models
+
+
+def test_converter_level_standard_cells_are_the_kits():
+    library = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.ref" / \
+        "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
+    assert library.is_file(), f"{library} is missing"
+    defined = set(re.findall(r"^\.subckt\s+(\S+)", library.read_text(), re.MULTILINE | re.IGNORECASE))
+    body = elements(ROOT / "spice" / "sar_adc.spice")
+    used = {instance_model(line) for line in body if instance_model(line).startswith("sg13g2_")}
+    assert used, "the converter level names no standard cell"
+    assert used <= defined, f"not in the kit: {used - defined}"
 
 
 def test_drawn_array_carries_no_estimated_wire_loads():
