@@ -1,0 +1,9 @@
+.PHONY: plots
+
+# datasheet plots from a sign-off run, e.g. make plots RUN=build/signoff/quanta_sentry
+RUN ?= build/signoff/quanta_sentry
+
+plots:
+	python3 -m pip install --quiet --disable-pip-version-check matplotlib
+	python3 tools/datasheet_plots.py $(RUN) doc
+	$(PYTHON_EXE) layout/cdac_png.py build/gds/cdac.gds doc/cdac_layout.png
