@@ -59,8 +59,10 @@ Every figure below comes from ``make crossings`` on 22 December 2026. The capaci
 the extraction of the drawn layout (``cdac_step``, ``adc_timing`` and ``adc_dc``), and the other
 blocks are schematics with estimated wire loads. ``adc_timing`` and ``adc_dc`` ran with the
 controller whose calibration flip raises its banks a calibration cycle before it lowers the
-others. The block benches other than ``cdac_step`` ran on the schematics of commit 627ee58,
-whose netlists equal the redrawn ones, and ``comparator_offset`` then measured both common modes
+others. ``adc_timing`` was run again after the comparator's decision latch and the delayed
+register clock were added (Design notes, "Controller flow"), and its figures here are from that
+run. ``adc_dc`` was not run again at the crossings after that change. The block benches other
+than ``cdac_step`` ran on the schematics of commit 627ee58, whose netlists equal the redrawn ones, and ``comparator_offset`` then measured both common modes
 in its first form, with ramps of ±15 mV (0.3 mV a cycle, now ±25 mV and 0.5 mV). Figures
 without a row are printed for reference. The table is generated and copied here unchanged.
 
@@ -538,13 +540,13 @@ without a row are printed for reference. The table is generated and copied here 
    * - adc_timing
      - ss_low_cold
      - flip_plate_min_mv
-     - -2.0489
+     - -1.5426
      - flip_plate_low: at least -50 mV
      - yes
    * - adc_timing
      - ss_low_cold
      - margin_ns
-     - 48.85
+     - 32.6
      - decision_margin: at least 20 ns
      - yes
    * - adc_timing
@@ -556,13 +558,13 @@ without a row are printed for reference. The table is generated and copied here 
    * - adc_timing
      - ff_low_hot
      - flip_plate_min_mv
-     - 39.693
+     - 37.103
      - flip_plate_low: at least -50 mV
      - yes
    * - adc_timing
      - ff_low_hot
      - margin_ns
-     - 105.13
+     - 90.961
      - decision_margin: at least 20 ns
      - yes
    * - adc_timing
@@ -574,13 +576,13 @@ without a row are printed for reference. The table is generated and copied here 
    * - adc_timing
      - ss_bcs_cold
      - flip_plate_min_mv
-     - -0.69161
+     - 0.017794
      - flip_plate_low: at least -50 mV
      - yes
    * - adc_timing
      - ss_bcs_cold
      - margin_ns
-     - 69.95
+     - 54.232
      - decision_margin: at least 20 ns
      - yes
    * - adc_timing
@@ -592,13 +594,13 @@ without a row are printed for reference. The table is generated and copied here 
    * - adc_timing
      - ff_wcs_hot
      - flip_plate_min_mv
-     - 38.466
+     - 36.187
      - flip_plate_low: at least -50 mV
      - yes
    * - adc_timing
      - ff_wcs_hot
      - margin_ns
-     - 86.661
+     - 72.279
      - decision_margin: at least 20 ns
      - yes
    * - adc_dc
