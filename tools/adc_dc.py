@@ -13,6 +13,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 from converter_run import conversions  # noqa: E402
 from measure import MeasureError, best_fit, environment, fit_error, print_figure, run_post  # noqa: E402
+from spice_run import inline, log_error, spiceinit  # noqa: E402
 
 FULL_SCALE = 0.9
 IN_RANGE = 16
@@ -25,30 +26,8 @@ INPUTS = [-0.85 + 1.7 * k / (IN_RANGE - 1) for k in range(IN_RANGE)] + [0.93, -0
 # a sampled input must be the level that the piece applied
 INPUT_TOLERANCE = 1e-3
 
-OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
-
-
 def split(inputs, size):
     return [inputs[start:start + size] for start in range(0, len(inputs), size)]
-
-
-def inline(text, root):
-    """The project's own includes written out in place, with $ROOT resolved.
-
-    d_cosim takes its library path literally, so $ROOT must not reach ngspice.
-    """
-    lines = []
-    for line in text.replace("$ROOT", root).splitlines():
-        words = line.split()
-        if len(words) == 2 and words[0].lower() == ".include" and words[1].startswith(root + "/"):
-            try:
-                with open(words[1]) as handle:
-                    lines.append(inline(handle.read(), root))
-            except OSError as error:
-                raise MeasureError(f"cannot read {words[1]}: {error}") from error
-        else:
-            lines.append(line)
-    return "\n".join(lines)
 
 
 def piece_deck(template, root, header, netlist, levels):
@@ -58,22 +37,6 @@ def piece_deck(template, root, header, netlist, levels):
     names += [f"level{k + 1}=0" for k in range(len(levels), PER_PIECE)]
     return "\n".join([title, f".include {header}", f".include {netlist}",
                       ".param " + " ".join(names), inline(body, root)]) + "\n"
-
-
-def log_error(path):
-    """The first line of an ngspice log that voids the run, or None."""
-    with open(path) as handle:
-        for line in handle:
-            if line.lstrip().lower().startswith("error") or "failed to load" in line:
-                return line.strip()
-    return None
-
-
-def spiceinit(pdk_root):
-    osdi_folder = os.path.join(pdk_root, "ihp-sg13g2", "libs.tech", "ngspice", "osdi")
-    lines = ["set num_threads=1", "set ng_nomodcheck"]
-    lines += [f"osdi {os.path.join(osdi_folder, name)}" for name in OSDI]
-    return "\n".join(lines) + "\n"
 
 
 def join(pieces_results, pieces_levels):
