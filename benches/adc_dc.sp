@@ -1,14 +1,15 @@
 quanta-sentry adc_dc: one piece of the dc run, three dc inputs after a dropped first conversion
 * tools/adc_dc.py runs the inputs as parallel pieces of this deck, each with its own reset, and
-* puts the models, the cells and the piece's differential inputs level1 to level3 after this title
-* calibration codes: until the real-number model exists, zero codes and all done flags are
-* loaded through the load port at the first sampling edge, so no calibration cycle runs
+* puts the models, the cells, the piece's differential inputs level1 to level3 and load_code after
+* this title. load_code holds the codes that the real-number model learned at the same corner,
+* loaded with all done flags through the load port at the first sampling edge, so no calibration
+* cycle runs
 
 .include $ROOT/spice/sar_adc.spice
 .include $ROOT/benches/converter.spice
 .param period={1/fsample}
 .param load_code_late=0 load_switch=1
-.param cal_on=1 load_code=0 load_done=7 tm_on=0 tm_sel_value=3 tm_inj_value=0
+.param cal_on=1 load_done=7 tm_on=0 tm_sel_value=3 tm_inj_value=0
 
 * sample clock, reset, start and load
 vclk clk 0 pulse(0 {vdd} 100n 60p 60p {period/2} {period})

@@ -7,7 +7,7 @@ ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
 CASES = os.path.join(ROOT, "tests", "cases", "adc_dc")
 sys.path.insert(0, os.path.join(ROOT, "tools"))
 
-from adc_dc import INPUTS, PER_PIECE, join, log_error, piece_deck, split  # noqa: E402
+from adc_dc import INPUTS, PER_PIECE, join, load_code, log_error, model_error, piece_deck, split  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 
@@ -43,12 +43,13 @@ def test_join_rejects_a_swapped_input():
 def test_piece_deck_places_models_and_levels_after_the_title():
     with open(os.path.join(CASES, "piece.sp")) as handle:
         template = handle.read()
-    deck = piece_deck(template, ROOT, "/h/header.spice", "/h/cells.spice", [0.25, -0.5])
+    deck = piece_deck(template, ROOT, "/h/header.spice", "/h/cells.spice", [0.25, -0.5], 1234)
     lines = deck.splitlines()
     assert lines[0] == "test piece deck"
     assert lines[1] == ".include /h/header.spice"
     assert lines[2] == ".include /h/cells.spice"
     assert lines[3] == ".param level1=0.250000 level2=-0.500000 level3=0"
+    assert lines[4] == ".param load_code=1234"
     assert "$ROOT" not in deck
     assert f'simulation="{ROOT}/build/cosim/sar_ctrl_cosim.so"' in deck
     assert not any(line.startswith(".include") and "fixture" in line for line in lines)
@@ -57,7 +58,7 @@ def test_piece_deck_places_models_and_levels_after_the_title():
 def test_piece_deck_fails_on_a_missing_include():
     template = "title\n.include $ROOT/tests/cases/adc_dc/missing.spice\n.end\n"
     with pytest.raises(MeasureError):
-        piece_deck(template, ROOT, "/h/header.spice", "/h/cells.spice", [0.1])
+        piece_deck(template, ROOT, "/h/header.spice", "/h/cells.spice", [0.1], 0)
 
 
 def test_log_error_finds_a_failed_cosimulation():
@@ -68,3 +69,39 @@ def test_log_error_finds_a_failed_cosimulation():
 def test_log_error_of_a_missing_log_fails():
     with pytest.raises(OSError):
         log_error(os.path.join(CASES, "missing.log"))
+
+
+def test_load_code_packs_twos_complement_with_c64_lowest():
+    assert load_code([1, 0, 0]) == 1
+    assert load_code([0, 0, 1]) == 1 << 10
+    assert load_code([-1, 0, 0]) == 31
+    assert load_code([2, -3, 15]) == 2 + (29 << 5) + (15 << 10)
+
+
+@pytest.mark.parametrize("codes", [[16, 0, 0], [0, -16, 0], [1, 2]])
+def test_load_code_rejects_codes_out_of_range(codes):
+    with pytest.raises(MeasureError):
+        load_code(codes)
+
+
+def transistor_results(codes):
+    return [(vin, code) for vin, code in zip(INPUTS, codes)]
+
+
+def test_model_error_is_the_largest_difference_in_range():
+    transistor = list(range(100, 118))
+    model = list(transistor)
+    model[3] += 2
+    model[9] -= 1
+    # beyond the range the codes differ by much more and must not count
+    model[16] += 40
+    model[17] -= 40
+    assert model_error(transistor_results(transistor), model) == 2.0
+    model[3] -= 2
+    model[12] -= 3
+    assert model_error(transistor_results(transistor), model) == 3.0
+
+
+def test_model_error_rejects_a_short_model_record():
+    with pytest.raises(MeasureError):
+        model_error(transistor_results(range(18)), list(range(17)))

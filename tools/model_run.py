@@ -93,3 +93,21 @@ def write_record(path, codes):
     with open(path, "w") as handle:
         for index, code in enumerate(codes):
             handle.write(f"{index} {code}\n")
+
+
+def dc_codes(lines, inputs):
+    """The model's code for each dc input in order; a dropped conversion or a wrong level fails."""
+    rows = [words for words in lines if words[0] == "dc"]
+    if len(rows) != len(inputs):
+        raise MeasureError(f"the model converted {len(rows)} dc inputs, expected {len(inputs)}")
+    codes = []
+    for index, (words, level) in enumerate(zip(rows, inputs)):
+        if len(words) != 4 or words[3] == "none":
+            raise MeasureError(f"the model dropped dc input {index}: {words}")
+        try:
+            if int(words[1]) != index or abs(float(words[2]) - level) > 1e-5:
+                raise MeasureError(f"dc input {index} came back as {words[1:3]}")
+            codes.append(int(words[3]))
+        except ValueError as error:
+            raise MeasureError(f"unparsed line {words}") from error
+    return codes
