@@ -118,9 +118,14 @@ def test_whole_parasitic_rejects_a_negative_addition():
         whole_parasitic(nominal_weights(), plate)
 
 
-def test_agreement_parameters_are_complete_and_quiet(tmp_path):
+def agreement_results(ratio, offset_mv=0.0):
     plate = {"alone_p_ff": 2765.0, "alone_n_ff": 2765.0, "added_p_ff": 25.0, "added_n_ff": 25.0}
-    values = agreement_parameters({"cdac_weights": nominal_weights(), "top_plate": plate}, 0.9, 27)
+    return {"cdac_weights": nominal_weights(), "top_plate": plate,
+            "hold_gain": {"hold_ratio": ratio, "hold_offset_mv": offset_mv}}
+
+
+def test_agreement_parameters_are_complete_and_quiet(tmp_path):
+    values = agreement_parameters(agreement_results(0.9), 0.9, 27)
     assert values["cap_p_9"] == 256.0 and values["cap_n_0"] == 1.0 and values["cap_p_4"] == 16.0
     assert values["step_p_4"] == 0.25 and values["step_n_11"] == 2.0
     assert values["noise_mv"] == 0 and values["offset_first_mv"] == 0 and values["sampling_noise"] == 0
@@ -133,3 +138,18 @@ def test_agreement_parameters_are_complete_and_quiet(tmp_path):
 def test_write_parameters_fails_on_a_missing_name(tmp_path):
     with pytest.raises(MeasureError):
         write_parameters(tmp_path / "parameters.txt", {"vref": 0.9})
+
+
+def test_agreement_hold_gain_against_the_model_capacitances():
+    # 496 Cu of charged banks and 19.75 Cu of parasitic sample, out of 527 + 11.25 + 19.75 Cu
+    ratio = (496 + 19.75) / (527 + 11.25 + 19.75)
+    values = agreement_parameters(agreement_results(0.99 * ratio, offset_mv=2.0), 0.9, 27)
+    assert values["hold_p_1"] == pytest.approx(0.99) and values["hold_n_1"] == pytest.approx(0.99)
+    # 2 mV of held difference is 2 mV / ratio at the input, half on each side with opposite signs
+    assert values["hold_p_0"] == pytest.approx(1e-3 / ratio)
+    assert values["hold_n_0"] == pytest.approx(-1e-3 / ratio)
+
+
+def test_agreement_hold_gain_out_of_reach_fails():
+    with pytest.raises(MeasureError):
+        agreement_parameters(agreement_results(0.5), 0.9, 27)
