@@ -1,12 +1,14 @@
 quanta-sentry top_plate: top-plate capacitance of the converter against that of the array alone
 
 * cdac_weights gives the array's own parasitic in Cu. The comparator inputs and the sampling
-* switches add to it in the converter. Two copies of the array are held at the start of a
-* conversion (switches open, every bottom plate on vref, comparator in reset), and each top plate
-* is driven with 1 V of ac at 1 MHz. The first copy is alone, the second carries the switch pair
+* switches add to it in the converter. Two copies of the array are held with the switches open,
+* every bottom plate on ground and the comparator in reset, and each top plate is driven with
+* 1 V of ac at 1 MHz. The first copy is alone, the second carries the switch pair
 * and the comparator as in the converter. The capacitance of each top plate follows from its
 * current, and the difference between the copies is what the converter adds.
-* The plates are held at 0.25 V, the middle of their range during a conversion.
+* The plates are held at 0.25 V, the middle of their range during a conversion. Each copy draws
+* its own mismatch, which moves the difference by about 1 fF (0.2 Cu) in a sample.
+* With the bottom plates on vref the operating point failed in mismatch samples.
 
 .param vtop=0.25
 .csparam radians={2*3.14159265358979*1e6}
@@ -19,53 +21,53 @@ vin_n source_n 0 0.45
 rsource_p source_p vinp 200
 rsource_n source_n vinn 200
 
-* controller outputs: holding, every bottom plate on vref
+* controller outputs: holding, every bottom plate on ground
 vsample sample 0 0
 vclock clock 0 0
-vdp9 dp9 0 0
-vdp8 dp8 0 0
-vdp7 dp7 0 0
-vdp6 dp6 0 0
-vdp5 dp5 0 0
-vdp4 dp4 0 0
-vdp3 dp3 0 0
-vdp2 dp2 0 0
-vdp1 dp1 0 0
-vdp0 dp0 0 0
-vsp11 sp11 0 0
-vsp10 sp10 0 0
-vsp9 sp9 0 0
-vsp8 sp8 0 0
-vsp7 sp7 0 0
-vsp6 sp6 0 0
-vsp5 sp5 0 0
-vsp4 sp4 0 0
-vsp3 sp3 0 0
-vsp2 sp2 0 0
-vsp1 sp1 0 0
-vsp0 sp0 0 0
-vdn9 dn9 0 0
-vdn8 dn8 0 0
-vdn7 dn7 0 0
-vdn6 dn6 0 0
-vdn5 dn5 0 0
-vdn4 dn4 0 0
-vdn3 dn3 0 0
-vdn2 dn2 0 0
-vdn1 dn1 0 0
-vdn0 dn0 0 0
-vsn11 sn11 0 0
-vsn10 sn10 0 0
-vsn9 sn9 0 0
-vsn8 sn8 0 0
-vsn7 sn7 0 0
-vsn6 sn6 0 0
-vsn5 sn5 0 0
-vsn4 sn4 0 0
-vsn3 sn3 0 0
-vsn2 sn2 0 0
-vsn1 sn1 0 0
-vsn0 sn0 0 0
+vdp9 dp9 0 {vdd}
+vdp8 dp8 0 {vdd}
+vdp7 dp7 0 {vdd}
+vdp6 dp6 0 {vdd}
+vdp5 dp5 0 {vdd}
+vdp4 dp4 0 {vdd}
+vdp3 dp3 0 {vdd}
+vdp2 dp2 0 {vdd}
+vdp1 dp1 0 {vdd}
+vdp0 dp0 0 {vdd}
+vsp11 sp11 0 {vdd}
+vsp10 sp10 0 {vdd}
+vsp9 sp9 0 {vdd}
+vsp8 sp8 0 {vdd}
+vsp7 sp7 0 {vdd}
+vsp6 sp6 0 {vdd}
+vsp5 sp5 0 {vdd}
+vsp4 sp4 0 {vdd}
+vsp3 sp3 0 {vdd}
+vsp2 sp2 0 {vdd}
+vsp1 sp1 0 {vdd}
+vsp0 sp0 0 {vdd}
+vdn9 dn9 0 {vdd}
+vdn8 dn8 0 {vdd}
+vdn7 dn7 0 {vdd}
+vdn6 dn6 0 {vdd}
+vdn5 dn5 0 {vdd}
+vdn4 dn4 0 {vdd}
+vdn3 dn3 0 {vdd}
+vdn2 dn2 0 {vdd}
+vdn1 dn1 0 {vdd}
+vdn0 dn0 0 {vdd}
+vsn11 sn11 0 {vdd}
+vsn10 sn10 0 {vdd}
+vsn9 sn9 0 {vdd}
+vsn8 sn8 0 {vdd}
+vsn7 sn7 0 {vdd}
+vsn6 sn6 0 {vdd}
+vsn5 sn5 0 {vdd}
+vsn4 sn4 0 {vdd}
+vsn3 sn3 0 {vdd}
+vsn2 sn2 0 {vdd}
+vsn1 sn1 0 {vdd}
+vsn0 sn0 0 {vdd}
 
 * the array alone
 vtop_alone_p top_alone_p 0 dc {vtop} ac 1
