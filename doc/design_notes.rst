@@ -238,3 +238,39 @@ Registers that reset on an edge only
    In the first testbench run ``busy`` was unknown and no conversion ran, because reset was
    high from time zero with no rising edge, so the registers clocked by ``valid`` were never
    cleared. The testbench and the whole-converter benches raise reset a few ns after time zero.
+
+Real-number model
+-----------------
+
+Held gain in the model agreement
+   The first agreement run (``adc_dc`` at tt) gave the model codes a 0.4 % wider spread than the
+   transistors: 29 against 31 at -850 mV, 994 against 992 at +850 mV, and 3 LSB apart at
+   -737 mV. The model then took its gain from the capacitances alone, with the whole top-plate
+   parasitic from ``top_plate`` (19.5 Cu a side). A short transient of the converter holding
+   three DC inputs (``hold_gain``) gave a held difference of 0.9183 of the input, where the
+   capacitances give 0.9221, so the sampling edge on the real array takes 0.41 % of the signal
+   that the small-signal capacitances do not show. The sampling switch on a plain capacitor
+   load (``switch_distortion``) shows only 0.05 % of it. The agreement run now takes its hold
+   gain and offset from ``hold_gain``, and the model, given the same learned codes (2, 4 and 9
+   for C64, C128 and C256), comes within 1 LSB of the same transistor codes.
+
+Top-plate capacitance of the whole converter
+   The first ``top_plate`` deck held the whole converter with floating top plates. Gmin and
+   source stepping failed, and the transient operating point stopped after 416 s with
+   'timestep too small'. The deck now drives the top plates from sources at 0.25 V on two copies
+   of the array, one alone and one with the switch pair and the comparator, and reads the
+   capacitance from the current, in 5 s. With every bottom plate on ``vref`` its operating
+   point still failed in mismatch samples at tt (202 s, then the same error), and with every
+   bottom plate on ground it holds.
+
+Time step of the distortion deck
+   ``switch_distortion`` first ran with a 50 ps print step, which ngspice also takes as its
+   largest step, and 6.6 us took 121 s. With a 1 ns step, which still puts 400 points on each
+   period of the tone, it takes 15 to 19 s and the edges set their own steps.
+
+Uneven sub-DAC steps of the drawn array
+   In ``model_calibration`` at tt (nominal, extracted array) C64 stopped at code 2 with
+   0.69 LSB left against C32 + C16 + C16r. The drawn bits of C64 read 0.49, 1.26, 2.15 and
+   4.16 LSB (``cdac_weights``), so the step from code 1 to code 2 is 0.76 LSB, and a loop that
+   stops within one step of the reversal can leave that much. The SNDR after ``done_cal`` is
+   58.4 dB in the same run. This is left as it is, and it is the array's, not the model's.
