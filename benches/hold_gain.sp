@@ -8,7 +8,7 @@ quanta-sentry hold_gain: held top-plate difference of the converter against its 
 
 .include $ROOT/spice/sar_adc.spice
 
-.param period={1/fsample} track=100n start=100n swing=0.85
+.param period={1/fsample} track={period/2} start=100n swing=0.85
 .csparam first_edge={start+track}
 .csparam sample_period={1/fsample}
 .csparam supply={vdd}
@@ -26,7 +26,7 @@ vin_n source_n 0 pwl(0 {0.45+swing/2} {start+track+5n} {0.45+swing/2} {start+tra
 rsource_p source_p vinp 200
 rsource_n source_n vinn 200
 
-* controller outputs: track for 100 ns of each period after the boost capacitors have charged,
+* controller outputs: track for half of each period after the boost capacitors have charged,
 * then hold with every bottom plate on vref and the bit clock stopped
 vsample sample 0 pulse(0 {vdd} {start} 60p 60p {track} {period})
 vbusy busy 0 0

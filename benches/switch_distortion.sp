@@ -4,8 +4,8 @@ quanta-sentry switch_distortion: held plate values of the sampling switch pair a
 * extracted array's weights) after this title. Each plate is a single mim of that many unit areas.
 * The tone is coherent with 15 cycles in 32 samples, so the held values cover the sine evenly.
 
-.param points=32 cycles=15 track=80n start=100n
-.param period={1/fsample} tone={fsample*cycles/points} amplitude=0.425
+.param points=32 cycles=15 start=100n
+.param period={1/fsample} track={0.4/fsample} tone={fsample*cycles/points} amplitude=0.425
 .param plate_side={1.62u*sqrt(plate_cu)}
 .csparam sample_count={points}
 .csparam first_edge={start+track}
@@ -20,7 +20,7 @@ vsource_n source_n 0 sin(0.45 {-amplitude} {tone} 0 0 30)
 rsource_p source_p in_p 200
 rsource_n source_n in_n 200
 
-* controller's sample output: hold until the boost capacitors have charged, then track 80 ns
+* controller's sample output: hold until the boost capacitors have charged, then track 40 %
 * of each period, as at the end of a conversion
 vpattern pattern 0 pulse(0 {vdd} {start} 60p 60p {track} {period})
 xdriver sample pattern vdd 0 sg13g2_buf_2
