@@ -252,7 +252,8 @@ Held gain in the model agreement
    that the small-signal capacitances do not show. The sampling switch on a plain capacitor
    load (``switch_distortion``) shows only 0.05 % of it. The agreement run now takes its hold
    gain and offset from ``hold_gain``, and the model, given the same learned codes (2, 4 and 9
-   for C64, C128 and C256), comes within 1 LSB of the same transistor codes.
+   for C64, C128 and C256), comes within 1 LSB of the same transistor codes. ``adc_dc`` at tt
+   and at ff_hot with the held gain both give 1 LSB, at the limit of ``model_agreement``.
 
 Top-plate capacitance of the whole converter
    The first ``top_plate`` deck held the whole converter with floating top plates. Gmin and
@@ -269,8 +270,9 @@ Time step of the distortion deck
    period of the tone, it takes 15 to 19 s and the edges set their own steps.
 
 Uneven sub-DAC steps of the drawn array
-   In ``model_calibration`` at tt (nominal, extracted array) C64 stopped at code 2 with
-   0.69 LSB left against C32 + C16 + C16r. The drawn bits of C64 read 0.49, 1.26, 2.15 and
-   4.16 LSB (``cdac_weights``), so the step from code 1 to code 2 is 0.76 LSB, and a loop that
-   stops within one step of the reversal can leave that much. The SNDR after ``done_cal`` is
-   58.4 dB in the same run. This is left as it is, and it is the array's, not the model's.
+   In ``model_calibration`` (nominal, extracted array) C64 stopped with 0.73 LSB left against
+   C32 + C16 + C16r at ss_cold and 0.66 LSB at ff_hot, and C256 with -0.66 LSB at tt. The drawn
+   bits of C64 read 0.49, 1.26, 2.15 and 4.16 LSB at tt (``cdac_weights``), so the step from
+   code 1 to code 2 is 0.76 LSB, and a loop that stops within one step of the reversal can
+   leave that much. The SNDR after ``done_cal`` in the same runs is 57.8 to 58.9 dB. This is
+   left as it is, and it is the array's, not the model's.
