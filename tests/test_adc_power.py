@@ -7,7 +7,7 @@ import pytest
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
 sys.path.insert(0, os.path.join(ROOT, "tools"))
 
-from adc_power import CONVERSIONS, PIECES, piece_deck, piece_power, report  # noqa: E402
+from adc_power import CONVERSIONS, PIECES, piece_power, report  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 VDD = 1.2
@@ -59,11 +59,3 @@ def test_report_without_flips_fails():
 def test_report_with_a_missing_piece_fails():
     with pytest.raises(MeasureError):
         report([(40.0, 10.0, 1)])
-
-
-def test_piece_deck_places_levels_after_the_title():
-    deck = piece_deck("title line\n.tran 1n 1u\n", ROOT, "/h.spice", "/n.spice", PIECES[0])
-    lines = deck.splitlines()
-    assert lines[0] == "title line"
-    assert lines[1:3] == [".include /h.spice", ".include /n.spice"]
-    assert lines[3] == ".param level1=0.200000 level2=-0.250000 level3=0.650000 level4=-0.670000"

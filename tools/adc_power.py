@@ -5,13 +5,11 @@ The figure counts only if the pieces included calibration flips.
 """
 
 import os
-import subprocess
 import sys
-import time
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from adc_dc import inline, log_error, spiceinit  # noqa: E402
+from spice_run import Deck, bench_deck, run_decks, signoff_files  # noqa: E402
 from measure import (MeasureError, average, crossings, environment, print_figure,  # noqa: E402
                      read_wrdata, run_post)
 
@@ -20,13 +18,6 @@ CONVERSIONS = 4
 
 # differential inputs of the two pieces
 PIECES = [[0.2, -0.25, 0.65, -0.67], [0.1, -0.1, 0.4, -0.4]]
-
-
-def piece_deck(template, root, header, netlist, levels):
-    title, _, body = template.partition("\n")
-    names = " ".join(f"level{k + 1}={level:.6f}" for k, level in enumerate(levels))
-    return "\n".join([title, f".include {header}", f".include {netlist}",
-                      ".param " + names, inline(body, root)]) + "\n"
 
 
 def piece_power(data, vdd, vref):
@@ -63,39 +54,16 @@ def report(results):
 
 
 def simulate(folder):
+    """Both pieces at once, one ngspice thread each; a failed piece fails the bench."""
     root = os.getcwd()
-    with open(os.path.join(root, DECK)) as handle:
-        template = handle.read()
-    header = os.environ.get("SIGNOFF_HEADER")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    if not header or not netlist:
-        raise MeasureError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
-    pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
-
-    runs = []
+    header, netlist = signoff_files()
+    decks = []
     for index, levels in enumerate(PIECES):
-        piece = os.path.join(folder, f"piece{index}")
-        os.makedirs(piece, exist_ok=True)
-        with open(os.path.join(piece, "run.sp"), "w") as handle:
-            handle.write(piece_deck(template, root, header, netlist, levels))
-        with open(os.path.join(piece, ".spiceinit"), "w") as handle:
-            handle.write(spiceinit(pdk_root))
-        with open(os.path.join(piece, "run.log"), "w") as log:
-            process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=piece,
-                                       stdout=log, stderr=subprocess.STDOUT)
-        runs.append((index, piece, process, time.time()))
-
-    failed = []
-    for index, piece, process, started in runs:
-        status = process.wait()
-        print(f"piece {index}: ngspice exit {status} after {time.time() - started:.0f} s")
-        error = log_error(os.path.join(piece, "run.log"))
-        if status != 0 or error:
-            print(f"piece {index}: {error or 'ngspice failed'}")
-            failed.append(index)
-    if failed:
-        raise MeasureError(f"pieces {failed} failed, see their run.log")
-    return [os.path.join(piece, "adc_power.dat") for _, piece, _, _ in runs]
+        parameters = {f"level{k + 1}": level for k, level in enumerate(levels)}
+        text = bench_deck(DECK, root, header, netlist, parameters)
+        decks.append(Deck(f"piece{index}", lambda results, text=text: text, read=lambda path: path))
+    run_decks(folder, decks)
+    return [os.path.join(folder, deck.name, "adc_power.dat") for deck in decks]
 
 
 def main():
