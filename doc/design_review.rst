@@ -44,7 +44,8 @@ and the last column names the test or run that covers it.
      - serious
      - For the agreement run the model takes the top-plate capacitance measured on the same
        netlist and corner, and the comparator without drawn offset or noise.
-     - ``adc_dc`` ``model_error_lsb``; not built yet (the model is pending)
+     - ``adc_dc`` ``model_error_lsb`` (row ``model_agreement``); the model also takes its hold
+       gain from a transient of the converter on the same netlist (``hold_gain``)
    * - DR5
      - ``adc_dc`` could only get calibration codes by learning them.
      - serious
@@ -149,7 +150,8 @@ and the last column names the test or run that covers it.
      - moderate
      - The model takes the held-value distortion of the switch with its array load at the
        test tone from a short transient at the same corner.
-     - ``model_dynamic``; not built yet (the model is pending)
+     - ``model_dynamic`` (rows ``sndr`` and ``sfdr``), which fits the held values of the
+       switch pair in ``switch_distortion`` to a cubic for each side
    * - RV6
      - The hand-made schematics had no wires, so their topology could not be read.
      - moderate
