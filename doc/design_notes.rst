@@ -266,6 +266,14 @@ Comparator decision taken on its own valid edge
    lowest bit after the clipping, so ``comp`` reaches every register through one or two
    gates.
 
+Supply power of the register clock delay
+   With the decision latch and the two delay gates, ``adc_power`` at tt gave 81.5 uW against
+   68.9 uW before, and all of the 12.5 uW came from the supply (48.2 against 35.7 uW) while the
+   reference stayed at 33.3 uW. The gates switch about 13 times a conversion, and the
+   ``sg13g2_dlygate4sd3_1`` is built to have slow internal edges. Their share was not measured
+   apart from the rest of the supply current. The figure is within the 150 uW of the
+   specification.
+
 Sub-DAC outputs over the array budget
    The constraints give the controller 1.5 ns from ``valid`` to its array outputs, taken from
    the shortest bit cycle (5.6 ns) and also applied at the slow corner. The sub-DAC bits

@@ -8,7 +8,7 @@ CASES = os.path.join(ROOT, "tests", "cases", "logic_flow")
 sys.path.insert(0, os.path.join(ROOT, "tools"))
 
 from logic_flow import (FlowError, activity_tcl, antenna_violations, figures, read,  # noqa: E402
-                        read_vcd, register_name, route_violations, scaled_spef, total_power, worst_of,
+                        read_vcd, register_name, route_violations, scaled_spef, scoped_vcd, total_power, worst_of,
                         worst_slack)
 
 
@@ -124,6 +124,25 @@ def test_vcd_outside_the_scope_fails():
 def test_garbled_vcd_fails():
     with pytest.raises(FlowError):
         vcd("activity_vcd_garbled.txt")
+
+
+def test_scoped_vcd_keeps_the_scope_and_drops_reals():
+    with open(os.path.join(CASES, "activity_vcd.txt")) as handle:
+        text = scoped_vcd(handle, "top/dut")
+    assert "level" not in text and "r0.5" not in text
+    assert "$var wire 2 % done [1:0] $end" in text
+    assert text.count("$scope") == text.count("$upscope") == 3
+    window, activity = read_vcd(text.splitlines(True), "top/dut")
+    assert (window, activity) == vcd("activity_vcd.txt")
+
+
+def test_scoped_vcd_outside_the_scope_or_garbled_fails():
+    with open(os.path.join(CASES, "activity_vcd.txt")) as handle:
+        with pytest.raises(FlowError):
+            scoped_vcd(handle, "top/nodut")
+    with open(os.path.join(CASES, "activity_vcd_garbled.txt")) as handle:
+        with pytest.raises(FlowError):
+            scoped_vcd(handle, "top/dut")
 
 
 def test_register_names():

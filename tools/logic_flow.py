@@ -131,6 +131,62 @@ def scaled_spef(text, factor):
 
 # activity
 
+def scoped_vcd(lines, scope):
+    """The VCD cut down to the bits under `scope` (a/b/c), without real variables.
+
+    Verilator dumps every scope whatever $dumpvars names, and OpenSTA's read_vcd stops on
+    the model's real values, so OpenSTA reads this copy.
+    """
+    wanted = scope.split("/")
+    path = []
+    kept = set()
+    out = []
+    lines = iter(lines)
+    for line in lines:
+        words = line.split()
+        if words[:1] == ["$scope"] and len(words) >= 3:
+            path.append(words[2])
+            if path[:len(wanted)] == wanted[:len(path)]:
+                out.append(line)
+        elif words[:1] == ["$upscope"]:
+            if not path:
+                raise FlowError("VCD closes a scope it never opened")
+            if path[:len(wanted)] == wanted[:len(path)]:
+                out.append(line)
+            path.pop()
+        elif words[:1] == ["$var"]:
+            if len(words) < 5:
+                raise FlowError(f"VCD variable line not understood: {line.strip()}")
+            if path[:len(wanted)] == wanted and words[1] != "real":
+                kept.add(words[3])
+                out.append(line)
+        else:
+            out.append(line)
+        if "$enddefinitions" in line:
+            break
+    else:
+        raise FlowError("VCD has no $enddefinitions")
+    if not kept:
+        raise FlowError(f"VCD has no signal under {scope}")
+
+    for line in lines:
+        text = line.strip()
+        if not text or text.startswith(("#", "$")):
+            out.append(line)
+        elif text[0] in "01xzXZ":
+            if text[1:] in kept:
+                out.append(line)
+        elif text[0] in "bBrR":
+            parts = text.split()
+            if len(parts) != 2:
+                raise FlowError(f"VCD value line not understood: {text}")
+            if parts[1] in kept and text[0] in "bB":
+                out.append(line)
+        else:
+            raise FlowError(f"VCD value line not understood: {text}")
+    return "".join(out)
+
+
 def read_vcd(lines, scope):
     """Toggle rate (per second) and duty of every bit under `scope` (a/b/c) of a VCD.
 
@@ -381,8 +437,11 @@ def main(argv=None):
     activity_tcl_path = os.path.join(out, "activity.tcl")
     with open(activity_tcl_path, "w") as handle:
         handle.write(tcl)
+    scoped_path = os.path.join(out, "activity.vcd")
+    with open(activity_path) as source, open(scoped_path, "w") as handle:
+        handle.write(scoped_vcd(source, args.scope))
     text = session("routed", "typical", paths, out,
-                   {"FIGURES_ACTIVITY": activity_path, "FIGURES_SCOPE": args.scope,
+                   {"FIGURES_ACTIVITY": scoped_path, "FIGURES_SCOPE": args.scope,
                     "FIGURES_ACTIVITY_TCL": activity_tcl_path})
     antennas = antenna_violations(text)
     counted = figures(text, ["unrouted_nets", "cells", "cell_area_um2"])

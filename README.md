@@ -123,6 +123,62 @@ stays monotonic. In the last CI run, `signoff run signoff/cdac.toml` passed the 
 `build/netlist/cdac.spice` (2 s) and the extraction (2 s), and caught the planted fault
 `fault_layout` by LVS.
 
+## Real-number model
+
+`model/sar_adc_model.sv` is a real-number SystemVerilog model of the converter around the same
+`sar_ctrl` RTL. At the sampling edge each top plate takes the charge of its 496 Cu of sampling
+banks and its parasitic from the held input, while C16r, C8 to C1 and the sub-DACs hold none.
+At each comparator clock the plate voltages follow from charge conservation with every bottom
+plate at `vref` or ground, as the controller's bank and sub-DAC outputs set them. The
+comparator adds an offset that moves linearly between its two measured common modes and a
+Gaussian noise, and its `valid` edges follow the measured decision time and bit cycles. The
+held input carries kT/C noise and a cubic held-value distortion for each side. The noise
+comes from a seeded generator of the model's own, so a seed gives the same record in Verilator
+and Icarus. 40,000 conversions take about half a second in Verilator.
+
+Every parameter comes from a block testbench run inside the same command bench, at the same
+corner and mismatch seed, by `tools/model_parameters.py`:
+
+| Parameter | Testbench |
+|---|---|
+| bank and sub-DAC capacitances of each side | `cdac_weights`, extracted array |
+| top-plate parasitic | `cdac_weights` and `top_plate` (switch pair and comparator inputs added) |
+| comparator offset at 0.48 V and 0.06 V | `comparator_offset`, this sample |
+| comparator noise | `comparator_noise`, .noise estimate at the corner's temperature |
+| decision time, bit cycle and calibration cycle | `comparator_offset` and `delay_cell_timing` |
+| held-value distortion | `switch_distortion`, the switch pair at the test tone with its plate load |
+| hold gain and offset, agreement run only | `hold_gain`, the converter holding three DC inputs |
+
+The model's bit clock does not include the decision latch and the two delay gates in front of
+the controller's clock, so its bit cycles are about one gate delay pair shorter than the
+transistors'. No model row depends on that time, since no conversion overruns.
+
+| Bench | What it runs | Figures |
+|---|---|---|
+| `model_dynamic` | calibration on a -0.5 dBFS tone of 2039 cycles in 4096 conversions until `done_cal`, then 4096 conversions of the same tone, mismatch drawn, 10 samples a corner | `sndr_db`, `sfdr_db`, `enob_bits`, `done_conversions` |
+| `model_calibration` | 2000 conversions at 20 mV, then the step to the tone, with 3 LSB (`tm_inj` = 6) injected on C256 | `conversions` from the step to `done_cal`, each weight's remaining error against the lower weights, `sndr_db` after `done_cal` |
+| `adc_dc` | the model learns its codes with the comparator's offset and noise left out, then the transistor run starts from them through the load port, and both convert the same 16 inputs | `model_error_lsb` |
+
+`tools/spectrum.py` takes the spectrum of a coherent record (no window) and gives SNDR, SFDR and
+ENOB, with tests on known tones in `tests/test_spectrum.py`.
+
+## Logic bench
+
+`logic_bench` runs `tb/logic_bench_tb.sv` around the model in Verilator and Icarus, and the
+reset test `tb/logic_reset_tb.sv` in Icarus (`tools/logic_bench.py`). It prints `failures` over
+67 checks and `unknown_outputs`.
+
+| Group | Cases |
+|---|---|
+| directed | DC codes, saturation at ±0.905 to ±1.0 V, idle refresh, overrun, flip order, load and read back (DR5) |
+| sign | weight too large when d11 equals dk and its mirror, `recal` followed by one vote (DR7) |
+| test mode | +6 and -6 injected on each weight leave the opposite code (DR1), a `tm` change after `done_cal` (DR9) |
+| calibration | six seeds of drawn banks, offsets and 0.35 mV of noise: done flags in order, each learned code within one step of the code nearest its target, then 500 codes against a noiseless reference |
+| disturbance | 1,000 random-time changes of every control pin in Verilator and 300 in Icarus, with recovery and calibration checked after each |
+| reset | 14 patterns of 0, 1, Z and X on every input, with the clock running, held or unknown |
+
+The planted fault `fault_logic` takes the vote sign from d11 alone, and the bench fails it.
+
 ## Controller flow
 
 `tools/logic_flow.py` takes `sar_ctrl` through the stock OpenROAD flow of the PDK (ORFS at
@@ -166,17 +222,18 @@ have no clock gating.
 
 ## Set-up
 
-The project needs ngspice with `d_cosim`, xschem, Verilator, Icarus Verilog, Yosys, Python 3 with
-NumPy, a Python with KLayout's `klayout` module (`$PYTHON_EXE`, for the array's layout), the IHP
-SG13G2 kit under `$PDK_ROOT` and `signoff`, the sign-off command that judges every
-row. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that what
+The project needs ngspice with `d_cosim`, xschem, Verilator, Icarus Verilog, Yosys, OpenROAD
+with its flow scripts under `$FLOW_HOME`, Python 3 with NumPy, a Python with KLayout's `klayout`
+module (`$PYTHON_EXE`, for the array's layout), the IHP SG13G2 kit under `$PDK_ROOT` and
+`signoff`, the sign-off command that judges every row. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that what
 failed is on the pending list.
 
     make adc_dc     # builds the netlists, the array's GDS and the controller library, then runs the main bench at tt
     make test       # installs the test requirements and runs the tests
 
 `make bench BENCH=adc_timing CORNER=ss_cold` runs any bench at one corner, and `make signoff` runs
-the whole sign-off. `.ci/run` builds everything, runs the tests and signs off each configuration
+the whole sign-off. `make flow` runs the controller's flow alone, and `make plots` draws the
+datasheet's plots from the last sign-off run (it installs matplotlib). `.ci/run` builds everything, runs the tests and signs off each configuration
 in `signoff/`.
 
 The last CI run (`.ci/run` in a fresh clone with an empty HOME, 8 cores, commit 67905fc) took
@@ -216,11 +273,12 @@ the boost capacitors, and the first conversion after reset gives no `eoc`.
 | `xschem/` | leaf schematics (`bootstrap_switch`, `cdac`, `comparator`, `delay_cell`, `bit_clock`); `cdac.sch` is generated by `gen_cdac.py` |
 | `spice/` | `sar_adc.spice`, the hand-written level above the leaves, with the reference decoupling |
 | `rtl/` | the controller, `sar_ctrl` and `sar_cal` |
-| `tb/` | the controller testbench, the co-simulation wrapper and the activity run for power |
+| `model/` | the real-number model, its bench runner and the activity run for the flow's power |
+| `tb/` | the controller testbench, the co-simulation wrapper, the logic bench and the reset test |
 | `flow/` | the controller's OpenROAD flow settings and constraints |
 | `benches/` | ngspice benches; `converter.spice` attaches the controller to the converter |
 | `tools/` | measurements that the benches' scripts use |
 | `signoff/` | the sign-off configuration, its locked limits and the pending list |
 | `layout/` | the layout script of the capacitor array and its picture script |
 | `crossings/` | the configuration of the crossings run (`make -j2 crossings`), outside CI; results in `doc/crossings.rst` |
-| `doc/` | design review, design notes, the crossings results and the array's picture |
+| `doc/` | datasheet, design review, design notes, the crossings results and the plots |
