@@ -126,6 +126,18 @@ Offset bench time step
    and a 2 ps step made one sample take 5.5 minutes. The ramp now runs past the last cycle and
    the step is 20 ps, for about 60 s a sample.
 
+Offset ramps over the sign-off time
+   With the model benches added, a CI run on 8 cores took 2,073 s. The offset bench ran its
+   two ramps of 100 cycles in about 36 s a sample at tt, and it runs 90 times in the sign-off
+   and once more in each of the 33 model runs. Each sample now runs a coarse pass of 20 cycles
+   a ramp over ±25 mV and then a fine pass of 20 cycles over ±5 mV about the coarse threshold,
+   at the 0.5 mV a cycle of the old ramp. Only source values are altered between the passes,
+   so the netlist is not read again and the mismatch draw is kept. ``signoff sim`` of ``comparator_offset`` at the three
+   corners gave sigmas of 3.84, 2.51 and 6.77 mV against 3.83, 2.51 and 6.75 mV before, in
+   15 s a sample. Pieces of six inputs in place of three for ``adc_dc`` were also tried and
+   dropped. One piece alone at tt took 300 s for six inputs against 160 s for three, so only
+   6 % of the run was saved while its longest piece doubled.
+
 Undecided cycles at the first common mode
    With the offset ramp repeated at 0.48 V, 23 of 30 samples at ss_cold failed their first
    ``comparator_offset`` run. Cycles that fell within a fraction of a millivolt of the threshold
