@@ -25,7 +25,8 @@ xdecide2 valid decide1 vdd 0 sg13g2_dlygate4sd1_1
 
 .control
 save v(vdd_delay) v(busy) v(valid) v(clkc) v(long) i(vdelay) i(vclock)
-tran 10p 200n
+* steps up to 50 ps: a 10 ps ceiling took twice as long and moved no delay by more than 5 ps
+tran 10p 200n 0 50p
 
 let supply = v(vdd_delay)[0]
 let half = supply / 2

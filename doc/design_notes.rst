@@ -138,6 +138,13 @@ Offset ramps over the sign-off time
    dropped. One piece alone at tt took 300 s for six inputs against 160 s for three, so only
    6 % of the run was saved while its longest piece doubled.
 
+   The next CI run took 1,813 s, still over the aim. ``delay_cell_timing``, which every model
+   run repeats, took 35 s at tt because its 10 ps step was also its largest step. With the
+   step left to the error control up to 50 ps it took 17 s, and the delays moved by at most
+   5 ps (``cycle_ns`` 6.9132 against 6.9133 ns, ``td_long_ns`` 10.268 against 10.262 ns). The
+   same ceiling on the offset bench saved a quarter of its time but moved the decision time by
+   14 ps, so that bench keeps its 20 ps.
+
 Undecided cycles at the first common mode
    With the offset ramp repeated at 0.48 V, 23 of 30 samples at ss_cold failed their first
    ``comparator_offset`` run. Cycles that fell within a fraction of a millivolt of the threshold
@@ -305,6 +312,16 @@ Reset released on the falling edge
    control inputs from logic on ``clk`` within 40 ns of its rising edge, and the recovery slack
    is 59 ns. A ``reset`` released at any time would still need a synchroniser in front of the
    controller.
+
+Detailed routing held on one spacing violation
+   In the CI run at 772a7e0 the detailed routing took 330 s of the flow's 430 s, and ten of its
+   iterations went to one Metal3 spacing violation between the ``clk`` pin on the right edge and
+   a VDD via stack where a Metal1 rail meets the ring. With the pins kept off the right edge,
+   or off both side edges, the whole flow took under 4 minutes with no violation, but the setup
+   slack at the slow corner fell from +4.3 ps to -5.8 ps and -24 ps. A repair margin of 0.15 ns
+   in place of 0.05 ns made it -59 ps and -32 ps. The pins stay where the flow places them. The
+   outputs to the array (``busy`` and the bank bits, due 1.5 ns after ``valid``) hold the
+   controller's smallest setup slack, and a placement change can take it below zero.
 
 Power from the activity of an RTL simulation
    The first power figure was 1.42 mW. ``read_vcd`` annotated only the 123 port bits of the

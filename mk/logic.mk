@@ -7,15 +7,15 @@ all: logic
 
 logic: build/logic/logic_bench build/logic/logic_bench.vvp build/logic/logic_reset.vvp
 
-build/logic/logic_bench: $(LOGIC_SOURCES) tb/logic_bench_tb.sv
+build/logic/logic_bench: $(LOGIC_SOURCES) tb/logic_bench_tb.sv tb/bench_steps.svh
 	mkdir -p build/logic
-	verilator --binary --timing -j 2 --timescale 1ns/1ps -Wno-ZERODLY \
-	  --top-module logic_bench_tb --Mdir build/logic/obj -o ../logic_bench $^
+	verilator --binary --timing -j 2 --timescale 1ns/1ps -Wno-ZERODLY -Itb \
+	  --top-module logic_bench_tb --Mdir build/logic/obj -o ../logic_bench $(filter %.sv,$^)
 
 # the pin trials again, where unknown bits can show
-build/logic/logic_bench.vvp: $(LOGIC_SOURCES) tb/logic_bench_tb.sv
+build/logic/logic_bench.vvp: $(LOGIC_SOURCES) tb/logic_bench_tb.sv tb/bench_steps.svh
 	mkdir -p build/logic
-	iverilog -g2012 -Wno-timescale -o $@ -s logic_bench_tb $^
+	iverilog -g2012 -Wno-timescale -I tb -o $@ -s logic_bench_tb $(filter %.sv,$^)
 
 build/logic/logic_reset.vvp: $(LOGIC_SOURCES) tb/logic_reset_tb.sv
 	mkdir -p build/logic

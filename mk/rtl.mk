@@ -1,6 +1,7 @@
 RTL_SOURCES := rtl/sar_cal.sv rtl/sar_ctrl.sv
 COSIM_WRAPPER := tb/sar_ctrl_cosim.v
 CONTROLLER_TB := tb/sar_ctrl_tb.sv
+BENCH_STEPS := tb/bench_steps.svh
 
 .PHONY: tb tb-icarus lint cosim
 
@@ -16,9 +17,9 @@ build/cosim/sar_ctrl_cosim.so: $(RTL_SOURCES) $(COSIM_WRAPPER)
 	test -f $@
 
 # the RTL carries no timescale of its own
-build/tb/sar_ctrl_tb: $(RTL_SOURCES) $(CONTROLLER_TB)
+build/tb/sar_ctrl_tb: $(RTL_SOURCES) $(CONTROLLER_TB) $(BENCH_STEPS)
 	mkdir -p build/tb
-	verilator --binary --timing -j 2 --timescale 1ns/1ps -Wno-ZERODLY \
+	verilator --binary --timing -j 2 --timescale 1ns/1ps -Wno-ZERODLY -Itb \
 	  --top-module sar_ctrl_tb --Mdir build/tb/obj -o ../sar_ctrl_tb \
 	  $(RTL_SOURCES) $(CONTROLLER_TB)
 
@@ -27,9 +28,9 @@ tb: build/tb/sar_ctrl_tb
 	grep -q '^[0-9]* passed, 0 failed$$' build/tb/sar_ctrl_tb.log
 
 # same bench in Icarus, about forty times slower
-tb-icarus: $(RTL_SOURCES) $(CONTROLLER_TB)
+tb-icarus: $(RTL_SOURCES) $(CONTROLLER_TB) $(BENCH_STEPS)
 	mkdir -p build/tb
-	iverilog -g2012 -Wall -Wno-timescale -o build/tb/sar_ctrl_tb.vvp -s sar_ctrl_tb \
+	iverilog -g2012 -Wall -Wno-timescale -I tb -o build/tb/sar_ctrl_tb.vvp -s sar_ctrl_tb \
 	  $(RTL_SOURCES) $(CONTROLLER_TB)
 	vvp -n build/tb/sar_ctrl_tb.vvp | tee build/tb/sar_ctrl_tb_icarus.log
 	grep -q '^[0-9]* passed, 0 failed$$' build/tb/sar_ctrl_tb_icarus.log
