@@ -63,7 +63,8 @@ others. ``adc_timing`` was run again after the comparator's decision latch and t
 register clock were added (Design notes, "Controller flow"), and its figures here are from that
 run. ``adc_dc`` was not run again at the crossings after that change. The block benches other
 than ``cdac_step`` ran on the schematics of commit 627ee58, whose netlists equal the redrawn ones, and ``comparator_offset`` then measured both common modes
-in its first form, with ramps of ±15 mV (0.3 mV a cycle, now ±25 mV and 0.5 mV). Figures
+in its first form, with single ramps of ±15 mV at 0.3 mV a cycle (the bench now runs a
+coarse ramp of ±25 mV and then a fine one at 0.5 mV a cycle). Figures
 without a row are printed for reference. The table is generated and copied here unchanged.
 
 .. list-table::

@@ -237,9 +237,233 @@ waiting. ``cal_count`` holds the conversions taken to reach ``done_cal``.
      - loads ``cal_load_code`` (C64 in bits 4 to 0, C128 in 9 to 5, C256 in 14 to 10) and
        ``cal_load_done``; used by the test benches to start from the model's codes
 
-PERFORMANCE_TABLE
+Performance
+-----------
+
+The table below gives every row of the specification and every project row, with figures from
+the CI run at commit e5602d9 (``.ci/run`` in a fresh clone with an empty HOME, 8 cores).
+``signoff run`` judged each figure at the three corners that follow, unless the row names its
+own. The netlist column says where a figure comes from: ``extracted`` is the capacitor array from its C-only extraction with
+the other blocks from their schematics, ``schematic`` is a block's schematic with estimated wire
+loads, ``model`` is the real-number model with the controller RTL, and ``routed`` is the
+controller after the OpenROAD flow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Corner
+     - Process
+     - Supply
+     - Temperature
+     - Passives
+   * - tt
+     - typical
+     - 1.20 V
+     - 27 C
+     - typical
+   * - ss_cold
+     - slow
+     - 1.14 V
+     - -40 C
+     - worst case
+   * - ff_hot
+     - fast
+     - 1.32 V
+     - 125 C
+     - best case
+
+.. list-table::
+   :header-rows: 1
+   :widths: 38 14 20 14 14
+
+   * - Row
+     - Limit
+     - Figure
+     - Worst at
+     - Netlist
+   * - ``dc_linearity_typ``: 16 DC inputs at 5 MS/s with the model's calibration codes loaded,
+       largest error from the best-fit line
+     - at most 2 LSB
+     - 0.70 LSB
+     - tt
+     - extracted
+   * - ``dc_linearity``: the same at every corner
+     - at most 3 LSB
+     - 1.38 LSB (0.58 to 1.38)
+     - ff_hot
+     - extracted
+   * - ``model_agreement``: largest difference between the model's and the transistors' codes
+       over the same 16 inputs
+     - at most 1 LSB
+     - 1 LSB at every corner
+     - tt
+     - model and extracted
+   * - ``dc_saturation``: inputs of ±0.93 V read 1023 and 0
+     - 0 errors
+     - 0
+     - every corner
+     - extracted
+   * - ``decision_margin``: last decision, calibration cycle included, to the next sampling
+       edge
+     - at least 20 ns
+     - 32.6 ns (32.6 to 33.6)
+     - ss_cold, -40 C
+     - extracted
+   * - ``calibration_flip``: with C256 loaded 3 LSB too large and too small, the twelfth
+       decision of every flip shows the error's sign
+     - 0 errors
+     - 0
+     - ss_cold, -40 and 125 C
+     - extracted
+   * - ``flip_plate_low``: lowest top plate during the flips
+     - at least -50 mV
+     - -1.5 mV (-1.5 to 35.6)
+     - ss_cold, -40 C
+     - extracted
+   * - ``analog_power``: supply and reference at 5 MS/s, calibration running
+     - at most 150 uW
+     - 81.5 uW (supply 48.2, reference 33.3)
+     - tt
+     - extracted
+   * - ``speed_10msps`` (stretch): the 16 DC inputs at 10 MS/s
+     - at most 2 LSB
+     - 1.06 LSB
+     - tt
+     - extracted
+   * - ``comparator_noise``: input-referred noise at the last decision's common mode, at
+       125 C, a .noise estimate
+     - at most 0.5 mV
+     - 0.372 mV (0.330 to 0.372)
+     - ff_hot
+     - schematic
+   * - ``comparator_offset``: offset sigma of 30 fixed-seed mismatch samples, untrimmed
+     - at most 5 mV
+     - 3.84 mV
+     - tt
+     - schematic
+   * - ``offset_corners``: the same sigma at the other corners
+     - at most 5 mV
+     - 6.77 mV, not met (2.51 at ss_cold)
+     - ff_hot
+     - schematic
+   * - ``offset_shift``: offset at 0.48 V less offset at 0.06 V, 3 sigma of 30 samples
+     - at most 7.03 mV
+     - 1.53 mV
+     - ff_hot
+     - schematic
+   * - ``bit_cycle``: ``valid`` to ``valid`` of a plain bit cycle
+     - at most 12 ns
+     - 9.07 ns (5.55 to 9.07)
+     - ss_cold
+     - schematic
+   * - ``idle_tracking``: plate error at the sampling edges after 1 us of idle refresh, 0.9 V
+       input
+     - at most 0.2 mV
+     - 0.0071 mV
+     - ff_hot
+     - schematic
+   * - ``hold_leakage``: differential droop of a full-scale pair of held plates over 200 ns
+     - at most 0.18 mV
+     - 0.0005 mV
+     - ff_hot
+     - schematic
+   * - ``switch_startup``: clock periods after a supply ramp from zero until both plates
+       track
+     - at most 2
+     - 1
+     - every corner
+     - schematic
+   * - ``calibration_step``: change of the C64 weight per calibration code step
+     - 0.4 to 0.6 LSB
+     - 0.547 LSB (0.532 to 0.547)
+     - ff_hot
+     - extracted
+   * - ``calibration_range``: largest MSB weight error plus 4 LSB of injection, 30 samples
+     - at most 7.5 LSB
+     - 5.04 LSB (4.67 to 5.04)
+     - tt, sample 22
+     - extracted
+   * - ``sndr``: -0.5 dBFS sine of 2039 cycles in 4096 conversions after ``done_cal``, CDAC
+       mismatch drawn, 10 samples a corner
+     - at least 56 dB
+     - 57.2 dB (57.2 to 59.7)
+     - ff_hot, sample 1
+     - model
+   * - ``sfdr`` (stretch): the same records
+     - at least 72 dB
+     - 65.9 dB, 14 of 30 samples below (65.9 to 78.9)
+     - ff_hot, sample 1
+     - model
+   * - ``calibration_time``: conversions to ``done_cal`` after the input steps from 20 mV to
+       the sine, 3 LSB injected on C256
+     - at most 30,000
+     - 8,466 (3,460 to 8,466)
+     - ss_cold
+     - model
+   * - ``logic_bench``: failed checks of 67 around the model
+     - 0
+     - 0
+     - no corner
+     - model
+   * - ``logic_reset``: unknown output bits in the Icarus reset test
+     - 0
+     - 0
+     - no corner
+     - RTL
+   * - ``logic_setup_slack``: worst setup slack with a 5 % derate
+     - at least 0 ns
+     - 0.0043 ns
+     - slow Liberty corner
+     - routed
+   * - ``logic_hold_slack``: worst hold slack with a 5 % derate
+     - at least 0 ns
+     - 0.099 ns
+     - fast Liberty corner
+     - routed
+   * - ``logic_routing``: routing, DRC and antenna violations
+     - 0
+     - 0
+     -
+     - routed
+   * - ``logic_power`` (reported): controller power at 5 MS/s with calibration running, from
+       the model's switching activity
+     - none
+     - 384 uW
+     - typical Liberty corner
+     - routed
+
+The row ``offset_corners`` is not met. The comparator's offset sigma is 6.77 mV at ff_hot over
+the 30 samples. Wider input devices and larger latch devices lowered it to 5.15 mV at best on
+copies of the schematic, at twice the comparator's energy, so the row stays open. The model
+runs at ff_hot take each sample's own offsets at both common modes, and their SNDR is at least
+57.2 dB.
+
+The stretch row ``sfdr`` is missed in 14 of its 30 samples, 9 of them at ff_hot, 4 at ss_cold
+and 1 at tt. In every sample the largest spur is an odd harmonic of the tone, from the third to
+the eleventh.
 
 Plots
 -----
 
-PLOTS
+The plots are drawn by ``make plots`` (``tools/datasheet_plots.py``) from the same CI run, and
+the array's picture by ``layout/cdac_png.py`` from the drawn GDS.
+
+.. figure:: datasheet_dc_error.png
+
+   Error from the best-fit line of the 16 DC inputs at 5 MS/s and tt (``adc_dc``), on
+   transistors with the extracted array, and the model's codes for the same inputs.
+
+.. figure:: datasheet_spectrum.png
+
+   Spectrum of 4096 conversions after ``done_cal`` at tt, mismatch sample 1 (``model_dynamic``,
+   model).
+
+.. figure:: datasheet_calibration.png
+
+   Learned codes against conversions after the input step at tt, with 3 LSB injected on C256
+   (``model_calibration``, model).
+
+.. figure:: cdac_layout.png
+
+   The drawn capacitor array with its drivers and sub-DACs.

@@ -74,8 +74,8 @@ and the last column names the test or run that covers it.
      - moderate
      - C256, C128 and C64 settle to 8 LSB, the rest of the redundancy is kept for offset shift,
        droop and noise, and the delay is sized at ss, 1.14 V, -40 C with bcs resistors.
-     - ``comparator_offset`` at the last common mode; the crossings run of ``adc_timing`` and
-       ``adc_dc`` is not done yet and stands on the pending list
+     - ``comparator_offset`` at the last common mode, and the crossings run of ``adc_timing``
+       and ``adc_dc`` (the crossings results, where ``adc_dc`` predates the decision latch)
    * - DR9
      - A ``tm`` change after ``done_cal`` moved an applied code while its loop was idle, and
        a change during a conversion moved the sub-DAC mid-decision.

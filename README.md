@@ -7,10 +7,12 @@ one LSB is 1.758 mV. The three largest capacitor weights are calibrated in the b
 redundancy code pattern triggers one extra comparison, and the weights are corrected from C64
 upward through 5-bit signed sub-DACs of half-LSB step, each raising its own done flag.
 
-This is the first cut: every analog block is transistor level, and the controller is
-synthesisable SystemVerilog co-simulated in ngspice through `d_cosim` and Verilator. The
-capacitor array is drawn by a layout script and simulated from its extraction; the other blocks
-are schematics with estimated wire loads.
+Every analog block is transistor level, and the controller is synthesisable SystemVerilog
+co-simulated in ngspice through `d_cosim` and Verilator. The capacitor array is drawn by a
+layout script and simulated from its extraction, and the other blocks are schematics with
+estimated wire loads. A real-number model around the same controller RTL carries the records
+that are too long for transistors (spectra and calibration), and the controller goes through
+the PDK's OpenROAD flow. The datasheet is `doc/datasheet.rst`.
 
 ```
  vinp --200R--+--[bootstrap_switch]--+-- top_p --+---------------------+
@@ -29,54 +31,63 @@ are schematics with estimated wire loads.
 
 ## Results
 
-Figures from the last CI run (`.ci/run` in a fresh clone with an empty HOME at commit 67905fc,
-`signoff run` on `signoff/quanta_sentry.toml` and `signoff/cdac.toml`). The capacitor array is
-the C-only extraction of the drawn layout in every row of both configurations. The other blocks
-are schematics with estimated wire loads. signoff's own table marks the whole-converter rows
-"schematic" because they hold schematic blocks beside the extracted array. No figure comes
-from the model yet.
+Figures from the CI run at commit e5602d9 (`.ci/run` in a fresh clone with an empty HOME,
+8 cores, `signoff run` on `signoff/quanta_sentry.toml` and `signoff/cdac.toml`). The datasheet
+(`doc/datasheet.rst`, section Performance) describes each row. "Extracted" is the capacitor
+array from its C-only extraction with the other blocks from their schematics, which signoff's
+own table marks "schematic" because schematic blocks sit beside the array. "Model" is the
+real-number model with the controller RTL, and "routed" the controller after the OpenROAD flow.
 
 | Row | Limit | Figure | Worst at | From |
 |---|---|---|---|---|
-| `dc_linearity_typ`: 16 DC inputs, largest error from the best-fit line | at most 2 LSB | 0.80 LSB | tt | extracted array, zero calibration codes loaded |
-| `dc_linearity`: the same at every corner | at most 3 LSB | 1.05 LSB (0.57 to 1.05) | ff_hot | extracted array, zero codes loaded |
-| `decision_margin`: last decision, flip and array reset included, to the next sample | at least 20 ns | 48.9 ns (48.9 to 53.2) | ss_cold, -40 C | extracted array |
-| `analog_power`: supply and reference, calibration running | at most 150 uW | 68.9 uW | tt | extracted array |
-| `comparator_noise`: input-referred, .noise estimate at 125 C | at most 0.5 mV | 0.372 mV (0.330 to 0.372) | ff_hot | schematic estimate |
-| `comparator_offset`: sigma of 30 fixed-seed samples | at most 5 mV | 3.83 mV | tt | schematic |
-| `model_agreement`, `sndr`, `calibration_time` | | not measured | | the model is not built |
-| `logic_bench`, `logic_reset`, `logic_setup_slack`, `logic_hold_slack`, `logic_routing` | | not measured | | not built |
-| `speed_10msps` (stretch): the 16 DC inputs at 10 MS/s | at most 2 LSB | 0.80 LSB | tt | extracted array |
-| `sfdr`, `logic_power` (stretch) | | not measured | | not built |
-| `dc_saturation`: inputs of ±0.93 V read 1023 and 0 | 0 errors | 0 | every corner | extracted array |
-| `calibration_flip`: d12 of every C256 flip shows the loaded error's sign | 0 errors | 0 | ss_cold, -40 and 125 C | extracted array |
-| `flip_plate_low`: lowest top plate during the flips | at least -50 mV | -2.0 mV (-2.0 to 38.2) | ss_cold, -40 C | extracted array |
-| `calibration_step`: C64 weight change per calibration code | 0.4 to 0.6 LSB | 0.547 LSB (0.532 to 0.547) | ff_hot | extracted array |
-| `calibration_range`: largest MSB weight error plus 4 LSB of injection, 30 samples | at most 7.5 LSB | 5.04 LSB (4.67 to 5.04) | tt | extracted array alone |
-| `idle_tracking`: plate error at the sampling edges after 1 us of idle refresh | at most 0.2 mV | 0.0071 mV | ff_hot | schematic |
-| `hold_leakage`: differential droop of a full-scale pair in 200 ns | at most 0.18 mV | 0.0005 mV | ff_hot | schematic |
-| `switch_startup`: periods after a supply ramp from zero until both plates track | at most 2 | 1 | every corner | schematic |
-| `bit_cycle`: valid to valid of a plain bit cycle | at most 12 ns | 9.06 ns (5.56 to 9.06) | ss_cold | schematic |
-| `offset_shift`: offset at 0.48 V less offset at 0.06 V, 3 sigma of 30 samples | at most 7.03 mV | 1.65 mV | ff_hot | schematic |
-| `offset_corners`: offset sigma of 30 samples at ss_cold and ff_hot | at most 5 mV | 6.75 mV, missed (2.51 at ss_cold) | ff_hot | schematic, pending |
+| `dc_linearity_typ` | at most 2 LSB | 0.70 LSB | tt | extracted, model's codes loaded |
+| `dc_linearity` | at most 3 LSB | 1.38 LSB (0.58 to 1.38) | ff_hot | extracted, model's codes loaded |
+| `model_agreement` | at most 1 LSB | 1 LSB at every corner | tt | model and extracted |
+| `decision_margin` | at least 20 ns | 32.6 ns (32.6 to 33.6) | ss_cold, -40 C | extracted |
+| `analog_power` | at most 150 uW | 81.5 uW | tt | extracted |
+| `comparator_noise` | at most 0.5 mV | 0.372 mV (0.330 to 0.372) | ff_hot, 125 C | schematic, .noise estimate |
+| `comparator_offset` | at most 5 mV | 3.84 mV, sigma of 30 | tt | schematic |
+| `sndr` | at least 56 dB | 57.2 dB (57.2 to 59.7), 10 samples a corner | ff_hot, sample 1 | model |
+| `calibration_time` | at most 30,000 | 8,466 (3,460 to 8,466) | ss_cold | model |
+| `logic_bench` | 0 failures | 0 of 67 checks | | model and RTL |
+| `logic_reset` | 0 unknown outputs | 0 | | RTL, Icarus |
+| `logic_setup_slack` | at least 0 ns | 0.0043 ns | slow Liberty corner | routed |
+| `logic_hold_slack` | at least 0 ns | 0.099 ns | fast Liberty corner | routed |
+| `logic_routing` | 0 violations | 0 | | routed |
+| `logic_power` (reported) | | 384 uW | typical Liberty corner | routed, model's activity |
+| `speed_10msps` (stretch) | at most 2 LSB | 1.06 LSB | tt | extracted |
+| `sfdr` (stretch) | at least 72 dB | 65.9 dB, 14 of 30 samples below | ff_hot, sample 1 | model |
+| `dc_saturation` | 0 errors | 0 | every corner | extracted |
+| `calibration_flip` | 0 errors | 0 | ss_cold, -40 and 125 C | extracted |
+| `flip_plate_low` | at least -50 mV | -1.5 mV (-1.5 to 35.6) | ss_cold, -40 C | extracted |
+| `calibration_step` | 0.4 to 0.6 LSB | 0.547 LSB (0.532 to 0.547) | ff_hot | extracted |
+| `calibration_range` | at most 7.5 LSB | 5.04 LSB (4.67 to 5.04) | tt, sample 22 | extracted array alone |
+| `idle_tracking` | at most 0.2 mV | 0.0071 mV | ff_hot | schematic |
+| `hold_leakage` | at most 0.18 mV | 0.0005 mV | ff_hot | schematic |
+| `offset_shift` | at most 7.03 mV | 1.53 mV, 3 sigma of 30 | ff_hot | schematic |
+| `bit_cycle` | at most 12 ns | 9.07 ns (5.55 to 9.07) | ss_cold | schematic |
+| `switch_startup` | at most 2 periods | 1 | every corner | schematic |
+| `offset_corners` | at most 5 mV | 6.77 mV, not met (2.51 at ss_cold) | ff_hot | schematic, pending |
 
-The printed LSB of `adc_dc` is 1.752 mV at tt (1.758 mV ideal), and the codes sit at mid-scale
-511.5 for a zero input. The rows from `dc_saturation` down are the project's own, and
-`calibration_range` is the row of `signoff/cdac.toml`. The first two rows ask for calibration
-codes from the model; until it exists the codes are loaded as zero through the load port, so
-these figures are a first cut, not the rows' final conditions. Of the 68.9 uW, 33.2 uW is
-drawn from the reference, against about 8 uW with the schematic array. The extraction adds
-8.0 pF of wiring capacitance to the cell, and the part of it on the bottom-plate tracks and
+The rows from `dc_saturation` down are the project's own, and `calibration_range` is the row of
+`signoff/cdac.toml`. `signoff run signoff/cdac.toml` ends in SIGNOFF PASS, and
+`signoff run signoff/quanta_sentry.toml` in SIGNOFF OPEN with `offset_corners` as its one
+open row. The planted faults `fault_circuit`, `fault_logic` and `fault_circuit_model` (and
+`fault_layout` of the array) were caught.
+
+The printed LSB of `adc_dc` is 1.769 mV at tt (1.758 mV ideal), and the codes sit at mid-scale
+511.5 for a zero input. Of the 81.5 uW, 33.3 uW is drawn from the reference. The extraction
+adds 8.0 pF of wiring capacitance to the cell, and the part of it on the bottom-plate tracks and
 trunks is charged from `vref` in every conversion.
-The first decision at the 0.48 V common mode takes about 2.4 ns at ss_cold
-(`comparator_offset`, `tdec_first_ns`).
 
 The crossings of the ranges (slow and cold, fast and hot at 1.14 V, passives against
-transistors) were run once outside CI, and every row holds there except `model_agreement`,
-which needs the model (`doc/crossings.rst`).
+transistors) were run once outside CI (`doc/crossings.rst`). Their `adc_dc` runs predate the
+comparator's decision latch and the delayed register clock and were not run again.
 
-Rows not met yet, and parts not built yet, are listed with their reasons in `signoff/pending`,
-which CI prints.
+`signoff/pending` holds the rows not met, with their reasons, and CI prints it. It holds
+`offset_corners` alone: the comparator's offset sigma at ff_hot is 6.77 mV, and three recorded
+attempts on copies of the schematic reached 5.15 mV at best (design notes, "Offset spread at
+ff, 125 C").
 
 ## Capacitor array layout
 
@@ -236,12 +247,13 @@ the whole sign-off. `make flow` runs the controller's flow alone, and `make plot
 datasheet's plots from the last sign-off run (it installs matplotlib). `.ci/run` builds everything, runs the tests and signs off each configuration
 in `signoff/`.
 
-The last CI run (`.ci/run` in a fresh clone with an empty HOME, 8 cores, commit 67905fc) took
-1,324 s in all. Its longest bench was `adc_power` at tt, 867 s from start to figures while the
-other benches shared the cores, against a time-out of 30 minutes. `adc_timing` took 712 s, and
-`adc_dc` about 620 s at each corner, since it runs its inputs as six parallel pieces. The
-sign-off command runs the corners and samples in parallel, so a machine with 2 cores takes
-roughly three times as long.
+The last CI run (`.ci/run` in a fresh clone with an empty HOME, 8 cores, commit e5602d9) took
+1,639 s in all, of which the sign-off of the converter took 1,489 s for its rows and 72 s for
+its faults. The sign-off runs eight benches, corners or samples at a time, and `adc_dc`,
+`adc_power` and the model benches run pieces of their own beside them. Under that load the
+longest single runs were `adc_timing` at ss_cold and -40 C (940 s), `adc_power` (790 s) and
+`adc_dc` at ss_cold (732 s). The controller's flow (`logic_flow`, 462 s) started late in the
+run and ended last but one. A machine with 2 cores should take roughly four times as long.
 
 ## Ports
 
