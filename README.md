@@ -217,15 +217,16 @@ with 3 LSB injected on C256, so calibration runs through the window of 500 conve
 (`model/sar_adc_activity.sv`, `make activity`). The clocks take their average simulated rates,
 and each register takes the rate of the RTL signal of its name.
 
-Figures of `make flow` on the routed layout (the same script as the `logic_flow` bench),
-365 s on 2 cores while other runs shared the machine:
+Figures of the `logic_flow` bench in the CI run at e5602d9 on the routed layout, 460 s on
+2 cores while other runs shared the machine (340 s of it in detailed routing, design notes
+"Detailed routing held on one spacing violation"):
 
 | Figure | Value |
 |---|---|
 | `setup_slack_ns` (worst of slow and fast) | 0.004 ns at slow, 0.128 ns at fast |
 | `hold_slack_ns` | 0.099 ns at fast, 0.306 ns at slow |
 | `violations` (routing DRC, antennas, unrouted nets) | 0 |
-| `power_uw` at typical | 391 uW |
+| `power_uw` at typical | 384 uW |
 | cells without fillers | 1190 |
 
 Most of the logic power is in the registers clocked by `valid` on every bit cycle, which
