@@ -172,7 +172,7 @@ def test_activity_without_a_clock_fails():
 # parasitics
 
 def test_spef_scales_caps_and_resistances_only():
-    text = scaled_spef(case("final.spef"), 1.11)
+    text = scaled_spef(case("final_spef.txt"), 1.11)
     lines = text.splitlines()
     assert "*D_NET *1 0.000222" in lines
     assert "2 *6:Y 8.88e-05" in lines
@@ -181,12 +181,12 @@ def test_spef_scales_caps_and_resistances_only():
     assert "1 comp *7:A 11.1" in lines
     assert "*I *5:D I *D sg13g2_dfrbpq_1" in lines
     assert "*C_UNIT 1 PF" in lines
-    lower = scaled_spef(case("final.spef"), 0.89).splitlines()
+    lower = scaled_spef(case("final_spef.txt"), 0.89).splitlines()
     assert "*D_NET *2 0.00089" in lower
 
 
 def test_garbled_spef_fails():
     with pytest.raises(FlowError):
-        scaled_spef(case("final_garbled.spef"), 1.11)
+        scaled_spef(case("final_spef_garbled.txt"), 1.11)
     with pytest.raises(FlowError):
         scaled_spef("*SPEF\n", 1.11)
