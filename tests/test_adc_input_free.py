@@ -15,14 +15,14 @@ STEP = 0.05e-9
 
 
 def waveforms(d12_for=None, forced=(1, 0, 1, 0), cycles=13, equalize_late=0.0, eoc_at=None):
-    """Seven sampling edges; conversions 1, 2, 4 and 5 flip with d12 set by d12_for(index, d1)."""
-    time = np.arange(0, 100e-9 + 7 * PERIOD + 20e-9, STEP)
+    """Eight sampling edges; conversions 2, 3, 5 and 6 flip with d12 set by d12_for(index, d1)."""
+    time = np.arange(0, 100e-9 + 8 * PERIOD + 20e-9, STEP)
     data = {name: np.zeros_like(time) for name in COLUMNS}
     data["time"] = time
-    edges = 100e-9 + PERIOD * np.arange(7)
+    edges = 100e-9 + PERIOD * np.arange(8)
     for edge in edges:
         data["clk"][(time >= edge) & (time < edge + PERIOD / 2)] = VDD
-    for slot, index in enumerate((1, 2, 4, 5)):
+    for slot, index in enumerate((2, 3, 5, 6)):
         edge = edges[index]
         first = forced[slot]
         data["busy"][(time >= edge) & (time < edge + 130e-9)] = VDD
@@ -41,7 +41,7 @@ def waveforms(d12_for=None, forced=(1, 0, 1, 0), cycles=13, equalize_late=0.0, e
 
 
 def shows_error(index, first):
-    return first if index in (1, 2) else 1 - first
+    return first if index in (2, 3) else 1 - first
 
 
 def test_every_flip_shows_the_error():
@@ -62,9 +62,9 @@ def test_swapped_sign_fails_every_conversion():
 
 def test_one_wrong_conversion_counts_once():
     def one_wrong(index, first):
-        return 1 - shows_error(index, first) if index == 4 else shows_error(index, first)
+        return 1 - shows_error(index, first) if index == 5 else shows_error(index, first)
     errors, _ = measure(waveforms(one_wrong), VDD)
-    assert len(errors) == 1 and "conversion 4" in errors[0]
+    assert len(errors) == 1 and "conversion 5" in errors[0]
 
 
 def test_conversion_without_flip_fails():
@@ -78,13 +78,13 @@ def test_equalize_during_busy_fails():
 
 
 def test_eoc_fails():
-    errors, _ = measure(waveforms(shows_error, eoc_at=900e-9), VDD)
+    errors, _ = measure(waveforms(shows_error, eoc_at=1100e-9), VDD)
     assert any("eoc rose" in error for error in errors)
 
 
 def test_too_few_edges_fail():
     data = waveforms(shows_error)
-    keep = data["time"] < 700e-9
+    keep = data["time"] < 1300e-9
     with pytest.raises(MeasureError):
         measure({name: values[keep] for name, values in data.items()}, VDD)
 

@@ -19,11 +19,12 @@ from measure import (MeasureError, crossings, environment, print_figure, read_wr
 
 READ_DELAY = 0.1e-9
 FLIP_DECISIONS = 13
-SAMPLING_EDGES = 7
+SAMPLING_EDGES = 8
 COLUMNS = ["clk", "valid", "comp", "dp9", "sample", "busy", "equalize", "eoc"]
 
-# conversion started at sampling edge N: loaded weight error; edges 0 and 3 carry a load
-EXPECTED = {1: "large", 2: "large", 4: "small", 5: "small"}
+# conversion started at sampling edge N: loaded weight error; the first conversion of the mode
+# starts at edge 2, and edge 4 carries the second load
+EXPECTED = {2: "large", 3: "large", 5: "small", 6: "small"}
 
 
 def flip_error(index, forced, bits):
