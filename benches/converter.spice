@@ -63,12 +63,12 @@ vload_code14 load_code14 0 pwl(0 {vdd*(floor(load_code/16384)-2*floor(load_code/
 abridge_in [valid comp clk reset start cal_enable recal tm tm_sel0 tm_sel1 tm_inj0 tm_inj1 tm_inj2 tm_inj3 cal_load load_done0 load_done1 load_done2 load_code0 load_code1 load_code2 load_code3 load_code4 load_code5 load_code6 load_code7 load_code8 load_code9 load_code10 load_code11 load_code12 load_code13 load_code14]
 + [d_valid d_comp d_clk d_reset d_start d_cal_enable d_recal d_tm d_tm_sel0 d_tm_sel1 d_tm_inj0 d_tm_inj1 d_tm_inj2 d_tm_inj3 d_cal_load d_load_done0 d_load_done1 d_load_done2 d_load_code0 d_load_code1 d_load_code2 d_load_code3 d_load_code4 d_load_code5 d_load_code6 d_load_code7 d_load_code8 d_load_code9 d_load_code10 d_load_code11 d_load_code12 d_load_code13 d_load_code14] logic_in
 actrl [d_load_code14 d_load_code13 d_load_code12 d_load_code11 d_load_code10 d_load_code9 d_load_code8 d_load_code7 d_load_code6 d_load_code5 d_load_code4 d_load_code3 d_load_code2 d_load_code1 d_load_code0 d_load_done2 d_load_done1 d_load_done0 d_cal_load d_tm_inj3 d_tm_inj2 d_tm_inj1 d_tm_inj0 d_tm_sel1 d_tm_sel0 d_tm d_recal d_cal_enable d_start d_reset d_clk d_comp d_valid]
-+ [d_done_cal d_eoc d_code9 d_code8 d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0 d_sn11 d_sn10 d_sn9 d_sn8 d_sn7 d_sn6 d_sn5 d_sn4 d_sn3 d_sn2 d_sn1 d_sn0 d_sp11 d_sp10 d_sp9 d_sp8 d_sp7 d_sp6 d_sp5 d_sp4 d_sp3 d_sp2 d_sp1 d_sp0 d_dn9 d_dn8 d_dn7 d_dn6 d_dn5 d_dn4 d_dn3 d_dn2 d_dn1 d_dn0 d_dp9 d_dp8 d_dp7 d_dp6 d_dp5 d_dp4 d_dp3 d_dp2 d_dp1 d_dp0 d_cal_cycle d_busy d_sample] controller
-abridge_out [d_sample d_busy d_cal_cycle d_dp0 d_dp1 d_dp2 d_dp3 d_dp4 d_dp5 d_dp6 d_dp7 d_dp8 d_dp9 d_dn0 d_dn1 d_dn2 d_dn3 d_dn4 d_dn5 d_dn6 d_dn7 d_dn8 d_dn9 d_sp0 d_sp1 d_sp2 d_sp3 d_sp4 d_sp5 d_sp6 d_sp7 d_sp8 d_sp9 d_sp10 d_sp11 d_sn0 d_sn1 d_sn2 d_sn3 d_sn4 d_sn5 d_sn6 d_sn7 d_sn8 d_sn9 d_sn10 d_sn11 d_code0 d_code1 d_code2 d_code3 d_code4 d_code5 d_code6 d_code7 d_code8 d_code9 d_eoc d_done_cal]
-+ [sample busy cal_cycle dp0 dp1 dp2 dp3 dp4 dp5 dp6 dp7 dp8 dp9 dn0 dn1 dn2 dn3 dn4 dn5 dn6 dn7 dn8 dn9 sp0 sp1 sp2 sp3 sp4 sp5 sp6 sp7 sp8 sp9 sp10 sp11 sn0 sn1 sn2 sn3 sn4 sn5 sn6 sn7 sn8 sn9 sn10 sn11 code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 eoc done_cal] logic_out
++ [d_equalize d_done_cal d_eoc d_code9 d_code8 d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0 d_sn11 d_sn10 d_sn9 d_sn8 d_sn7 d_sn6 d_sn5 d_sn4 d_sn3 d_sn2 d_sn1 d_sn0 d_sp11 d_sp10 d_sp9 d_sp8 d_sp7 d_sp6 d_sp5 d_sp4 d_sp3 d_sp2 d_sp1 d_sp0 d_dn9 d_dn8 d_dn7 d_dn6 d_dn5 d_dn4 d_dn3 d_dn2 d_dn1 d_dn0 d_dp9 d_dp8 d_dp7 d_dp6 d_dp5 d_dp4 d_dp3 d_dp2 d_dp1 d_dp0 d_cal_cycle d_busy d_sample] controller
+abridge_out [d_sample d_busy d_cal_cycle d_dp0 d_dp1 d_dp2 d_dp3 d_dp4 d_dp5 d_dp6 d_dp7 d_dp8 d_dp9 d_dn0 d_dn1 d_dn2 d_dn3 d_dn4 d_dn5 d_dn6 d_dn7 d_dn8 d_dn9 d_sp0 d_sp1 d_sp2 d_sp3 d_sp4 d_sp5 d_sp6 d_sp7 d_sp8 d_sp9 d_sp10 d_sp11 d_sn0 d_sn1 d_sn2 d_sn3 d_sn4 d_sn5 d_sn6 d_sn7 d_sn8 d_sn9 d_sn10 d_sn11 d_code0 d_code1 d_code2 d_code3 d_code4 d_code5 d_code6 d_code7 d_code8 d_code9 d_eoc d_done_cal d_equalize]
++ [sample busy cal_cycle dp0 dp1 dp2 dp3 dp4 dp5 dp6 dp7 dp8 dp9 dn0 dn1 dn2 dn3 dn4 dn5 dn6 dn7 dn8 dn9 sp0 sp1 sp2 sp3 sp4 sp5 sp6 sp7 sp8 sp9 sp10 sp11 sn0 sn1 sn2 sn3 sn4 sn5 sn6 sn7 sn8 sn9 sn10 sn11 code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 eoc done_cal equalize] logic_out
 
 * converter
-xadc vinp vinn vref vdd 0 sample busy cal_cycle
+xadc vinp vinn vref vdd 0 sample busy cal_cycle equalize
 + dp9 dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0
 + dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0
 + sp11 sp10 sp9 sp8 sp7 sp6 sp5 sp4 sp3 sp2 sp1 sp0

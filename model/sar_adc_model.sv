@@ -40,6 +40,7 @@ module sar_adc_model (
   logic [9:0]  dac_n;
   logic [11:0] sub_p;
   logic [11:0] sub_n;
+  logic        equalize;
 
   sar_ctrl controller (.*);
 

@@ -25,7 +25,8 @@ module sar_ctrl (
     output logic [9:0]  dac_p,
     output logic [9:0]  dac_n,
     output logic [11:0] sub_p,
-    output logic [11:0] sub_n
+    output logic [11:0] sub_n,
+    output logic        equalize
 );
 
   // Flags that are set on one clock and cleared on another are kept as a
@@ -41,6 +42,7 @@ module sar_ctrl (
   logic report;
 
   assign busy = start_toggle ^ end_toggle;
+  assign equalize = 1'b0;
   assign eoc = eoc_set ^ eoc_clear;
   assign sample = !(reset || busy || (refresh_rise ^ refresh_fall));
 

@@ -5,16 +5,16 @@
 // glue code shifts an int, so a port wider than 32 bits aliases its upper
 // bits onto the lower ones. Each vector is therefore split in two, and the
 // halves are listed high part first, which keeps the flat node order of
-// i[32:0] and o[58:0] (highest bit first) in the d_cosim instance.
+// i[32:0] and o[59:0] (highest bit first) in the d_cosim instance.
 module sar_ctrl_cosim (
     input  logic [0:0]  i_high,
     input  logic [31:0] i_low,
-    output logic [26:0] o_high,
+    output logic [27:0] o_high,
     output logic [31:0] o_low
 );
 
   logic [32:0] i;
-  logic [58:0] o;
+  logic [59:0] o;
 
   assign i = {i_high, i_low};
   assign {o_high, o_low} = o;
@@ -43,6 +43,7 @@ module sar_ctrl_cosim (
       .code(o[56:47]),
       .eoc(o[57]),
       .done_cal(o[58]),
+      .equalize(o[59]),
       .cal_code0(),
       .cal_code1(),
       .cal_code2(),

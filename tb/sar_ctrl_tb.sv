@@ -34,6 +34,7 @@ module sar_ctrl_tb;
   logic [9:0]  dac_n;
   logic [11:0] sub_p;
   logic [11:0] sub_n;
+  logic        equalize;
 
   sar_ctrl dut (.*);
 
