@@ -92,12 +92,14 @@ module sar_cal (
   logic       window_full;
   logic       filtered;
   logic       filtered_down;
+  logic       at_rail;
 
   always_comb begin
     downs = {1'b0, window_down} + {2'b0, vote_down};
     window_full = window_votes == 2'd3;
     filtered = window_full && (downs >= 3'd3 || downs <= 3'd1);
     filtered_down = downs >= 3'd3;
+    at_rail = filtered_down ? learned[cal_weight] == 5'(-5'sd15) : learned[cal_weight] == 5'sd15;
   end
 
   always_ff @(posedge clk or posedge reset) begin
@@ -147,7 +149,12 @@ module sar_cal (
           window_votes <= window_votes + 2'd1;
           window_down <= window_full ? 2'd0 : downs[1:0];
 
-          if (filtered && !armed) begin
+          if (filtered && at_rail) begin
+            // a code on its rail that is still pushed outward ends its weight, so a weight
+            // beyond the range hands over with the rail code instead of hanging
+            done[cal_weight] <= 1'b1;
+            armed <= 1'b0;
+          end else if (filtered && !armed) begin
             armed <= 1'b1;
             armed_down <= filtered_down;
             learned[cal_weight] <= step(learned[cal_weight], filtered_down);
