@@ -226,7 +226,7 @@ module sar_adc_model (
     return $sqrt(BOLTZMANN * (temperature + 273.15) / (sampling(side) * unit_ff * 1e-15));
   endfunction
 
-  // top-plate charge in Cu volts, taken at the sampling edge; the zero-charge banks hold none
+  // top-plate charge in Cu volts, taken when the switches open; the zero-charge banks hold none
   real charge_p;
   real charge_n;
 
@@ -238,26 +238,44 @@ module sar_adc_model (
     return sampling(side) * level - (sampling(side) - parasitic(side)) * vref;
   endfunction
 
-  always @(posedge busy) begin
+  always @(negedge sample) begin
     charge_p = charge(1'b0, vin_p);
     charge_n = charge(1'b1, vin_n);
   end
 
   // charge conservation: a bottom plate sits at vref unless its control pulls it to ground
-  function automatic real plate(input bit side, input logic [9:0] dac, input logic [11:0] sub);
+  function automatic real bottom(input bit side, input logic [9:0] dac, input logic [11:0] sub);
     real sum;
-    sum = side ? charge_n : charge_p;
+    sum = 0.0;
     for (int k = 0; k < 10; k++)
       if (!dac[k])
         sum = sum + cap(side, k) * vref;
     for (int k = 0; k < 12; k++)
       if (!sub[k])
         sum = sum + step(side, k) * vref;
-    return sum / total(side);
+    return sum;
+  endfunction
+
+  function automatic real plate(input bit side, input logic [9:0] dac, input logic [11:0] sub);
+    return ((side ? charge_n : charge_p) + bottom(side, dac, sub)) / total(side);
   endfunction
 
   real top_p;
   real top_n;
+
+  // The equalizing switch brings both plates to one voltage and keeps their total charge,
+  // with every bottom plate where its control holds it.
+  task automatic share();
+    real level;
+    level = (plate(1'b0, dac_p, sub_p) * total(1'b0) + plate(1'b1, dac_n, sub_n) * total(1'b1)) /
+            (total(1'b0) + total(1'b1));
+    charge_p = level * total(1'b0) - bottom(1'b0, dac_p, sub_p);
+    charge_n = level * total(1'b1) - bottom(1'b1, dac_n, sub_n);
+  endtask
+
+  always @(equalize or dac_p or dac_n or sub_p or sub_n)
+    if (equalize === 1'b1)
+      share();
 
   // offset moves linearly with the common mode between its two measurements
   function automatic real offset(input real common_mode);

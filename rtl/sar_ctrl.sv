@@ -40,11 +40,28 @@ module sar_ctrl (
   logic eoc_clear;
   logic primed;
   logic report;
+  logic tally_set;
+  logic tally_clear;
+  logic tally;
+
+  // input-free calibration
+  logic       free;
+  logic       window;
+  logic       hold_free;
+  logic       force_high;
+  logic [6:0] dither;
+  logic       released;
+  logic       dither_on;
 
   assign busy = start_toggle ^ end_toggle;
-  assign equalize = 1'b0;
   assign eoc = eoc_set ^ eoc_clear;
-  assign sample = !(reset || busy || (refresh_rise ^ refresh_fall));
+  assign tally = tally_set ^ tally_clear;
+
+  // While free is high the plates hold and no sample is taken. window follows free on the
+  // falling edge, so equalize closes half a period after sample opens and sample closes
+  // half a period after equalize opens. Within the mode equalize opens through busy itself.
+  assign sample = !(reset || busy || (refresh_rise ^ refresh_fall) || free || window);
+  assign equalize = free && window && !busy;
 
   // calibration loops
   logic             cal_active;
@@ -66,7 +83,7 @@ module sar_ctrl (
       .cal_load,
       .cal_load_code,
       .cal_load_done,
-      .conversion_end(eoc),
+      .conversion_end(tally),
       .vote_valid,
       .vote_down,
       .cal_active,
@@ -83,16 +100,26 @@ module sar_ctrl (
   assign cal_code2 = learned[2];
 
   // sampling edge
+  // The first edge of the mode only opens the switches, so that the plates are equalized
+  // before the first input-free conversion. The plates never track in the mode, so the first
+  // conversion after it gives no eoc.
+  assign hold_free = !start && cal_active;
+
   always_ff @(posedge clk or posedge reset) begin
     if (reset) begin
       start_toggle <= 1'b0;
       refresh_rise <= 1'b0;
       eoc_clear <= 1'b0;
+      tally_clear <= 1'b0;
       primed <= 1'b0;
       report <= 1'b0;
+      free <= 1'b0;
+      force_high <= 1'b0;
     end else begin
       if (eoc)
         eoc_clear <= !eoc_clear;
+      if (tally)
+        tally_clear <= !tally_clear;
 
       // a conversion still running at the edge is dropped, and the next edge converts
       if (busy) begin
@@ -101,17 +128,31 @@ module sar_ctrl (
         start_toggle <= !start_toggle;
         report <= primed;
         primed <= 1'b1;
+      end else if (free && hold_free) begin
+        start_toggle <= !start_toggle;
+        report <= 1'b0;
+        force_high <= !force_high;
       end
 
-      refresh_rise <= start ? refresh_fall : !refresh_fall;
+      if (hold_free)
+        primed <= 1'b0;
+      free <= hold_free;
+      refresh_rise <= (start || hold_free) ? refresh_fall : !refresh_fall;
     end
   end
 
+  // x^7 + x^6 + 1
   always_ff @(negedge clk or posedge reset) begin
-    if (reset)
+    if (reset) begin
       refresh_fall <= 1'b0;
-    else
+      window <= 1'b0;
+      dither <= 7'd1;
+    end else begin
       refresh_fall <= refresh_rise;
+      window <= free;
+      if (free)
+        dither <= {dither[5:0], dither[6] ^ dither[5]};
+    end
   end
 
   // SAR register
@@ -131,7 +172,7 @@ module sar_ctrl (
     flip_mask = '0;
     for (int j = 4; j < 10; j++)
       flip_mask[j] = j <= 32'(cal_weight) + 7;
-    flip = position == 4'd10 && report && cal_active && pattern;
+    flip = position == 4'd10 && (report || free) && cal_active && pattern;
     last = (position == 4'd10 && !flip) || position == 4'd12;
   end
 
@@ -146,6 +187,28 @@ module sar_ctrl (
   // The bank that the next decision sets is kept one-hot, so comp reaches each bank
   // register through one multiplexer: comp arrives only shortly before valid.
   logic [9:0]  select;
+  logic [9:0]  take;
+  logic [9:0]  forced_p;
+  logic [9:0]  forced_n;
+
+  // An input-free conversion forces C16r and up from flops alone: the banks above the
+  // weight stay at vref on both sides, the weight takes force_high and the banks it is
+  // flipped against take the opposite. Only C8 to C1 follow comp.
+  always_comb begin
+    take = free ? select & 10'b0000001111 : select;
+    for (int j = 0; j < 10; j++) begin
+      if (j > 32'(cal_weight) + 7) begin
+        forced_p[j] = 1'b0;
+        forced_n[j] = 1'b0;
+      end else if (j == 32'(cal_weight) + 7) begin
+        forced_p[j] = force_high;
+        forced_n[j] = !force_high;
+      end else begin
+        forced_p[j] = !force_high;
+        forced_n[j] = force_high;
+      end
+    end
+  end
 
   always_comb begin
     dac_p_next = dac_p;
@@ -161,9 +224,12 @@ module sar_ctrl (
       dac_n_next = dac_n | (decisions[10:1] & flip_mask);
     end
     for (int j = 0; j < 10; j++) begin
-      if (select[j]) begin
+      if (take[j]) begin
         dac_p_next[j] = comp;
         dac_n_next[j] = !comp;
+      end else if (select[j]) begin
+        dac_p_next[j] = forced_p[j];
+        dac_n_next[j] = forced_n[j];
       end
     end
 
@@ -176,9 +242,15 @@ module sar_ctrl (
   end
 
   for (genvar k = 0; k < 3; k++) begin : gen_sub
-    assign sub_p[4*k +: 4] = apply_mag[k] & {4{own_p[k]}};
     assign sub_n[4*k +: 4] = apply_mag[k] & {4{own_n[k]}};
   end
+
+  // dither of 0 to 1.5 LSB: the 0.25 and 0.5 Cu bits of the C64 sub-DAC of the p side are
+  // held at ground while the plates are equalized and return to vref at the first valid edge
+  assign dither_on = free && window && !released;
+  assign sub_p[3:0] = (apply_mag[0] & {4{own_p[0]}}) | {2'b00, dither[1:0] & {2{dither_on}}};
+  assign sub_p[7:4] = apply_mag[1] & {4{own_p[1]}};
+  assign sub_p[11:8] = apply_mag[2] & {4{own_p[2]}};
 
   // The register is held clear whenever no conversion runs, which also
   // returns the array to vref at the end and on an overrun. The sub-DAC
@@ -196,15 +268,19 @@ module sar_ctrl (
       own_n <= '0;
       select <= 10'b1000000000;
       cal_cycle <= 1'b0;
+      released <= 1'b0;
     end else begin
       select <= select >> 1;
+      released <= 1'b1;
       dac_p <= dac_p_next;
       dac_n <= dac_n_next;
       own_p <= own_p_next;
       own_n <= own_n_next;
       for (int j = 0; j < 10; j++)
-        if (select[j])
+        if (take[j])
           decisions[j + 1] <= comp;
+        else if (select[j])
+          decisions[j + 1] <= forced_p[j];
       if (position < 4'd10) begin
         position <= position + 4'd1;
       end else if (position == 4'd10) begin
@@ -240,6 +316,7 @@ module sar_ctrl (
     if (reset) begin
       end_toggle <= 1'b0;
       eoc_set <= 1'b0;
+      tally_set <= 1'b0;
       code <= '0;
       vote_valid <= 1'b0;
       vote_down <= 1'b0;
@@ -253,6 +330,9 @@ module sar_ctrl (
           code <= '1;
         else
           code <= {9'(half - 10'd8), last_decision};
+      end
+      if (report || free) begin
+        tally_set <= !tally_set;
         vote_valid <= position == 4'd12 && comp != decisions[0];
         vote_down <= decisions[0] != weight_decision;
       end
