@@ -58,10 +58,11 @@ module sar_ctrl (
   assign tally = tally_set ^ tally_clear;
 
   // While free is high the plates hold and no sample is taken. window follows free on the
-  // falling edge, so equalize closes half a period after sample opens and sample closes
-  // half a period after equalize opens. Within the mode equalize opens through busy itself.
+  // falling edge and keeps sample open until then when the mode ends. equalize is gated by
+  // the low phase of clk, so it opens at the rising edge one gate ahead of busy, which comes
+  // from a flop; free only changes while clk is high.
   assign sample = !(reset || busy || (refresh_rise ^ refresh_fall) || free || window);
-  assign equalize = free && window && !busy;
+  assign equalize = free && !busy && !clk;
 
   // calibration loops
   logic             cal_active;

@@ -271,12 +271,12 @@ module logic_bench_tb;
 
   // unknown bits on the converter's pins and the controller's outputs
   function automatic int unknown_bits();
-    logic [89:0]  outputs;
+    logic [90:0]  outputs;
     int           count;
     outputs = {code, eoc, done_cal, cal_code0, cal_code1, cal_code2, cal_count,
-               dut.sample, dut.busy, dut.cal_cycle, dut.dac_p, dut.dac_n, dut.sub_p, dut.sub_n};
+               dut.sample, dut.busy, dut.cal_cycle, dut.dac_p, dut.dac_n, dut.sub_p, dut.sub_n, dut.equalize};
     count = 0;
-    for (int i = 0; i < 90; i++)
+    for (int i = 0; i < 91; i++)
       if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1)
         count++;
     return count;
@@ -364,9 +364,13 @@ module logic_bench_tb;
     if (dut.sample === 1'b1 && (dut.dac_p !== '0 || dut.dac_n !== '0 || dut.sub_p !== '0 || dut.sub_n !== '0))
       tracking_errors = tracking_errors + 1;
 
-  // sub-DAC rule, checked once the decision has settled
+  // sub-DAC rule, checked once the decision has settled; between conversions only the
+  // dither bits may be low, and only while the switches are open
   always @(negedge dut.valid) begin
-    for (int k = 0; k < 3; k++) begin
+    if (dut.busy !== 1'b1) begin
+      if (dut.sub_n !== '0 || dut.sub_p[11:2] !== '0 || (dut.sub_p[1:0] !== '0 && dut.sample !== 1'b0))
+        sub_errors = sub_errors + 1;
+    end else for (int k = 0; k < 3; k++) begin
       int         value;
       logic [3:0] magnitude;
       logic [3:0] expect_p;
@@ -395,7 +399,29 @@ module logic_bench_tb;
     last_done = dut.controller.cal.done;
   end
 
+  // Equalize must never be high with sample or busy, and a conversion that starts with start
+  // low must give no eoc.
+  int         overlap_errors = 0;
+  int         free_eoc_errors = 0;
+  int         free_conversions = 0;
+  bit         started_low = 1'b0;
+
+  always @(dut.equalize or dut.sample or dut.busy)
+    if (dut.equalize === 1'b1 && (dut.sample !== 1'b0 || dut.busy !== 1'b0))
+      overlap_errors = overlap_errors + 1;
+
+  always @(posedge dut.busy) begin
+    started_low = start !== 1'b1;
+    free_conversions = free_conversions + int'(started_low);
+  end
+
+  always @(posedge eoc)
+    if (started_low)
+      free_eoc_errors = free_eoc_errors + 1;
+
   task automatic clear_monitors();
+    overlap_errors = 0;
+    free_eoc_errors = 0;
     eoc_state_errors = 0;
     eoc_hold_errors = 0;
     tracking_errors = 0;
@@ -962,6 +988,8 @@ module logic_bench_tb;
         note = "eoc or tracking rule broken";
       else if (sub_errors != 0)
         note = "sub-DAC rule broken";
+      else if (overlap_errors + free_eoc_errors != 0)
+        note = "equalize overlap or eoc from an input-free conversion";
       else if (unknown_errors != 0)
         note = "unknown output bits";
       if (note != "") begin
@@ -1003,6 +1031,327 @@ module logic_bench_tb;
     end_check("disturb_calibration");
   endtask
 
+  // A C256 beyond the code range ends its calibration on the rail, with done_cal high.
+  task automatic check_rail();
+    int  conversions;
+    real target;
+    int  rail;
+    begin_check();
+    setup();
+    sine_input = 1'b1;
+    cal_enable = 1'b1;
+    run_in();
+    run_until_done(CALIBRATION_LIMIT, conversions);
+    target = target_code(2);
+    rail = target < 0.0 ? -15 : 15;
+    expect_true(target < -16.0 || target > 16.0, $sformatf("C256 target %.2f is inside the range", target));
+    expect_true(done_cal === 1'b1, $sformatf("no done_cal within %0d conversions", CALIBRATION_LIMIT));
+    expect_true(learned_code(2) == rail, $sformatf("C256 learned %0d, target %.2f", learned_code(2), target));
+    for (int k = 0; k < 2; k++)
+      expect_true(within_step(learned_code(k), target_code(k)),
+                  $sformatf("weight %0d learned %0d, target %.2f", k, learned_code(k), target_code(k)));
+    $display("  rail: done_cal after %0d conversions, codes %0d %0d %0d, C256 target %.2f",
+             conversions, learned_code(0), learned_code(1), learned_code(2), target);
+    end_check("rail_stop");
+  endtask
+
+  // Runs the input-free mode to done_cal and checks its rules and codes.
+  localparam int FREE_LIMIT = 60000;
+  localparam real STATIC_INPUT = 0.31;
+
+  int  free_codes [3];
+  real free_residuals [3];
+
+  task automatic run_free(input string from, output int periods);
+    int conversions_before;
+    int eoc_before;
+    int low_sample;
+    real target;
+    eoc_before = eoc_count;
+    conversions_before = free_conversions;
+    low_sample = 0;
+    periods = 0;
+    while (done_cal !== 1'b1 && periods < FREE_LIMIT) begin
+      @(negedge clk);
+      periods = periods + 1;
+      low_sample = low_sample + int'(dut.sample === 1'b0);
+    end
+    expect_true(done_cal === 1'b1, $sformatf("%s: no done_cal within %0d periods", from, FREE_LIMIT));
+    expect_true(eoc_count == eoc_before, $sformatf("%s: %0d eoc", from, eoc_count - eoc_before));
+    expect_true(low_sample == periods, $sformatf("%s: sample high in %0d periods", from, periods - low_sample));
+    expect_true(overlap_errors == 0 && free_eoc_errors == 0,
+                $sformatf("%s: %0d equalize overlaps, %0d eoc from input-free conversions",
+                          from, overlap_errors, free_eoc_errors));
+    expect_true(int'(cal_count) >= free_conversions - conversions_before - 2 &&
+                int'(cal_count) <= free_conversions - conversions_before,
+                $sformatf("%s: cal_count %0d against %0d conversions", from, cal_count,
+                          free_conversions - conversions_before));
+    for (int k = 0; k < 3; k++) begin
+      target = target_code(k);
+      free_codes[k] = learned_code(k);
+      free_residuals[k] = free_codes[k] - target;
+      expect_true(within_step(free_codes[k], target),
+                  $sformatf("%s: weight %0d learned %0d, target %.2f", from, k, free_codes[k], target));
+    end
+    $display("  input-free from %s: done_cal after %0d periods, cal_count %0d, codes %0d %0d %0d, targets %.2f %.2f %.2f",
+             from, periods, cal_count, free_codes[0], free_codes[1], free_codes[2], target_code(0), target_code(1),
+             target_code(2));
+  endtask
+
+  // input-free calibration from reset and from recal on a static input, against the
+  // background codes of the same array
+  task automatic check_input_free();
+    int periods;
+    int conversions;
+    real reset_residuals [3];
+    real recal_residuals [3];
+    real residual;
+    int mark;
+
+    begin_check();
+    setup();
+    apply_input(STATIC_INPUT);
+    cal_enable = 1'b1;
+    clear_monitors();
+    run_free("reset", periods);
+    for (int k = 0; k < 3; k++)
+      reset_residuals[k] = free_residuals[k];
+    end_check("free_reset");
+
+    // ends at done_cal: idle refresh again, and nothing more from the mode
+    begin_check();
+    repeat (3) @(negedge clk);
+    mark = free_conversions;
+    repeat (4) begin
+      @(posedge clk);
+      #1;
+      expect_true(dut.sample === 1'b0 && dut.busy === 1'b0 && dut.equalize === 1'b0,
+                  "switches not opened at an idle edge after done_cal");
+      @(negedge clk);
+      #1;
+      expect_true(dut.sample === 1'b1, "no tracking after done_cal");
+    end
+    expect_true(free_conversions == mark, "input-free conversions after done_cal");
+
+    // recal with start low runs the mode again
+    clear_monitors();
+    recal = 1'b1;
+    @(negedge clk);
+    recal = 1'b0;
+    run_free("recal", periods);
+    for (int k = 0; k < 3; k++)
+      recal_residuals[k] = free_residuals[k];
+    end_check("free_recal");
+
+    // leaving the mode with start: no eoc from the first conversion, the reference codes
+    // after it, and the background calibration carries on
+    begin_check();
+    clear_monitors();
+    recal = 1'b1;
+    @(negedge clk);
+    recal = 1'b0;
+    repeat (20) @(negedge clk);
+    expect_true(done_cal === 1'b0 && cal_count > 0, "the mode did not run after recal");
+    mark = eoc_count;
+    sine_input = 1'b1;
+    start = 1'b1;
+    @(negedge clk);
+    expect_true(eoc_count == mark, "the first conversion after the mode gave eoc");
+    code_tolerance = 2;
+    code_checking = 1'b1;
+    repeat (20) @(negedge clk);
+    code_checking = 1'b0;
+    expect_true(eoc_count == mark + 20, $sformatf("%0d eoc in 20 periods after the mode", eoc_count - mark));
+    expect_true(codes_checked == 20 && code_errors == 0,
+                $sformatf("%0d of %0d codes off the reference after the mode, worst %0d",
+                          code_errors, codes_checked, worst_code_error));
+    expect_true(overlap_errors == 0 && free_eoc_errors == 0 && tracking_errors == 0 && eoc_state_errors == 0,
+                "equalize, eoc or tracking rule broken");
+    run_until_done(CALIBRATION_LIMIT, conversions);
+    expect_true(done_cal === 1'b1, "background calibration did not finish after the mode");
+    end_check("free_exit");
+
+    // Background calibration of the same array from reset leaves each weight within one step
+    // of where the mode left it from reset. Each code is compared as its distance from its own
+    // target, because that target moves with the codes learned below it. A recal starts from
+    // the codes it finds and can stop a step to either side of them, so that run is only shown.
+    begin_check();
+    setup();
+    sine_input = 1'b1;
+    cal_enable = 1'b1;
+    run_in();
+    run_until_done(CALIBRATION_LIMIT, conversions);
+    expect_true(done_cal === 1'b1, "no done_cal in the background");
+    for (int k = 0; k < 3; k++) begin
+      residual = learned_code(k) - target_code(k);
+      expect_true(distance(reset_residuals[k], residual) <= 1.0,
+                  $sformatf("weight %0d: %.2f steps from the target in the mode, %.2f in the background",
+                            k, reset_residuals[k], residual));
+      $display("  weight %0d: %.2f steps from the target in the mode from reset, %.2f from recal, %.2f in the background",
+               k, reset_residuals[k], recal_residuals[k], residual);
+    end
+    $display("  background: done_cal after %0d conversions, codes %0d %0d %0d",
+             conversions, learned_code(0), learned_code(1), learned_code(2));
+    end_check("free_background");
+  endtask
+
+  // Pins changed at random times during input-free calibration. After each trial the pins
+  // return to the mode, and every checked period must start a conversion with the switches
+  // open, equalize the plates once and give no eoc.
+  localparam int FREE_PINS = 5;
+  string free_pin_names [FREE_PINS] = '{"start", "reset", "recal", "cal_enable", "tm"};
+
+  task automatic free_pins();
+    start = 1'b0;
+    reset = 1'b0;
+    cal_enable = 1'b1;
+    recal = 1'b0;
+    tm = 1'b0;
+    tm_sel = '0;
+    tm_inj = '0;
+  endtask
+
+  int equalize_pulses = 0;
+
+  always @(posedge dut.equalize)
+    equalize_pulses = equalize_pulses + 1;
+
+  task automatic check_free_disturbance(input int trials);
+    int    pin_errors [FREE_PINS];
+    int    pin_trials [FREE_PINS];
+    string pin_detail [FREE_PINS];
+    int    pin;
+    int    eoc_before;
+    int    pulses_before;
+    int    conversions_before;
+    int    count_before;
+    int    high_sample;
+    int    conversions;
+    real   delay;
+    real   width;
+    real   target;
+    string note;
+
+    setup();
+    apply_input(STATIC_INPUT);
+    free_pins();
+    for (int i = 0; i < FREE_PINS; i++) begin
+      pin_errors[i] = 0;
+      pin_trials[i] = 0;
+      pin_detail[i] = "";
+    end
+
+    for (int trial = 0; trial < trials; trial++) begin
+      pin = below(FREE_PINS);
+
+      // a third of the trials come after done_cal, with recal starting the mode again
+      if (below(3) == 0) begin
+        recal = 1'b1;
+        @(negedge clk);
+        recal = 1'b0;
+      end
+      repeat (below(4)) @(negedge clk);
+      @(posedge clk);
+      delay = 195.0 * fraction();
+      width = below(2) == 1 ? 0.5 + 20.0 * fraction() : PERIOD * (1.0 + 3.0 * fraction());
+      #(delay);
+      case (pin)
+        0: start = 1'b1;
+        1: reset = 1'b1;
+        2: recal = 1'b1;
+        3: cal_enable = 1'b0;
+        default: begin
+          tm = 1'b1;
+          tm_sel = 2'(below(3));
+          tm_inj = 4'(below(16));
+        end
+      endcase
+      #(width);
+      free_pins();
+      if (pin == 4 && below(2) == 1) begin
+        tm = 1'b1;
+        tm_sel = 2'(below(3));
+        tm_inj = 4'(below(16));
+      end
+      if (done_cal === 1'b1 || below(4) == 0) begin
+        @(negedge clk);
+        recal = 1'b1;
+        @(negedge clk);
+        recal = 1'b0;
+      end
+
+      // recovery, with one period more for the edge that only opens the switches
+      repeat (RECOVERY_PERIODS + 1) @(negedge clk);
+      clear_monitors();
+      eoc_before = eoc_count;
+      pulses_before = equalize_pulses;
+      conversions_before = free_conversions;
+      count_before = int'(cal_count);
+      high_sample = 0;
+      repeat (CHECKED_CONVERSIONS) begin
+        @(negedge clk);
+        high_sample = high_sample + int'(dut.sample !== 1'b0);
+      end
+      pin_trials[pin]++;
+      // a done_cal inside the checked periods ends the mode, so only the rules are checked then
+      note = "";
+      if (eoc_count != eoc_before)
+        note = $sformatf("%0d eoc in the mode", eoc_count - eoc_before);
+      else if (overlap_errors + free_eoc_errors != 0)
+        note = "equalize overlap or eoc from an input-free conversion";
+      else if (sub_errors != 0 || unknown_errors != 0)
+        note = "sub-DAC rule broken or unknown output bits";
+      else if (done_cal === 1'b1)
+        note = "";
+      else if (free_conversions != conversions_before + CHECKED_CONVERSIONS)
+        note = $sformatf("%0d input-free conversions in %0d periods", free_conversions - conversions_before,
+                         CHECKED_CONVERSIONS);
+      else if (int'(cal_count) != count_before + CHECKED_CONVERSIONS)
+        note = $sformatf("cal_count moved by %0d in %0d periods", int'(cal_count) - count_before,
+                         CHECKED_CONVERSIONS);
+      else if (equalize_pulses != pulses_before + CHECKED_CONVERSIONS)
+        note = $sformatf("%0d equalize pulses in %0d periods", equalize_pulses - pulses_before, CHECKED_CONVERSIONS);
+      else if (high_sample != 0)
+        note = "sample high in the mode";
+      if (note != "") begin
+        if (pin_errors[pin] == 0)
+          pin_detail[pin] = $sformatf("trial %0d, %.1f ns after the edge, %.1f ns wide: %s", trial, delay, width, note);
+        pin_errors[pin]++;
+      end
+      sub_errors = 0;
+    end
+
+    for (int i = 0; i < FREE_PINS; i++) begin
+      begin_check();
+      expect_true(pin_trials[i] > 0, "no trial");
+      if (pin_errors[i] != 0) begin
+        detail = pin_detail[i];
+        errors = pin_errors[i];
+      end
+      end_check($sformatf("free_disturb_%s", free_pin_names[i]));
+    end
+
+    // the mode still completes from wherever the trials left it
+    begin_check();
+    tm = 1'b0;
+    @(negedge clk);
+    recal = 1'b1;
+    @(negedge clk);
+    recal = 1'b0;
+    clear_monitors();
+    run_until_done(CALIBRATION_LIMIT, conversions);
+    expect_true(done_cal === 1'b1, $sformatf("no done_cal within %0d periods", CALIBRATION_LIMIT));
+    for (int k = 0; k < 3; k++) begin
+      target = target_code(k);
+      expect_true(within_step(learned_code(k), target),
+                  $sformatf("weight %0d learned %0d, target %.2f", k, learned_code(k), target));
+    end
+    expect_true(overlap_errors == 0 && free_eoc_errors == 0, "equalize overlap or eoc from an input-free conversion");
+    $display("  input-free trials: %0d, then done_cal %0d periods after recal, codes %0d %0d %0d",
+             trials, conversions, learned_code(0), learned_code(1), learned_code(2));
+    end_check("free_disturb_calibration");
+  endtask
+
   string group;
   int    trials;
 
@@ -1040,6 +1389,12 @@ module logic_bench_tb;
       check_disturbance(trials, 1'b1);
     end else if (group == "pins") begin
       check_disturbance(trials, 1'b0);
+    end else if (group == "rail") begin
+      check_rail();
+    end else if (group == "input_free") begin
+      check_input_free();
+    end else if (group == "free_disturbance") begin
+      check_free_disturbance(trials);
     end else begin
       $fatal(1, "logic_bench_tb: unknown group %s", group);
     end

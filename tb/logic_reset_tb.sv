@@ -82,9 +82,10 @@ module logic_reset_tb;
     clock_mode = pattern < 4 ? pattern % 4 : int'(next_random() % 4);
   endtask
 
-  // operating inputs, with calibration on for every other pattern
+  // operating inputs, with calibration on for every other pattern and input-free
+  // calibration for every fourth
   task automatic apply_operation(input int pattern);
-    start = 1'b1;
+    start = pattern % 4 != 2;
     cal_enable = pattern % 2 == 0;
     recal = 1'b0;
     tm = 1'b0;
@@ -102,12 +103,12 @@ module logic_reset_tb;
   int eoc_seen = 0;
 
   function automatic int unknown_bits();
-    logic [89:0] outputs;
+    logic [90:0] outputs;
     int          count;
     outputs = {code, eoc, done_cal, cal_code0, cal_code1, cal_code2, cal_count,
-               dut.sample, dut.busy, dut.cal_cycle, dut.dac_p, dut.dac_n, dut.sub_p, dut.sub_n};
+               dut.sample, dut.busy, dut.cal_cycle, dut.dac_p, dut.dac_n, dut.sub_p, dut.sub_n, dut.equalize};
     count = 0;
-    for (int i = 0; i < 90; i++)
+    for (int i = 0; i < 91; i++)
       if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1)
         count++;
     return count;

@@ -8,9 +8,9 @@ ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
 CASES = os.path.join(ROOT, "tests", "cases", "logic_bench")
 sys.path.insert(0, os.path.join(ROOT, "tools"))
 
-from logic_bench import (GROUP_CHECKS, MISMATCH_SCALE, drawn_caps, nominal_caps, parameters,  # noqa: E402
-                         parse_bench_log, parse_reset_log, runs, sign_parameters, single_count,
-                         write_parameters)
+from logic_bench import (GROUP_CHECKS, MISMATCH_SCALE, RAIL_SHIFTS, drawn_caps, drawn_parameters,  # noqa: E402
+                         nominal_caps, parameters, parse_bench_log, parse_reset_log, rail_parameters, runs,
+                         sign_parameters, single_count, write_parameters)
 from measure import MeasureError  # noqa: E402
 
 
@@ -56,8 +56,8 @@ def test_repeated_count_line_fails():
 
 
 def test_reset_counts():
-    assert parse_reset_log(case("reset_clean.log")) == (0, 70)
-    assert parse_reset_log(case("reset_unknown.log")) == (8288, 70)
+    assert parse_reset_log(case("reset_clean.log")) == (0, 55)
+    assert parse_reset_log(case("reset_unknown.log")) == (8288, 55)
 
 
 def test_reset_run_cut_short_fails():
@@ -112,3 +112,32 @@ def test_every_run_names_a_known_group_and_a_distinct_file():
     assert all(simulator in ("verilator", "icarus") for _, simulator, _, _, _, _, _ in table)
     assert len({name for name, _, _, _, _, _, _ in table}) == len(table)
     assert sum(1 for _, _, group, _, _, _, _ in table if group == "calibration") >= 3
+
+
+def test_rail_files_move_c256_alone_on_both_sides():
+    drawn = dict(drawn_parameters(1))
+    high = dict(rail_parameters(5.0))
+    low = dict(rail_parameters(-7.0))
+    assert high["cap_p_9"] == pytest.approx(drawn["cap_p_9"] + 5.0)
+    assert high["cap_n_9"] == pytest.approx(drawn["cap_n_9"] + 5.0)
+    assert low["cap_n_9"] == pytest.approx(drawn["cap_n_9"] - 7.0)
+    assert {name: value for name, value in high.items() if name not in ("cap_p_9", "cap_n_9")} == \
+        {name: value for name, value in drawn.items() if name not in ("cap_p_9", "cap_n_9")}
+
+
+def test_rail_targets_lie_beyond_both_rails():
+    # one code step is 0.5 Cu of the two sides together, so a shift of s Cu a side moves the
+    # target by 4 s steps; the drawn C256 of seed 1 sits about 5 steps below zero
+    caps_p, caps_n = drawn_caps(1)
+    lower = sum(caps_p[4:9]) + sum(caps_n[4:9])
+    for shift, beyond in ((RAIL_SHIFTS["rail_high"], -16.0), (RAIL_SHIFTS["rail_low"], 16.0)):
+        target = (lower - caps_p[9] - caps_n[9] - 2.0 * shift) / 0.5
+        assert target < beyond if beyond < 0 else target > beyond
+
+
+def test_input_free_runs_cover_every_calibration_seed_and_both_simulators():
+    table = runs()
+    free = [(simulator, group) for _, simulator, group, _, _, _, _ in table if group in ("input_free", "free_disturbance")]
+    assert sum(1 for _, group in free if group == "input_free") == 6
+    assert {simulator for simulator, group in free if group == "free_disturbance"} == {"verilator", "icarus"}
+    assert sum(1 for _, _, group, _, _, _, _ in table if group == "rail") == 2

@@ -25,15 +25,24 @@ DISTURBANCE_SEED = 7
 DISTURBANCE_TRIALS = 1000
 PIN_SEED = 11
 PIN_TRIALS = 300
+FREE_SEED = 13
+FREE_TRIALS = 400
+FREE_PIN_SEED = 17
+FREE_PIN_TRIALS = 100
+
+# C256 moved on both sides by this many Cu, which puts its target about 20 steps beyond each
+# rail of the drawn array of seed 1
+RAIL_SHIFTS = {"rail_high": 5.0, "rail_low": -7.0}
 
 # Bank sigma in Cu is this times the square root of the bank's units, about six times the
 # kit's unit mismatch, so that most learned codes are several steps from zero.
 MISMATCH_SCALE = 0.04
 OFFSET_SIGMA_MV = 3.0
 
-GROUP_CHECKS = {"directed": 6, "sign": 2, "test_mode": 8, "calibration": 5, "disturbance": 10, "pins": 9}
+GROUP_CHECKS = {"directed": 6, "sign": 2, "test_mode": 8, "calibration": 5, "disturbance": 10, "pins": 9,
+                "rail": 1, "input_free": 4, "free_disturbance": 6}
 RESET_PATTERNS = 14
-RESET_SAMPLES = 518
+RESET_SAMPLES = 503
 
 TIME_LIMIT = 600
 
@@ -85,6 +94,12 @@ def write_parameters(path, values):
             handle.write(f"{name} {value:.6f}\n")
 
 
+def rail_parameters(shift):
+    """The drawn, noisy array of seed 1 with C256 moved by shift Cu on each side."""
+    return [(name, value + shift if name in ("cap_p_9", "cap_n_9") else value)
+            for name, value in drawn_parameters(1)]
+
+
 def runs():
     """Every testbench run: name, simulator, group, parameters, model seed, bench seed, plusargs."""
     quiet = parameters(nominal_caps(), nominal_caps())
@@ -101,6 +116,14 @@ def runs():
                   DISTURBANCE_SEED, DISTURBANCE_SEED, [f"+trials={DISTURBANCE_TRIALS}"]))
     table.append(("pins_icarus", "icarus", "pins", drawn_parameters(PIN_SEED, noisy=False),
                   PIN_SEED, PIN_SEED, [f"+trials={PIN_TRIALS}"]))
+    for name, shift in RAIL_SHIFTS.items():
+        table.append((name, "verilator", "rail", rail_parameters(shift), 1, 1, []))
+    for seed in CALIBRATION_SEEDS:
+        table.append((f"input_free_{seed}", "verilator", "input_free", drawn_parameters(seed), seed, seed, []))
+    table.append(("free_disturbance", "verilator", "free_disturbance", drawn_parameters(FREE_SEED),
+                  FREE_SEED, FREE_SEED, [f"+trials={FREE_TRIALS}"]))
+    table.append(("free_pins_icarus", "icarus", "free_disturbance", drawn_parameters(FREE_PIN_SEED),
+                  FREE_PIN_SEED, FREE_PIN_SEED, [f"+trials={FREE_PIN_TRIALS}"]))
     return table
 
 
