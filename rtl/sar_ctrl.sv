@@ -46,7 +46,6 @@ module sar_ctrl (
 
   // input-free calibration
   logic       free;
-  logic       window;
   logic       hold_free;
   logic       force_high;
   logic [6:0] dither;
@@ -57,11 +56,10 @@ module sar_ctrl (
   assign eoc = eoc_set ^ eoc_clear;
   assign tally = tally_set ^ tally_clear;
 
-  // While free is high the plates hold and no sample is taken. window follows free on the
-  // falling edge and keeps sample open until then when the mode ends. equalize is gated by
-  // the low phase of clk, so it opens at the rising edge one gate ahead of busy, which comes
-  // from a flop; free only changes while clk is high.
-  assign sample = !(reset || busy || (refresh_rise ^ refresh_fall) || free || window);
+  assign sample = !(reset || busy || (refresh_rise ^ refresh_fall));
+
+  // equalize is gated by the low phase of clk, so it opens at the rising edge one gate ahead
+  // of busy, which comes from a flop. free only changes while clk is high.
   assign equalize = free && !busy && !clk;
 
   // calibration loops
@@ -102,8 +100,9 @@ module sar_ctrl (
 
   // sampling edge
   // The first edge of the mode only opens the switches, so that the plates are equalized
-  // before the first input-free conversion. The plates never track in the mode, so the first
-  // conversion after it gives no eoc.
+  // before the first input-free conversion. The refresh pair keeps the switches open through
+  // the mode and until the falling edge after it, so sample changes with one term at a time.
+  // The plates never track in the mode, so the first conversion after it gives no eoc.
   assign hold_free = !start && cal_active;
 
   always_ff @(posedge clk or posedge reset) begin
@@ -138,21 +137,19 @@ module sar_ctrl (
       if (hold_free)
         primed <= 1'b0;
       free <= hold_free;
-      refresh_rise <= (start || hold_free) ? refresh_fall : !refresh_fall;
+      refresh_rise <= (start && !free) ? refresh_fall : !refresh_fall;
     end
   end
 
-  // x^7 + x^6 + 1
+  // refresh end, or the dither step of the mode (x^7 + x^6 + 1)
   always_ff @(negedge clk or posedge reset) begin
     if (reset) begin
       refresh_fall <= 1'b0;
-      window <= 1'b0;
       dither <= 7'd1;
+    end else if (free) begin
+      dither <= {dither[5:0], dither[6] ^ dither[5]};
     end else begin
       refresh_fall <= refresh_rise;
-      window <= free;
-      if (free)
-        dither <= {dither[5:0], dither[6] ^ dither[5]};
     end
   end
 
@@ -248,7 +245,7 @@ module sar_ctrl (
 
   // dither of 0 to 1.5 LSB: the 0.25 and 0.5 Cu bits of the C64 sub-DAC of the p side are
   // held at ground while the plates are equalized and return to vref at the first valid edge
-  assign dither_on = free && window && !released;
+  assign dither_on = free && !released;
   assign sub_p[3:0] = (apply_mag[0] & {4{own_p[0]}}) | {2'b00, dither[1:0] & {2{dither_on}}};
   assign sub_p[7:4] = apply_mag[1] & {4{own_p[1]}};
   assign sub_p[11:8] = apply_mag[2] & {4{own_p[2]}};

@@ -40,12 +40,13 @@ set_input_delay -clock valid -min 3.0 [get_ports comp]
 # array outputs
 # the register must update the array within 1.5 ns of valid rising at the port, so the
 # array and comparator keep the remaining 4.1 ns of the shortest bit cycle
-set array_outputs [get_ports {dac_p[*] dac_n[*] sub_p[*] sub_n[*] cal_cycle sample busy equalize eoc code[*]}]
+set array_outputs [get_ports {dac_p[*] dac_n[*] sub_p[*] sub_n[*] cal_cycle sample busy eoc code[*]}]
 set_output_delay -clock valid -max 4.1 $array_outputs
 set_output_delay -clock valid -min 0 $array_outputs
 
 # outputs that clk launches, alone or through a toggle pair or the sub-DAC codes,
-# are read on clk and get a fifth of its period
+# are read on clk and get a fifth of its period. equalize is held to clk alone, because it
+# rises after the last decision and falls at the rising edge of clk.
 set clocked_outputs [get_ports {sub_p[*] sub_n[*] sample busy equalize eoc done_cal cal_code0[*] cal_code1[*] cal_code2[*] cal_count[*]}]
 set_output_delay -clock clk -max 40 -add_delay $clocked_outputs
 set_output_delay -clock clk -min 0 -add_delay $clocked_outputs
