@@ -59,8 +59,10 @@ module sar_ctrl (
   assign sample = !(reset || busy || (refresh_rise ^ refresh_fall));
 
   // equalize is gated by the low phase of clk, so it opens at the rising edge one gate ahead
-  // of busy, which comes from a flop. free only changes while clk is high.
-  assign equalize = free && !busy && !clk;
+  // of busy, which comes from a flop. free only changes while clk is high. The register's
+  // clear, not busy itself, closes it after a conversion, which keeps a load off busy and
+  // its output timing. A conversion reaches its first valid edge long before clk falls.
+  assign equalize = free && !released && !clk;
 
   // calibration loops
   logic             cal_active;
