@@ -40,8 +40,7 @@ module sar_ctrl (
   logic eoc_clear;
   logic primed;
   logic report;
-  logic tally_set;
-  logic tally_clear;
+  logic counted;
   logic tally;
 
   // input-free calibration
@@ -49,20 +48,17 @@ module sar_ctrl (
   logic       hold_free;
   logic       force_high;
   logic [6:0] dither;
-  logic       released;
+  logic       unreleased;
   logic       dither_on;
 
   assign busy = start_toggle ^ end_toggle;
   assign eoc = eoc_set ^ eoc_clear;
-  assign tally = tally_set ^ tally_clear;
+
+  // a conversion that votes ended before this edge; an overrun one is still busy
+  assign tally = counted && !busy;
 
   assign sample = !(reset || busy || (refresh_rise ^ refresh_fall));
 
-  // equalize is gated by the low phase of clk, so it opens at the rising edge one gate ahead
-  // of busy, which comes from a flop. free only changes while clk is high. The register's
-  // clear, not busy itself, closes it after a conversion, which keeps a load off busy and
-  // its output timing. A conversion reaches its first valid edge long before clk falls.
-  assign equalize = free && !released && !clk;
 
   // calibration loops
   logic             cal_active;
@@ -112,7 +108,7 @@ module sar_ctrl (
       start_toggle <= 1'b0;
       refresh_rise <= 1'b0;
       eoc_clear <= 1'b0;
-      tally_clear <= 1'b0;
+      counted <= 1'b0;
       primed <= 1'b0;
       report <= 1'b0;
       free <= 1'b0;
@@ -120,8 +116,7 @@ module sar_ctrl (
     end else begin
       if (eoc)
         eoc_clear <= !eoc_clear;
-      if (tally)
-        tally_clear <= !tally_clear;
+      counted <= 1'b0;
 
       // a conversion still running at the edge is dropped, and the next edge converts
       if (busy) begin
@@ -129,10 +124,12 @@ module sar_ctrl (
       end else if (start) begin
         start_toggle <= !start_toggle;
         report <= primed;
+        counted <= primed;
         primed <= 1'b1;
       end else if (free && hold_free) begin
         start_toggle <= !start_toggle;
         report <= 1'b0;
+        counted <= 1'b1;
         force_high <= !force_high;
       end
 
@@ -245,9 +242,19 @@ module sar_ctrl (
     assign sub_n[4*k +: 4] = apply_mag[k] & {4{own_n[k]}};
   end
 
+  // Until the first valid edge of a conversion, or while none runs, the select register
+  // holds its cleared state.
+  assign unreleased = select[9];
+
+  // equalize is gated by the low phase of clk, so it falls at the rising edge one gate ahead
+  // of busy, which comes from a flop. free only changes while clk is high. After a conversion
+  // it rises from the register's clear rather than from busy, which keeps a load off busy and
+  // its output timing. A conversion reaches its first valid edge long before clk falls.
+  assign equalize = free && unreleased && !clk;
+
   // dither of 0 to 1.5 LSB: the 0.25 and 0.5 Cu bits of the C64 sub-DAC of the p side are
   // held at ground while the plates are equalized and return to vref at the first valid edge
-  assign dither_on = free && !released;
+  assign dither_on = free && unreleased;
   assign sub_p[3:0] = (apply_mag[0] & {4{own_p[0]}}) | {2'b00, dither[1:0] & {2{dither_on}}};
   assign sub_p[7:4] = apply_mag[1] & {4{own_p[1]}};
   assign sub_p[11:8] = apply_mag[2] & {4{own_p[2]}};
@@ -268,10 +275,8 @@ module sar_ctrl (
       own_n <= '0;
       select <= 10'b1000000000;
       cal_cycle <= 1'b0;
-      released <= 1'b0;
     end else begin
       select <= select >> 1;
-      released <= 1'b1;
       dac_p <= dac_p_next;
       dac_n <= dac_n_next;
       own_p <= own_p_next;
@@ -316,7 +321,6 @@ module sar_ctrl (
     if (reset) begin
       end_toggle <= 1'b0;
       eoc_set <= 1'b0;
-      tally_set <= 1'b0;
       code <= '0;
       vote_valid <= 1'b0;
       vote_down <= 1'b0;
@@ -332,7 +336,6 @@ module sar_ctrl (
           code <= {9'(half - 10'd8), last_decision};
       end
       if (report || free) begin
-        tally_set <= !tally_set;
         vote_valid <= position == 4'd12 && comp != decisions[0];
         vote_down <= decisions[0] != weight_decision;
       end
