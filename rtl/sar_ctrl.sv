@@ -48,8 +48,8 @@ module sar_ctrl (
   logic       hold_free;
   logic       force_high;
   logic [6:0] dither;
+  logic [1:0] dither_level;
   logic       unreleased;
-  logic       dither_on;
 
   assign busy = start_toggle ^ end_toggle;
   assign eoc = eoc_set ^ eoc_clear;
@@ -145,10 +145,13 @@ module sar_ctrl (
     if (reset) begin
       refresh_fall <= 1'b0;
       dither <= 7'd1;
+      dither_level <= '0;
     end else if (free) begin
       dither <= {dither[5:0], dither[6] ^ dither[5]};
+      dither_level <= dither[1:0];
     end else begin
       refresh_fall <= refresh_rise;
+      dither_level <= '0;
     end
   end
 
@@ -254,8 +257,7 @@ module sar_ctrl (
 
   // dither of 0 to 1.5 LSB: the 0.25 and 0.5 Cu bits of the C64 sub-DAC of the p side are
   // held at ground while the plates are equalized and return to vref at the first valid edge
-  assign dither_on = free && unreleased;
-  assign sub_p[3:0] = (apply_mag[0] & {4{own_p[0]}}) | {2'b00, dither[1:0] & {2{dither_on}}};
+  assign sub_p[3:0] = (apply_mag[0] & {4{own_p[0]}}) | {2'b00, dither_level & {2{unreleased}}};
   assign sub_p[7:4] = apply_mag[1] & {4{own_p[1]}};
   assign sub_p[11:8] = apply_mag[2] & {4{own_p[2]}};
 
