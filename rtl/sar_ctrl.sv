@@ -53,12 +53,11 @@ module sar_ctrl (
 
   assign busy = start_toggle ^ end_toggle;
   assign eoc = eoc_set ^ eoc_clear;
-
-  // a conversion that votes ended before this edge; an overrun one is still busy
-  assign tally = counted && !busy;
-
   assign sample = !(reset || busy || (refresh_rise ^ refresh_fall));
 
+  // The conversion that the last edge started has ended and may vote. One that overran is
+  // still busy at this edge and is dropped.
+  assign tally = counted && !busy;
 
   // calibration loops
   logic             cal_active;
