@@ -25,7 +25,8 @@ module sar_ctrl (
     output logic [9:0]  dac_p,
     output logic [9:0]  dac_n,
     output logic [11:0] sub_p,
-    output logic [11:0] sub_n
+    output logic [11:0] sub_n,
+    output logic        equalize
 );
 
   // Flags that are set on one clock and cleared on another are kept as a
@@ -39,10 +40,24 @@ module sar_ctrl (
   logic eoc_clear;
   logic primed;
   logic report;
+  logic counted;
+  logic tally;
+
+  // input-free calibration
+  logic       free;
+  logic       hold_free;
+  logic       force_high;
+  logic [6:0] dither;
+  logic [1:0] dither_level;
+  logic       unreleased;
 
   assign busy = start_toggle ^ end_toggle;
   assign eoc = eoc_set ^ eoc_clear;
   assign sample = !(reset || busy || (refresh_rise ^ refresh_fall));
+
+  // The conversion that the last edge started has ended and may vote. One that overran is
+  // still busy at this edge and is dropped.
+  assign tally = counted && !busy;
 
   // calibration loops
   logic             cal_active;
@@ -64,7 +79,7 @@ module sar_ctrl (
       .cal_load,
       .cal_load_code,
       .cal_load_done,
-      .conversion_end(eoc),
+      .conversion_end(tally),
       .vote_valid,
       .vote_down,
       .cal_active,
@@ -81,16 +96,26 @@ module sar_ctrl (
   assign cal_code2 = learned[2];
 
   // sampling edge
+  // The first edge of the mode only opens the switches, so that the plates are equalized
+  // before the first input-free conversion. The refresh pair keeps the switches open through
+  // the mode and until the falling edge after it, so sample changes with one term at a time.
+  // The plates never track in the mode, so the first conversion after it gives no eoc.
+  assign hold_free = !start && cal_active;
+
   always_ff @(posedge clk or posedge reset) begin
     if (reset) begin
       start_toggle <= 1'b0;
       refresh_rise <= 1'b0;
       eoc_clear <= 1'b0;
+      counted <= 1'b0;
       primed <= 1'b0;
       report <= 1'b0;
+      free <= 1'b0;
+      force_high <= 1'b0;
     end else begin
       if (eoc)
         eoc_clear <= !eoc_clear;
+      counted <= 1'b0;
 
       // a conversion still running at the edge is dropped, and the next edge converts
       if (busy) begin
@@ -98,18 +123,35 @@ module sar_ctrl (
       end else if (start) begin
         start_toggle <= !start_toggle;
         report <= primed;
+        counted <= primed;
         primed <= 1'b1;
+      end else if (free && hold_free) begin
+        start_toggle <= !start_toggle;
+        report <= 1'b0;
+        counted <= 1'b1;
+        force_high <= !force_high;
       end
 
-      refresh_rise <= start ? refresh_fall : !refresh_fall;
+      if (hold_free)
+        primed <= 1'b0;
+      free <= hold_free;
+      refresh_rise <= (start && !free) ? refresh_fall : !refresh_fall;
     end
   end
 
+  // refresh end, or the dither step of the mode (x^7 + x^6 + 1)
   always_ff @(negedge clk or posedge reset) begin
-    if (reset)
+    if (reset) begin
       refresh_fall <= 1'b0;
-    else
+      dither <= 7'd1;
+      dither_level <= '0;
+    end else if (free) begin
+      dither <= {dither[5:0], dither[6] ^ dither[5]};
+      dither_level <= dither[1:0];
+    end else begin
       refresh_fall <= refresh_rise;
+      dither_level <= '0;
+    end
   end
 
   // SAR register
@@ -129,7 +171,7 @@ module sar_ctrl (
     flip_mask = '0;
     for (int j = 4; j < 10; j++)
       flip_mask[j] = j <= 32'(cal_weight) + 7;
-    flip = position == 4'd10 && report && cal_active && pattern;
+    flip = position == 4'd10 && (report || free) && cal_active && pattern;
     last = (position == 4'd10 && !flip) || position == 4'd12;
   end
 
@@ -144,6 +186,28 @@ module sar_ctrl (
   // The bank that the next decision sets is kept one-hot, so comp reaches each bank
   // register through one multiplexer: comp arrives only shortly before valid.
   logic [9:0]  select;
+  logic [9:0]  take;
+  logic [9:0]  forced_p;
+  logic [9:0]  forced_n;
+
+  // An input-free conversion forces C16r and up from flops alone: the banks above the
+  // weight stay at vref on both sides, the weight takes force_high and the banks it is
+  // flipped against take the opposite. Only C8 to C1 follow comp.
+  always_comb begin
+    take = free ? select & 10'b0000001111 : select;
+    for (int j = 0; j < 10; j++) begin
+      if (j > 32'(cal_weight) + 7) begin
+        forced_p[j] = 1'b0;
+        forced_n[j] = 1'b0;
+      end else if (j == 32'(cal_weight) + 7) begin
+        forced_p[j] = force_high;
+        forced_n[j] = !force_high;
+      end else begin
+        forced_p[j] = !force_high;
+        forced_n[j] = force_high;
+      end
+    end
+  end
 
   always_comb begin
     dac_p_next = dac_p;
@@ -159,9 +223,12 @@ module sar_ctrl (
       dac_n_next = dac_n | (decisions[10:1] & flip_mask);
     end
     for (int j = 0; j < 10; j++) begin
-      if (select[j]) begin
+      if (take[j]) begin
         dac_p_next[j] = comp;
         dac_n_next[j] = !comp;
+      end else if (select[j]) begin
+        dac_p_next[j] = forced_p[j];
+        dac_n_next[j] = forced_n[j];
       end
     end
 
@@ -174,9 +241,24 @@ module sar_ctrl (
   end
 
   for (genvar k = 0; k < 3; k++) begin : gen_sub
-    assign sub_p[4*k +: 4] = apply_mag[k] & {4{own_p[k]}};
     assign sub_n[4*k +: 4] = apply_mag[k] & {4{own_n[k]}};
   end
+
+  // Until the first valid edge of a conversion, or while none runs, the select register
+  // holds its cleared state.
+  assign unreleased = select[9];
+
+  // equalize is gated by the low phase of clk, so it falls at the rising edge one gate ahead
+  // of busy, which comes from a flop. free only changes while clk is high. After a conversion
+  // it rises from the register's clear rather than from busy, which keeps a load off busy and
+  // its output timing. A conversion reaches its first valid edge long before clk falls.
+  assign equalize = free && unreleased && !clk;
+
+  // dither of 0 to 1.5 LSB: the 0.25 and 0.5 Cu bits of the C64 sub-DAC of the p side are
+  // held at ground while the plates are equalized and return to vref at the first valid edge
+  assign sub_p[3:0] = (apply_mag[0] & {4{own_p[0]}}) | {2'b00, dither_level & {2{unreleased}}};
+  assign sub_p[7:4] = apply_mag[1] & {4{own_p[1]}};
+  assign sub_p[11:8] = apply_mag[2] & {4{own_p[2]}};
 
   // The register is held clear whenever no conversion runs, which also
   // returns the array to vref at the end and on an overrun. The sub-DAC
@@ -201,8 +283,10 @@ module sar_ctrl (
       own_p <= own_p_next;
       own_n <= own_n_next;
       for (int j = 0; j < 10; j++)
-        if (select[j])
+        if (take[j])
           decisions[j + 1] <= comp;
+        else if (select[j])
+          decisions[j + 1] <= forced_p[j];
       if (position < 4'd10) begin
         position <= position + 4'd1;
       end else if (position == 4'd10) begin
@@ -251,6 +335,8 @@ module sar_ctrl (
           code <= '1;
         else
           code <= {9'(half - 10'd8), last_decision};
+      end
+      if (report || free) begin
         vote_valid <= position == 4'd12 && comp != decisions[0];
         vote_down <= decisions[0] != weight_decision;
       end
