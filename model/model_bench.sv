@@ -33,6 +33,7 @@ module model_bench;
   string mode = "dynamic";
   real   period_ns = 200.0;
   real   amplitude = 0.85;
+  real   level = 0.0;
   int    points = 4096;
   int    cycles = 2039;
   int    cap = 60000;
@@ -57,7 +58,7 @@ module model_bench;
   end
 
   function automatic real tone(input int slot);
-    return amplitude * $sin(2.0 * PI * real'(cycles) * real'(slot % points) / real'(points));
+    return level + amplitude * $sin(2.0 * PI * real'(cycles) * real'(slot % points) / real'(points));
   endfunction
 
   // the input for the next edge is set at the falling edge before it; returns that edge
@@ -146,6 +147,7 @@ module model_bench;
     void'($value$plusargs("mode=%s", mode));
     void'($value$plusargs("period_ns=%f", period_ns));
     void'($value$plusargs("amplitude=%f", amplitude));
+    void'($value$plusargs("level=%f", level));
     void'($value$plusargs("points=%d", points));
     void'($value$plusargs("cycles=%d", cycles));
     void'($value$plusargs("cap=%d", cap));
@@ -162,15 +164,16 @@ module model_bench;
       tm_inj = 4'(inject);
     end
 
+    // the input-free mode calibrates with start low
     repeat (3) @(negedge clk);
     reset = 1'b0;
-    start = 1'b1;
+    start = mode != "input_free";
     cal_enable = 1'b1;
 
     if (mode == "calibration") begin
       repeat (dwell) apply(1'b0, dwell_level, slot);
       $display("step %0d", conversions);
-    end else if (mode != "dynamic" && mode != "dc") begin
+    end else if (mode != "dynamic" && mode != "dc" && mode != "learn" && mode != "input_free") begin
       $fatal(1, "model_bench: unknown mode %s", mode);
     end
 
@@ -183,7 +186,7 @@ module model_bench;
     if (done) begin
       if (mode == "dc")
         convert_inputs();
-      else
+      else if (mode == "dynamic" || mode == "calibration")
         record();
     end
     $display("overruns %0d", adc.overruns);

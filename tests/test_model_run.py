@@ -46,3 +46,14 @@ def test_dc_codes_follow_the_inputs():
         dc_codes(lines("dc 0 -0.850000 none\ndc 1 0.850000 994"), [-0.85, 0.85])
     with pytest.raises(MeasureError):
         dc_codes(lines(text), [-0.85, 0.85, 0.0])
+
+
+def test_seed_follows_the_bench(monkeypatch):
+    from model_run import seed
+    monkeypatch.setenv("SIGNOFF_SEED", "7")
+    assert seed() == 7
+    monkeypatch.delenv("SIGNOFF_SEED")
+    assert seed() == 1
+    monkeypatch.setenv("SIGNOFF_SEED", "7x")
+    with pytest.raises(ValueError):
+        seed()

@@ -12,7 +12,6 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 import model_run  # noqa: E402
 from measure import MeasureError, environment, print_figure, run_post  # noqa: E402
-from model_dynamic import seed  # noqa: E402
 from model_parameters import BANKS, SIDES, measure  # noqa: E402
 from spectrum import tone_figures  # noqa: E402
 
@@ -98,7 +97,7 @@ def main():
                 "amplitude": model_run.AMPLITUDE, "points": model_run.POINTS,
                 "cycles": model_run.CYCLES, "cap": CAP, "dwell": DWELL_CONVERSIONS,
                 "dwell_level": DWELL_LEVEL, "inject_weight": INJECTED_WEIGHT, "inject": INJECTION}
-    lines = model_run.run(root, parameters, seed(), settings, os.path.join(folder, "model.log"))
+    lines = model_run.run(root, parameters, model_run.seed(), settings, os.path.join(folder, "model.log"))
     rows = model_run.learned(lines)
     write_learned(os.path.join(folder, "learned_codes.csv"), rows)
     done, taken = model_run.calibration(lines)

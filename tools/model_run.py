@@ -13,6 +13,12 @@ CYCLES = 2039
 AMPLITUDE = 0.85
 
 
+def seed():
+    """The command bench's mismatch seed, which also seeds the model's noise; 1 without one."""
+    value = os.environ.get("SIGNOFF_SEED", "")
+    return int(value) if value else 1
+
+
 def run(root, parameters, seed, settings, log_path):
     """Runs the model with the parameter file and plusargs; returns its printed lines."""
     binary = os.path.join(root, BINARY)
