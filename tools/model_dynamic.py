@@ -84,6 +84,7 @@ def main():
     values = measure(folder, parameters)
     print(f"block benches: {time.time() - started:.0f} s")
 
+    started = time.time()
     period = 1e9 / environment("SIGNOFF_FSAMPLE")
     settings = {"mode": "dynamic", "period_ns": period, "amplitude": model_run.AMPLITUDE,
                 "points": model_run.POINTS, "cycles": model_run.CYCLES, "cap": CALIBRATION_CAP}
@@ -111,6 +112,7 @@ def main():
 
     # input-free calibration
     done, taken, codes = input_free_run(root, folder, parameters, period)
+    print(f"model runs: {time.time() - started:.1f} s")
     if not done:
         print(f"input-free calibration: done_cal never rose within {taken} clock periods")
         return
