@@ -10,7 +10,7 @@ calibration_activity: $(ACTIVITY_LOGS)
 	  --corners $(ACTIVITY_CORNERS) --commit "$$(git describe --always --dirty)" > doc/calibration_activity.rst.tmp
 	mv doc/calibration_activity.rst.tmp doc/calibration_activity.rst
 
-build/calibration_activity/%.log: $(MODEL_SOURCES) tools/calibration_activity.py tools/model_parameters.py | all
+build/calibration_activity/%.log: build/model/model_bench tools/calibration_activity.py tools/model_run.py tools/model_parameters.py | all
 	mkdir -p build/calibration_activity
 	signoff sim -j 1 --out build/calibration_activity/runs/$* $(ACTIVITY_CONFIG) calibration_activity \
 	  --corner $* > $@.tmp 2>&1; mv $@.tmp $@
