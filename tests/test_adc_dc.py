@@ -105,3 +105,8 @@ def test_model_error_is_the_largest_difference_in_range():
 def test_model_error_rejects_a_short_model_record():
     with pytest.raises(MeasureError):
         model_error(transistor_results(range(18)), list(range(17)))
+
+
+def test_log_error_tells_a_figure_from_an_error():
+    assert log_error(os.path.join(CASES, "error_figures.log")) is None
+    assert log_error(os.path.join(CASES, "error_line.log")) == "Error: no such vector error_c64_lsb"

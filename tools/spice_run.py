@@ -34,11 +34,15 @@ def inline(text, root):
     return "\n".join(lines)
 
 
+# ngspice's own error lines, and not a printed figure such as error_c64_lsb
+ERROR_LINE = re.compile(r"^\s*error\b", re.IGNORECASE)
+
+
 def log_error(path):
     """The first line of an ngspice log that voids the run, or None."""
     with open(path) as handle:
         for line in handle:
-            if line.lstrip().lower().startswith("error") or "failed to load" in line:
+            if ERROR_LINE.match(line) or "failed to load" in line:
                 return line.strip()
     return None
 
