@@ -19,12 +19,12 @@ TOPVIA1, TOPMETAL1 = (125, 0), (126, 0)
 LABEL = {1: (8, 25), 2: (10, 25), 3: (30, 25), 4: (50, 25), 5: (67, 25), 6: (126, 25)}
 
 # array grid: 21 x 26 units inside a ring of dummies
-COLUMNS, ROWS = 21, 26
+COLUMNS = 23
 PITCH_X = 5.0          # room for a mid-node island and 1.64 um top-metal spacing
-TRACK_PITCH = 0.5
 LANE_PITCH = 0.5
 DEVICE_PITCH = 1.7
 STRAP = 1.64           # TM1.a
+EQUALIZE = 2.0         # width of each of the two series switches, as in the schematic
 
 ly = pya.Layout()
 ly.dbu = 0.001
@@ -177,34 +177,46 @@ def slices(side):
 
 
 # array placement
-CENTRE_BLOCK = {
-    # column, row: unit; the 0.25 Cu pairs sit as Cb (left) and Ca (right) in three rows
-    (8, 14): "s3", (9, 14): "cb0", (10, 14): "ca0", (11, 14): "s7", (12, 14): "s1",
-    (8, 13): "s11", (9, 13): "s2", (10, 13): "c1", (11, 13): "cb4", (12, 13): "ca4",
-    (8, 12): "cb8", (9, 12): "ca8", (10, 12): "s10", (11, 12): "s6", (12, 12): "s11",
-    (8, 11): "s5", (9, 11): "s7", (10, 11): "s9", (11, 11): "tap", (12, 11): "s3",
-}
-SMALL = {"s1", "s5", "s9"}
+MAIN_ROWS = 23
+SUB_ROWS = 3
+ROWS = SUB_ROWS + MAIN_ROWS
+ARM_HALF = 1.12        # bottom-plate arm under a 1.64 um strap, 0.3 um either side
+ARM_END = PITCH_X / 2 - 0.3
+SPINE = (PITCH_X / 2, PITCH_X / 2 + STRAP)   # top-plate spine, inner and outer offset from the edge column
+RING_OFFSET = 1.5 * PITCH_X
 
 
-def assign_units(pitch_y):
-    """Bank of every grid position: centre block by hand, the rest in point-symmetric pairs."""
+def assign_units():
+    """Unit of every grid position: sub-dac rows at the bottom, main banks in point-symmetric pairs."""
     grid = {}
-    for position, unit in CENTRE_BLOCK.items():
-        grid[position] = unit
-    centre_x, centre_y = (COLUMNS - 1) / 2, (ROWS - 1) / 2
+    # a bridge a row: five series units on the middle node, its pad, then 8, 4, 2, 1 units of bits
+    for weight in range(SUB_ROWS):
+        row = weight
+        for column in range(5):
+            grid[(column, row)] = f"k{weight}"
+        grid[(5, row)] = f"pad{weight}"
+        column = 6
+        for bit, units in ((3, 8), (2, 4), (1, 2), (0, 1)):
+            for _ in range(units):
+                grid[(column, row)] = f"m{4 * weight + bit}"
+                column += 1
+    centre_x, centre_y = (COLUMNS - 1) / 2, SUB_ROWS + (MAIN_ROWS - 1) / 2
+    grid[(round(centre_x), round(centre_y))] = "c1"
     pairs = []
     for column in range(COLUMNS):
-        for row in range(ROWS):
-            mirror = (COLUMNS - 1 - column, ROWS - 1 - row)
+        for row in range(SUB_ROWS, ROWS):
+            mirror = (COLUMNS - 1 - column, 2 * SUB_ROWS + MAIN_ROWS - 1 - row)
             if (column, row) in grid or (column, row) > mirror:
                 continue
-            dx, dy = (column - centre_x) * PITCH_X, (row - centre_y) * pitch_y
+            dx, dy = column - centre_x, row - centre_y
             pairs.append((round(math.hypot(dx, dy), 6), math.atan2(dy, dx), (column, row), mirror))
     pairs.sort()
     wanted = {name: units // 2 for index, units, name in BANKS if units > 1}
     total = sum(wanted.values())
-    assert total == len(pairs), (total, len(pairs))
+    # the one pair left over stays empty, at two corners fed by the spines
+    assert total == len(pairs) - 1, (total, len(pairs))
+    corner = [pair for pair in pairs if pair[2] == (0, SUB_ROWS)][0]
+    pairs.remove(corner)
     given = {name: 0 for name in wanted}
     for number, (_, _, position, mirror) in enumerate(pairs):
         # spread every bank over the whole radius range
@@ -218,30 +230,27 @@ def assign_units(pitch_y):
 
 def plate_net(unit):
     """Net of a unit's Metal5 bottom plate."""
-    if unit.startswith("ca"):
-        return f"mid{int(unit[2:]) // 4}"
-    if unit.startswith("cb"):
-        return f"bs{unit[2:]}"
+    if unit.startswith("k"):
+        return f"mid{unit[1:]}"
+    if unit.startswith("m"):
+        return f"bs{unit[1:]}"
     return f"b{unit}"
 
 
-def is_small(unit):
-    return unit in SMALL or unit.startswith(("ca", "cb"))
+def is_unit(unit):
+    return unit is not None and not unit.startswith("pad")
 
 
-grid = assign_units(5.0)
+grid = assign_units()
 rows_nets = []
 for row in range(ROWS):
-    nets = sorted({plate_net(grid[(column, row)]) for column in range(COLUMNS)
-                   if grid[(column, row)] != "tap"})
-    # a middle-node track goes to the edge of the row's tracks, one empty slot from the next
-    for name in [name for name in nets if name.startswith("mid")]:
-        nets.remove(name)
-        nets[:0] = [name, None]
-    rows_nets.append(nets)
-PITCH_Y = max(5.0, snap(max(len(nets) for nets in rows_nets) * TRACK_PITCH + 0.6))
+    rows_nets.append(sorted({plate_net(grid[(column, row)]) for column in range(COLUMNS)
+                             if is_unit(grid.get((column, row)))}))
+TRACK_PITCH = 0.6
+# tracks keep 1.2 um from the strap lines above and below them
+PITCH_Y = max(5.0, snap(2.4 + 0.29 + (max(len(nets) for nets in rows_nets) - 1) * TRACK_PITCH + 0.1))
 unit_cell = pcell("cmim", w="1.62u", l="1.62u")
-small_cell = pcell("cmim", w="1.145u", l="1.145u")
+TRUNK_COLUMNS = [column for column in range(1, COLUMNS - 2) if column != 5]
 
 
 def net_order(side):
@@ -250,123 +259,131 @@ def net_order(side):
         names.append(entry["net"])
         if entry["reset"]:
             names.append(entry["reset"])
-    return names + ["top"]
+    return names
 
 
-def draw_array(origin_x, origin_y, side):
-    """Unit array of one side; returns its trunks, their upper ends, the ring's ground tap and edges."""
+def drop(x, y):
+    """TopMetal1 down to a Metal3 pad."""
+    box(TOPVIA1, x - 0.21, y - 0.21, x + 0.21, y + 0.21)
+    box(METAL[5], x - 0.52, y - 0.52, x + 0.52, y + 0.52)
+    via(4, x, y, 0.5)
+    via(3, x, y, 0.5, lower=True)
+    metal4_runs.append((x, y - 0.3, y + 0.3))
+
+
+def draw_array(origin_x, origin_y, side, drop_y):
+    """Unit array of one side; returns its trunks, their upper ends, the ring's ground tap, edges
+    and the point where the top plate comes down to the driver row."""
     def centre(column, row):
         return origin_x + column * PITCH_X, origin_y + row * PITCH_Y
 
-    # trunk places: under the right rim of a plate, or 2 um right of its centre
-    places = sorted([centre(column, 0)[0] + 1.11 for column in range(COLUMNS)] +
-                    [centre(column, 0)[0] + 2.0 for column in range(COLUMNS - 1)])
-    tap_x, tap_y = centre(*[position for position, unit in CENTRE_BLOCK.items() if unit == "tap"][0])
-    # no bottom-plate trunk runs beside the top-plate trunk
-    places = [spot for spot in places if abs(spot - (tap_x - 0.45)) > 3.5]
-    names = [name for name in net_order(side) if name != "top"]
+    def track_y(row, net):
+        nets = rows_nets[row]
+        return centre(0, row)[1] - PITCH_Y / 2 + (nets.index(net) - (len(nets) - 1) / 2) * TRACK_PITCH
+
+    # trunks run under the plate rims, shielded from the straps by the plates
+    places = sorted(centre(column, 0)[0] + offset for column in TRUNK_COLUMNS for offset in (-1.11, 1.11))
+    names = net_order(side)
     trunks = {}
-    below_ca = {plate_net(unit): centre(*position)[0] + 1.11
-                for position, unit in CENTRE_BLOCK.items() if unit.startswith("ca")}
     for number, name in enumerate(names):
-        target = below_ca.get(name, places[round(number * (len(places) - 1) / (len(names) - 1))])
+        target = places[round(number * (len(places) - 1) / (len(names) - 1))]
         for spot in sorted(set(places) - set(trunks.values()), key=lambda spot: abs(spot - target)):
             # a middle node's trunk keeps 3 um from every other trunk
             near = [other for other, taken in trunks.items() if abs(taken - spot) < 3.0]
             if not any(other.startswith("mid") for other in near) and not (name.startswith("mid") and near):
                 trunks[name] = spot
                 break
-    trunks["top"] = tap_x - 0.45
     trunk_top = {name: -1e9 for name in trunks}
 
-    strapped = set()
     for (column, row), unit in grid.items():
         x, y = centre(column, row)
-        if unit == "tap":
-            # top-plate tap: TopMetal1 down to a Metal5 island and on to the top trunk
-            box(METAL[5], x - 0.6, y - 0.6, x + 0.6, y + 0.6)
-            box(TOPVIA1, x - 0.21, y - 0.21, x + 0.21, y + 0.21)
-            via(4, x - 0.45, y)
-            trunk_top["top"] = max(trunk_top["top"], y)
-            strapped.add((column, row))
+        if unit.startswith("pad"):
+            # the middle node's strap comes down onto the arm of the last series unit
+            box(METAL[5], x - PITCH_X + ARM_END - 0.1, y - 0.5, x + 0.12, y + 0.5)
+            box(TOPVIA1, x - 0.4, y - 0.21, x + 0.02, y + 0.21)
             continue
-        small = is_small(unit)
-        half = 0.5725 if small else 0.81
-        place(small_cell if small else unit_cell, x - half, y - half)
-        plate = half + 0.6
-        # plates grow to 0.21 um of their neighbours, so the top-plate links lie over bottom plates
-        grow_x, grow_y = PITCH_X / 2 - 0.105, PITCH_Y / 2 - 0.105
-        box(METAL[5], x - grow_x, y - grow_y, x + (half + 0.6 if unit.startswith("cb") else grow_x),
-            y + grow_y)
-        if unit.startswith("cb"):
-            # the 0.25 Cu pair: Cb's top plate is the middle node, taken down onto Ca's plate
-            box(TOPMETAL1, x - 0.82, y - 0.82, x + 2.34, y + 0.82)
-            box(TOPVIA1, x + 1.50, y - 0.21, x + 1.92, y + 0.21)
-            box(METAL[5], x + 1.40, y - 0.5, x + PITCH_X - 1.17, y + 0.5)
-        else:
-            strapped.add((column, row))
-        # bottom plate down to its row track
+        place(unit_cell, x - 0.81, y - 0.81)
+        # plate and arms under the unit's own strap stubs
+        box(METAL[5], x - 1.41, y - 1.41, x + 1.41, y + 1.41)
+        box(METAL[5], x - ARM_END, y - ARM_HALF, x + ARM_END, y + ARM_HALF)
+        # bottom plate down to its track in the channel below the row
         net = plate_net(unit)
-        nets = rows_nets[row]
-        track_y = y + (nets.index(net) - (len(nets) - 1) / 2) * TRACK_PITCH
-        stub_x = x - plate + 0.3
-        box(METAL[5], x - plate, y - plate, x + plate, y + plate)
-        via(4, stub_x, y)
-        box(METAL[4], stub_x - 0.145, y - 0.3, stub_x + 0.145, y + 0.3)
-        wire_v(4, stub_x, y, track_y)
-        via(3, stub_x, track_y)
+        level = track_y(row, net)
+        via(4, x, y - 1.11)
+        wire_v(4, x, y - 1.11, level)
+        via(3, x, level)
+        if unit.startswith("m"):
+            continue
+        # every top-plate unit carries stubs to halfway on both sides
+        box(TOPMETAL1, x - PITCH_X / 2, y - STRAP / 2, x + PITCH_X / 2, y + STRAP / 2)
+
+    # middle-node straps over the bit units of each bridge
+    for row in range(SUB_ROWS):
+        left, y = centre(5, row)
+        right = centre(COLUMNS - 3, row)[0]
+        box(TOPMETAL1, left - 0.86, y - STRAP / 2, right + STRAP / 2, y + STRAP / 2)
 
     # row tracks to the trunks
     for row, nets in enumerate(rows_nets):
-        y = origin_y + row * PITCH_Y
-        for net in filter(None, nets):
-            track_y = y + (nets.index(net) - (len(nets) - 1) / 2) * TRACK_PITCH
-            xs = [centre(column, row)[0] - (0.8725 if is_small(grid[(column, row)]) else 1.11)
-                  for column in range(COLUMNS)
-                  if grid[(column, row)] != "tap" and plate_net(grid[(column, row)]) == net]
+        for net in nets:
+            level = track_y(row, net)
+            xs = [centre(column, row)[0] for column in range(COLUMNS)
+                  if is_unit(grid.get((column, row))) and plate_net(grid[(column, row)]) == net]
             xs.append(trunks[net])
-            wire_h(3, track_y, min(xs), max(xs))
-            via(3, trunks[net], track_y)
-            trunk_top[net] = max(trunk_top[net], track_y)
+            wire_h(3, level, min(xs), max(xs))
+            via(3, trunks[net], level)
+            trunk_top[net] = max(trunk_top[net], level)
+    label(6, *centre(1, SUB_ROWS + 1), f"top_{side}")
 
-    # top plates: every unit reaches halfway to each neighbour, so each sees the same TopMetal1
-    # over its own plate. The 1.145 um units reach to the right only: four half-links would add
-    # a quarter of Cu to a half-Cu unit.
-    for column, row in strapped:
-        x, y = centre(column, row)
-        box(TOPMETAL1, x - STRAP / 2, y - STRAP / 2, x + STRAP / 2, y + STRAP / 2)
-        box(TOPMETAL1, x, y - STRAP / 2, x + PITCH_X / 2, y + STRAP / 2)
-        if is_small(grid[(column, row)]):
-            continue
-        box(TOPMETAL1, x - STRAP / 2, y, x + STRAP / 2, y + PITCH_Y / 2)
-        box(TOPMETAL1, x - STRAP / 2, y - PITCH_Y / 2, x + STRAP / 2, y)
-        box(TOPMETAL1, x - PITCH_X / 2, y - STRAP / 2, x, y + STRAP / 2)
-    label(6, *centre(0, 0), f"top_{side}")
-
-    # dummy ring: plates merged on Metal5, tops shorted to them through TopVia1
-    left, right = centre(-1, -1)[0], centre(COLUMNS, -1)[0]
-    bottom, upper = centre(-1, -1)[1], centre(-1, ROWS)[1]
-    for column in range(-1, COLUMNS + 1):
-        for row in (-1, ROWS):
-            place(unit_cell, centre(column, row)[0] - 0.81, centre(column, row)[1] - 0.81)
+    # ring of dummies 1.5 pitches out from the edge columns, tops shorted to the plates
+    left, right = centre(0, 0)[0] - RING_OFFSET, centre(COLUMNS - 1, 0)[0] + RING_OFFSET
+    bottom, upper = centre(0, -1)[1], centre(0, ROWS)[1]
+    spine_left = centre(0, 0)[0] - SPINE[1], centre(0, 0)[0] - SPINE[0]
+    spine_right = centre(COLUMNS - 1, 0)[0] + SPINE[0], centre(COLUMNS - 1, 0)[0] + SPINE[1]
+    ring_columns = round((right - left) / PITCH_X)
+    # the left spine leaves through the bottom ring, so one ring unit there is left out
+    gap = (spine_left[0] - STRAP, spine_left[1] + STRAP)
+    for step in range(ring_columns + 1):
+        x = left + step * PITCH_X
+        for y in (bottom, upper):
+            if y == bottom and gap[0] - 0.81 < x < gap[1] + 0.81:
+                continue
+            place(unit_cell, x - 0.81, y - 0.81)
     for row in range(ROWS):
-        for column in (-1, COLUMNS):
-            place(unit_cell, centre(column, row)[0] - 0.81, centre(column, row)[1] - 0.81)
+        for x in (left, right):
+            place(unit_cell, x - 0.81, centre(0, row)[1] - 0.81)
     for y in (bottom, upper):
         box(METAL[5], left - 1.41, y - 1.41, right + 1.41, y + 1.41)
-        box(TOPMETAL1, left - STRAP / 2, y - STRAP / 2, right + STRAP / 2, y + STRAP / 2)
-        for column in range(-1, COLUMNS):
-            x = centre(column, 0)[0] + PITCH_X / 2
-            box(TOPVIA1, x - 0.21, y - 0.21, x + 0.21, y + 0.21)
+        segments = [(left - STRAP / 2, right + STRAP / 2)]
+        if y == bottom:
+            segments = [(left - STRAP / 2, gap[0]), (gap[1], right + STRAP / 2)]
+        for start, end in segments:
+            box(TOPMETAL1, start, y - STRAP / 2, end, y + STRAP / 2)
+            for step in range(ring_columns):
+                x = left + (step + 0.5) * PITCH_X
+                if start + 0.63 < x < end - 0.63:
+                    box(TOPVIA1, x - 0.21, y - 0.21, x + 0.21, y + 0.21)
     for x in (left, right):
         box(METAL[5], x - 1.41, bottom - 1.41, x + 1.41, upper + 1.41)
         box(TOPMETAL1, x - STRAP / 2, bottom - STRAP / 2, x + STRAP / 2, upper + STRAP / 2)
         for row in range(-1, ROWS):
             y = centre(0, row)[1] + PITCH_Y / 2
             box(TOPVIA1, x - 0.21, y - 0.21, x + 0.21, y + 0.21)
-    ring_tap = (left + PITCH_X / 2, bottom - 0.8)
-    via(4, *ring_tap)
-    return trunks, trunk_top, ring_tap, bottom - 1.41, right + 1.41
+
+    # spines join the rows' strap ends over a ground shield merged with the ring
+    top_y = centre(0, ROWS - 1)[1] + STRAP / 2
+    for low, high in (spine_left, spine_right):
+        box(TOPMETAL1, low, centre(0, 0)[1] - STRAP / 2, high, top_y)
+    box(METAL[5], left, bottom, centre(0, 0)[0] - ARM_END - 0.6, upper)
+    box(METAL[5], centre(COLUMNS - 1, 0)[0] + ARM_END + 0.6, bottom, right, upper)
+    # the left spine comes down to the driver row over its own shield
+    drop_x = (spine_left[0] + spine_left[1]) / 2
+    box(TOPMETAL1, spine_left[0], drop_y - STRAP / 2, spine_left[1], centre(0, 0)[1])
+    box(METAL[5], spine_left[0] - 0.3, drop_y + 1.1, spine_left[1] + 0.3, bottom)
+    drop(drop_x, drop_y)
+
+    ring_tap = (right - PITCH_X / 2, bottom - 0.8)
+    return trunks, trunk_top, ring_tap, bottom - 1.41, right + 1.41, drop_x
 
 
 # driver row
@@ -418,7 +435,7 @@ def tap(x, y, well):
     return (x + 0.25, y + 0.25)
 
 
-def draw_drivers(origin_x, base_y, side, trunks, trunk_top, ring_tap, jog_top, lanes):
+def draw_drivers(origin_x, base_y, side, trunks, trunk_top, ring_tap, jog_top, lanes, drop_x):
     """Driver slices below one side's array; lanes holds the y of every lane."""
     nmos_top = lanes["nmos_top"]
     x = origin_x
@@ -512,10 +529,9 @@ def draw_drivers(origin_x, base_y, side, trunks, trunk_top, ring_tap, jog_top, l
         cell_ends.append(cell_x + pins["width"])
         cell_starts.append(cell_x)
 
-    # the top plate comes straight down to its lane, clear of every long bottom-plate wire
-    metal4_run(trunks["top"], trunk_top["top"], lanes["top"])
-    via(3, trunks["top"], lanes["top"])
-    private["side"].append(("top", trunks["top"]))
+    # the top plate comes down on its spine, clear of every bottom-plate wire
+    private["side"].append(("top", drop_x))
+    top_lane_ends[side] = max(point for key, point in private["side"] if key == "top")
     label(3, min(point for key, point in private["side"] if key == "boot"), lanes["boot"],
           f"boot_{side}")
 
@@ -550,15 +566,57 @@ def draw_drivers(origin_x, base_y, side, trunks, trunk_top, ring_tap, jog_top, l
             if len(xs) > 1:
                 wire_h(3, lanes[lane_key], min(xs), max(max(xs), min(xs) + 0.3))
 
-    # ring of dummies to ground
-    metal4_run(ring_tap[0], ring_tap[1], lanes["vss"])
-    via(3, ring_tap[0], lanes["vss"])
-    side_lane_points.setdefault((side, "vss"), []).append(ring_tap[0])
+    # ring of dummies to ground, wherever a metal4 track is free
+    ring_x = free_x([ring_tap[0] - 0.55 * step for step in range(200)], ring_tap[1], lanes["vss"])
+    via(4, ring_x, ring_tap[1])
+    metal4_run(ring_x, ring_tap[1], lanes["vss"])
+    via(3, ring_x, lanes["vss"])
     return origin_x - 3.0, side_end
 
 
 side_lane_points = {}
+top_lane_ends = {}
 cell_ends, cell_starts = [], []
+
+
+def draw_equalizer(left, right, lanes):
+    """Switch pair between the top plates, in the gap between the two driver rows."""
+    x = snap(left + 1.0)
+    points = []
+    for number in range(2):
+        device = mos("nmos", EQUALIZE, x, lanes["nmos_top"], True)
+        points.append(device)
+        x += DEVICE_PITCH
+    assert x < right - 1.0, "no room for the equalizing switch"
+    first, second = points
+    # top_p on the left, the series node between, top_n on the right
+    wire_v(2, first["left"][0], first["left"][1], lanes["top"])
+    via(2, first["left"][0], lanes["top"])
+    wire_h(3, lanes["top"], top_lane_ends["p"], first["left"][0])
+    wire_h(2, first["right"][1], first["right"][0], second["left"][0])
+    wire_v(2, second["right"][0], second["right"][1], lanes["top"] - 0.5)
+    via(2, second["right"][0], lanes["top"] - 0.5)
+    wire_h(3, lanes["top"] - 0.5, second["right"][0], right)
+    box(METAL[3], right - 0.25, lanes["top"] - 0.645, right + 0.25, lanes["top"])
+    # both gates from a buffer in the cell row
+    gates = [device["gate"] for device in points]
+    for gate_x, gate_y in gates:
+        wire_v(2, gate_x, gate_y, lanes["control"])
+        via(2, gate_x, lanes["control"])
+    cell_x = snap(left + 0.5)
+    pins = PINS["buf_1"]
+    place(stdcell("buf_1"), cell_x, lanes["cells"])
+    input_x, input_y = cell_x + pins["A"][0], lanes["cells"] + pins["A"][1]
+    via(1, input_x, input_y, 0.4, lower=False)
+    label(2, input_x, input_y, "equalize")
+    output_x, output_y = cell_x + pins["X"][0], lanes["cells"] + pins["X"][1]
+    stack(output_x, output_y, 1, 4)
+    metal4_run(output_x, output_y, lanes["control"])
+    via(3, output_x, lanes["control"])
+    xs = [gate_x for gate_x, _ in gates] + [output_x]
+    wire_h(3, lanes["control"], min(xs), max(xs))
+    cell_starts.append(cell_x)
+    cell_ends.append(cell_x + pins["width"])
 
 
 def build():
@@ -566,31 +624,38 @@ def build():
     origin_x = 0.0
     array_right = 0.0
     drivers = []
+    array_bottom = -PITCH_Y - 1.41
+    jog_top = array_bottom - 1.0
+    base_y = jog_top - LANE_PITCH * jog_count - 4.0
+    nmos_top = base_y - 3.4
+    cells_top = nmos_top - 3.7
+    lanes = {
+        "vref": base_y + 2.8, "pu": base_y + 3.3,
+        "track_hold": base_y - 1.2, "control": base_y - 1.7, "bottom": base_y - 2.2,
+        "boot": base_y - 2.7,
+        "nmos_top": nmos_top,
+        "top": nmos_top - 1.6, "vss": nmos_top - 2.6, "mid": nmos_top - 3.1,
+        "cells": cells_top - 3.78, "sample": cells_top - 3.78 - 0.8,
+    }
     for side in ("p", "n"):
-        trunks, trunk_top, ring_tap, array_bottom, right = draw_array(origin_x, 0.0, side)
-        jog_top = array_bottom - 1.0
-        base_y = jog_top - LANE_PITCH * jog_count - 4.0
-        nmos_top = base_y - 3.4
-        cells_top = nmos_top - 3.7
-        lanes = {
-            "vref": base_y + 2.8, "pu": base_y + 3.3,
-            "track_hold": base_y - 1.2, "control": base_y - 1.7, "bottom": base_y - 2.2,
-            "boot": base_y - 2.7,
-            "nmos_top": nmos_top,
-            "top": nmos_top - 1.6, "vss": nmos_top - 2.6, "mid": nmos_top - 3.1,
-            "cells": cells_top - 3.78, "sample": cells_top - 3.78 - 0.8,
-        }
+        trunks, trunk_top, ring_tap, bottom, right, drop_x = draw_array(origin_x, 0.0, side,
+                                                                        lanes["top"])
+        assert abs(bottom - array_bottom) < 1e-6
         start, end = draw_drivers(origin_x, base_y, side, trunks, trunk_top, ring_tap, jog_top,
-                                  lanes)
-        drivers.append((side, start, end, lanes))
+                                  lanes, drop_x)
+        drivers.append((side, start, end, lanes, drop_x))
         array_right = max(right, end)
-        origin_x = array_right + 12.0
+        if side == "p":
+            equalizer_x = end
+        origin_x = array_right + 14.0 + RING_OFFSET
+
+    draw_equalizer(equalizer_x, drivers[1][4], lanes)
 
     lanes = drivers[0][3]
     left, right = drivers[0][1], drivers[-1][2]
 
     # pmos wells of both driver rows, tied to vref by the slice taps
-    for side, start, end, side_lanes in drivers:
+    for side, start, end, side_lanes, _ in drivers:
         box(NWELL, start, side_lanes["vref"] - 2.8 - 0.85, end, side_lanes["vref"] - 2.8 + 2.45)
 
     # shared control cells at the far right of the cell row

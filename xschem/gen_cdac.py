@@ -8,7 +8,6 @@ schematic is generated. Edit this script, not cdac.sch, and run `make xschem/cda
 import sys
 
 CU_SIDE = "1.62e-6"          # 4.2 fF unit
-CMIN_SIDE = "1.145e-6"       # smallest square cap_cmim above the 1.30 um2 of MIM.f, 2.15 fF
 
 # bank index, units, name; index is the controller's dac bit
 BANKS = [
@@ -34,7 +33,13 @@ DRIVERS = {
     0: (0.15, 0.3, 1, 1, "minimum devices"),
 }
 
-SUB_WEIGHTS = ["0.25", "0.5", "1", "2"]
+# sub-dac bridge: bits of 1, 2, 4 and 8 units on a middle node, coupled to the top plate by 5 units,
+# so bit k is 2**k * 5 / 20 = 2**k / 4 cu and every code step is the same quarter unit
+BRIDGE_UNITS = 5
+SUB_UNITS = [1, 2, 4, 8]
+
+# equalizing switch: two nmos in series, width and length
+EQUALIZE = (2.0, 0.13)
 
 lines = []
 
@@ -118,8 +123,9 @@ def main(path):
     for net in ["top_p", "top_n", "boot_p", "boot_n"]:
         pin("iopin", -400, y, net)
         y += 20
-    pin("ipin", -400, y, "sample")
-    y += 20
+    for net in ["sample", "equalize"]:
+        pin("ipin", -400, y, net)
+        y += 20
     for net in ["dac_p[9:0]", "dac_n[9:0]", "sub_p[11:0]", "sub_n[11:0]"]:
         pin("ipin", -400, y, net)
         y += 20
@@ -149,27 +155,31 @@ def main(path):
                    side, DRIVERS[index])
             y += 300
 
-        # calibration sub-DACs: 0.25, 0.5, 1, 2 Cu for c64, c128, c256
+        # calibration sub-dacs: a bridge for each of c64, c128, c256
         for weight in range(3):
-            for bit, size in enumerate(SUB_WEIGHTS):
+            middle = f"mid{weight}_{side}"
+            cap(x0, y, f"Cbridge{weight}_{side}", top, middle, CU_SIDE, BRIDGE_UNITS)
+            text(x0 - 200, y, "series units of the bridge: 5 of 20 on the middle node", 0.2)
+            mos("nmos", x0 + 100, y + 50, f"Mr{weight}_{side}", middle, f"boot_{side}",
+                f"bs{4 * weight}_{side}", "vss", 0.3)
+            text(x0 + 140, y + 70, "middle node reset while tracking: zero charge", 0.2)
+            y += 300
+            for bit, units in enumerate(SUB_UNITS):
                 index = 4 * weight + bit
                 tag = f"s{index}_{side}"
                 bottom = f"bs{index}_{side}"
-                if bit == 0:
-                    middle = f"mid{weight}_{side}"
-                    cap(x0, y, f"C{tag}a", top, middle, CMIN_SIDE)
-                    cap(x0, y + 100, f"C{tag}b", middle, bottom, CMIN_SIDE)
-                    mos("nmos", x0 + 100, y + 50, f"Mr{tag}", middle, f"boot_{side}", bottom, "vss", 0.3)
-                    text(x0 - 200, y, "0.25 cu: two smallest mim in series, middle reset while tracking", 0.2)
-                elif bit == 1:
-                    cap(x0, y, f"C{tag}", top, bottom, CMIN_SIDE)
-                elif bit == 2:
-                    cap(x0, y, f"C{tag}", top, bottom, CU_SIDE)
-                else:
-                    cap(x0, y, f"C{tag}", top, bottom, CU_SIDE, 2)
+                cap(x0, y, f"C{tag}", middle, bottom, CU_SIDE, units)
                 driver(x0 + 300, y, tag, bottom, f"sub_{side}[{index}]", True, side,
-                       (0.15, 0.3, 1, 1, f"sub-dac {size} cu: minimum devices"))
+                       (0.15, 0.3, 1, 1, f"sub-dac {units} of 20 bridge units: minimum devices"))
                 y += 300
+
+    # equalizing switch between the top plates
+    width, length = EQUALIZE
+    cell("buf_1", 6000, 100, "xequalize", "equalize_gate", "equalize")
+    mos("nmos", 6200, 0, "Mq0", "top_p", "equalize_gate", "equalize_mid", "vss", width)
+    mos("nmos", 6200, 200, "Mq1", "equalize_mid", "equalize_gate", "top_n", "vss", width)
+    text(6240, -20, "equalize: 0.9 V to 0.2 mV in 90 ns at ss, -40 C", 0.2)
+    text(6240, 180, "stack of two: off leakage at ff, 125 C", 0.2)
 
     with open(path, "w") as out:
         out.write("\n".join(lines) + "\n")
