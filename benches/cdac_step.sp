@@ -27,7 +27,8 @@ vsp3 sp3 0 pwl(0 0 450n 0 450.06n {vdd} 496n {vdd} 496.06n 0 550n 0 550.06n {vdd
 vsn3 sn3 0 pwl(0 0 750n 0 750.06n {vdd} 796n {vdd} 796.06n 0)
 vzero zero 0 0
 
-xadc vinp vinn vref vdd 0 sample busy cal_cycle
+requalize equalize zero 1
+xadc vinp vinn vref vdd 0 sample busy cal_cycle equalize
 + dp9 dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0
 + dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0
 + sp11 sp10 sp9 sp8 sp7 sp6 sp5 sp4 sp3 sp2 sp1 sp0

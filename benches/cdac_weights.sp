@@ -16,6 +16,7 @@ rreference vref_source vref 5
 vboot_p boot_p 0 0
 vboot_n boot_n 0 0
 vsample sample 0 0
+vequalize equalize 0 0
 
 * controls, all high (every plate on ground) until a bank is selected
 vdp9 dac_p9 0 {vdd}
@@ -63,7 +64,7 @@ vsn2 sub_n2 0 {vdd}
 vsn1 sub_n1 0 {vdd}
 vsn0 sub_n0 0 {vdd}
 
-xarray top_p top_n boot_p boot_n sample
+xarray top_p top_n boot_p boot_n sample equalize
 + dac_p9 dac_p8 dac_p7 dac_p6 dac_p5 dac_p4 dac_p3 dac_p2 dac_p1 dac_p0
 + dac_n9 dac_n8 dac_n7 dac_n6 dac_n5 dac_n4 dac_n3 dac_n2 dac_n1 dac_n0
 + sub_p11 sub_p10 sub_p9 sub_p8 sub_p7 sub_p6 sub_p5 sub_p4 sub_p3 sub_p2 sub_p1 sub_p0
@@ -73,7 +74,7 @@ xarray top_p top_n boot_p boot_n sample
 * dc path for the floating top plates, over 10000 times their impedance at 1 mhz
 rtop_p top_p 0 1e9
 rtop_n top_n 0 1e9
-* the 0.25 cu middle nodes float behind their off reset switches: a 1 tohm shunt on every node gives
+* the sub-dac middle nodes float behind their off reset switches: a 1 tohm shunt on every node gives
 * them an operating point and moves nothing at 1 mhz
 .options rshunt=1e12
 
@@ -172,7 +173,7 @@ print weight_c256_p_lsb weight_c128_p_lsb weight_c64_p_lsb weight_c32_p_lsb weig
 print weight_c256_n_lsb weight_c128_n_lsb weight_c64_n_lsb weight_c32_n_lsb weight_c16_n_lsb weight_c16r_n_lsb weight_c8_n_lsb weight_c4_n_lsb weight_c2_n_lsb weight_c1_n_lsb
 print sub0_p_lsb sub1_p_lsb sub2_p_lsb sub3_p_lsb sub4_p_lsb sub5_p_lsb sub6_p_lsb sub7_p_lsb sub8_p_lsb sub9_p_lsb sub10_p_lsb sub11_p_lsb
 print sub0_n_lsb sub1_n_lsb sub2_n_lsb sub3_n_lsb sub4_n_lsb sub5_n_lsb sub6_n_lsb sub7_n_lsb sub8_n_lsb sub9_n_lsb sub10_n_lsb sub11_n_lsb
-* sub-dac step: the 0.25 cu bit of each calibrated weight, 0.5 lsb nominal
+* sub-dac step: the quarter-unit bit of each calibrated weight, 0.5 lsb nominal
 let step_c64_p_lsb = lsb_p[10]
 let step_c128_p_lsb = lsb_p[14]
 let step_c256_p_lsb = lsb_p[18]
@@ -182,16 +183,99 @@ let step_c256_n_lsb = lsb_n[18]
 print step_c64_p_lsb step_c128_p_lsb step_c256_p_lsb step_c64_n_lsb step_c128_n_lsb step_c256_n_lsb
 print cp_p_cu cp_n_cu
 
-* calibration range needed: largest error of c64, c128 and c256 from 128, 256 and 512 lsb, plus the
-* 4 lsb of the largest injection
-let errors = vector(6)
-let errors[0] = abs(lsb_p[2] - 128)
-let errors[1] = abs(lsb_p[1] - 256)
-let errors[2] = abs(lsb_p[0] - 512)
-let errors[3] = abs(lsb_n[2] - 128)
-let errors[4] = abs(lsb_n[1] - 256)
-let errors[5] = abs(lsb_n[0] - 512)
-let cal_range_lsb = vecmax(errors) + 4
+* code magnitudes 0 to 15 by bit
+compose bit0 values 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1
+compose bit1 values 0 0 1 1 0 0 1 1 0 0 1 1 0 0 1 1
+compose bit2 values 0 0 0 0 1 1 1 1 0 0 0 0 1 1 1 1
+compose bit3 values 0 0 0 0 0 0 0 0 1 1 1 1 1 1 1 1
+
+* sum of the magnitude bits of each sub-dac for magnitudes 0 to 15, side p then n, c64 c128 c256
+let sums = vector(96)
+let steps = vector(90)
+let side = 0
+while side < 2
+  let weight = 0
+  while weight < 3
+    if side = 0
+      let bits = lsb_p[10 + 4*weight, 13 + 4*weight]
+    else
+      let bits = lsb_n[10 + 4*weight, 13 + 4*weight]
+    end
+    let sum = bit0*bits[0] + bit1*bits[1] + bit2*bits[2] + bit3*bits[3]
+    let first = 16*(3*side + weight)
+    let m = 0
+    while m < 16
+      let sums[first + m] = sum[m]
+      let m = m + 1
+    end
+    * every step of the signed code: the magnitude steps of both sides, whichever side the
+    * weight's capacitor falls on
+    let m = 0
+    while m < 15
+      let steps[15*(3*side + weight) + m] = sum[m + 1] - sum[m]
+      let m = m + 1
+    end
+    let weight = weight + 1
+  end
+  let side = side + 1
+end
+let step_error_pct = 100*vecmax(abs(steps/0.5 - 1))
+let step_min_lsb = vecmin(steps)
+let step_max_lsb = vecmax(steps)
+print step_error_pct step_min_lsb step_max_lsb
+
+* the calibration's own targets, both sides averaged: each weight against the sum of the weights
+* below it, those above c32 with their learned codes. a code c >= 0 adds the magnitude bits of the
+* weight's own side, c < 0 subtracts those of the other side, so averaged over the two sides
+* both signs take the mean of the two sub-dacs.
+let average = (lsb_p + lsb_n)/2
+let low = average[3] + average[4] + average[5]
+let corrections = vector(3)
+let errors = vector(3)
+let targets = vector(3)
+let weight = 0
+while weight < 3
+  let half = (sums[16*weight, 16*weight + 15] + sums[48 + 16*weight, 63 + 16*weight])/2
+  if weight = 0
+    let target = low
+  end
+  if weight = 1
+    let target = low + average[2] + corrections[0]
+  end
+  if weight = 2
+    let target = low + average[2] + corrections[0] + average[1] + corrections[1]
+  end
+  let value = average[2 - weight]
+  let errors[weight] = value - target
+  let targets[weight] = target
+  * the learned code: the signed code that brings the weight nearest its target
+  let best = abs(value - target)
+  let corrections[weight] = 0
+  let m = 1
+  while m < 16
+    if abs(value + half[m] - target) < best
+      let best = abs(value + half[m] - target)
+      let corrections[weight] = half[m]
+    end
+    if abs(value - half[m] - target) < best
+      let best = abs(value - half[m] - target)
+      let corrections[weight] = -half[m]
+    end
+    let m = m + 1
+  end
+  let weight = weight + 1
+end
+let error_c64_lsb = errors[0]
+let error_c128_lsb = errors[1]
+let error_c256_lsb = errors[2]
+let target_c64_lsb = targets[0]
+let target_c128_lsb = targets[1]
+let target_c256_lsb = targets[2]
+print target_c64_lsb target_c128_lsb target_c256_lsb
+print error_c64_lsb error_c128_lsb error_c256_lsb
+
+* range the calibration needs: largest error from its target plus the 4 lsb of injection
+let cal_range_lsb = vecmax(abs(errors)) + 4
 print cal_range_lsb
 .endc
 .end

@@ -76,7 +76,8 @@ vsn2 sn2 0 0
 vsn1 sn1 0 0
 vsn0 sn0 0 0
 
-xadc vinp vinn vref vdd 0 sample busy cal_cycle
+vequalize equalize 0 0
+xadc vinp vinn vref vdd 0 sample busy cal_cycle equalize
 + dp9 dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0
 + dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0
 + sp11 sp10 sp9 sp8 sp7 sp6 sp5 sp4 sp3 sp2 sp1 sp0

@@ -23,6 +23,7 @@ rsource_n source_n vinn 200
 
 * controller outputs: holding, every bottom plate on ground
 vsample sample 0 0
+vequalize equalize 0 0
 vclock clock 0 0
 vdp9 dp9 0 {vdd}
 vdp8 dp8 0 {vdd}
@@ -72,7 +73,7 @@ vsn0 sn0 0 {vdd}
 * the array alone
 vtop_alone_p top_alone_p 0 dc {vtop} ac 1
 vtop_alone_n top_alone_n 0 dc {vtop} ac 1
-xalone top_alone_p top_alone_n boot_alone_p boot_alone_n sample
+xalone top_alone_p top_alone_n boot_alone_p boot_alone_n sample equalize
 + dp9 dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0
 + dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0
 + sp11 sp10 sp9 sp8 sp7 sp6 sp5 sp4 sp3 sp2 sp1 sp0
@@ -84,7 +85,7 @@ vtop_p top_p 0 dc {vtop} ac 1
 vtop_n top_n 0 dc {vtop} ac 1
 xswitch_p vinp vinn top_p sample boot_p vdd 0 bootstrap_switch
 xswitch_n vinn vinp top_n sample boot_n vdd 0 bootstrap_switch
-xarray top_p top_n boot_p boot_n sample
+xarray top_p top_n boot_p boot_n sample equalize
 + dp9 dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0
 + dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0
 + sp11 sp10 sp9 sp8 sp7 sp6 sp5 sp4 sp3 sp2 sp1 sp0
@@ -95,7 +96,7 @@ xcomparator top_p top_n clkc comp comp_n valid vdd 0 comparator
 xload_comp comp_load comp vdd 0 sg13g2_inv_1
 xload_valid valid_load valid vdd 0 sg13g2_inv_1
 
-* the 0.25 cu middle nodes float behind their off reset switches: a 1 tohm shunt on every node gives
+* the sub-dac middle nodes float behind their off reset switches: a 1 tohm shunt on every node gives
 * them an operating point and moves nothing at 1 mhz
 .options rshunt=1e12
 

@@ -1,7 +1,7 @@
 * quanta-sentry converter core: switches, array, comparator and bit clock
 * the controller is attached at the level above (d_cosim in the benches)
 
-.subckt sar_adc vinp vinn vref vdd vss sample busy cal_cycle
+.subckt sar_adc vinp vinn vref vdd vss sample busy cal_cycle equalize
 + dac_p[9] dac_p[8] dac_p[7] dac_p[6] dac_p[5] dac_p[4] dac_p[3] dac_p[2] dac_p[1] dac_p[0]
 + dac_n[9] dac_n[8] dac_n[7] dac_n[6] dac_n[5] dac_n[4] dac_n[3] dac_n[2] dac_n[1] dac_n[0]
 + sub_p[11] sub_p[10] sub_p[9] sub_p[8] sub_p[7] sub_p[6] sub_p[5] sub_p[4] sub_p[3] sub_p[2] sub_p[1] sub_p[0]
@@ -13,7 +13,7 @@ xswitch_p vinp vinn top_p sample boot_p vdd vss bootstrap_switch
 xswitch_n vinn vinp top_n sample boot_n vdd vss bootstrap_switch
 
 * capacitor array
-xarray top_p top_n boot_p boot_n sample
+xarray top_p top_n boot_p boot_n sample equalize
 + dac_p[9] dac_p[8] dac_p[7] dac_p[6] dac_p[5] dac_p[4] dac_p[3] dac_p[2] dac_p[1] dac_p[0]
 + dac_n[9] dac_n[8] dac_n[7] dac_n[6] dac_n[5] dac_n[4] dac_n[3] dac_n[2] dac_n[1] dac_n[0]
 + sub_p[11] sub_p[10] sub_p[9] sub_p[8] sub_p[7] sub_p[6] sub_p[5] sub_p[4] sub_p[3] sub_p[2] sub_p[1] sub_p[0]
