@@ -25,6 +25,7 @@ LANE_PITCH = 0.5
 DEVICE_PITCH = 1.7
 STRAP = 1.64           # TM1.a
 EQUALIZE = 2.0         # width of each of the two series switches, as in the schematic
+BRIDGE_UNITS = 6       # series units of each sub-dac bridge, as in the schematic
 
 ly = pya.Layout()
 ly.dbu = 0.001
@@ -161,18 +162,19 @@ DRIVERS = {9: (2.0, 8.0, 2, 4, "buf_2"), 8: (1.0, 4.0, 1, 2, "buf_2"), 7: (0.5, 
 
 def slices(side):
     """One driver slice a bottom-plate net, in order across the driver row."""
-    # sub-dac slices first, those with a reset switch under the array's centre, so the middle
-    # nodes' wiring stays short
+    # sub-dac slices first, a bridge's four side by side so one middle-node lane joins their
+    # tie switches; the first holds the middle node's own switch to the top plate
     result = []
-    for index in (1, 2, 3, 5, 0, 4, 8, 6, 7, 9, 10, 11):
+    for index in (3, 0, 1, 2, 7, 4, 5, 6, 11, 8, 9, 10):
         result.append({"net": f"bs{index}", "control": f"sub_{side}[{index}]", "wn": 0.15, "wp": 0.3,
                        "ngn": 1, "ngp": 1, "buffer": None, "zero": True,
-                       "reset": f"mid{index // 4}" if index % 4 == 0 else None})
+                       "middle": f"mid{index // 4}",
+                       "reset": f"mid{index // 4}" if index % 4 == 3 else None})
     for index, units, name in BANKS:
         wn, wp, ngn, ngp, buffer = DRIVERS[index]
         result.append({"net": f"b{name}", "control": f"dac_{side}[{index}]", "wn": wn, "wp": wp,
                        "ngn": ngn, "ngp": ngp, "buffer": buffer, "zero": index in ZERO_BANKS,
-                       "reset": None})
+                       "middle": None, "reset": None})
     return result
 
 
@@ -180,22 +182,24 @@ def slices(side):
 MAIN_ROWS = 23
 SUB_ROWS = 3
 ROWS = SUB_ROWS + MAIN_ROWS
-ARM_HALF = 1.12        # bottom-plate arm under a 1.64 um strap, 0.3 um either side
+ARM_HALF = 1.41        # arms as tall as the plate, so tracks below see no strap edge
 ARM_END = PITCH_X / 2 - 0.3
 SPINE = (PITCH_X / 2, PITCH_X / 2 + STRAP)   # top-plate spine, inner and outer offset from the edge column
 RING_OFFSET = 1.5 * PITCH_X
+CHANNEL_GAP = 0.3      # shield to plate
+SLICE_OFFSET = 5.0
 
 
 def assign_units():
     """Unit of every grid position: sub-dac rows at the bottom, main banks in point-symmetric pairs."""
     grid = {}
-    # a bridge a row: five series units on the middle node, its pad, then 8, 4, 2, 1 units of bits
+    # a bridge a row: its series units, the middle node's pad, then 8, 4, 2, 1 units of bits
     for weight in range(SUB_ROWS):
         row = weight
-        for column in range(5):
+        for column in range(BRIDGE_UNITS):
             grid[(column, row)] = f"k{weight}"
-        grid[(5, row)] = f"pad{weight}"
-        column = 6
+        grid[(BRIDGE_UNITS, row)] = f"pad{weight}"
+        column = BRIDGE_UNITS + 1
         for bit, units in ((3, 8), (2, 4), (1, 2), (0, 1)):
             for _ in range(units):
                 grid[(column, row)] = f"m{4 * weight + bit}"
@@ -250,7 +254,7 @@ TRACK_PITCH = 0.6
 # tracks keep 1.2 um from the strap lines above and below them
 PITCH_Y = max(5.0, snap(2.4 + 0.29 + (max(len(nets) for nets in rows_nets) - 1) * TRACK_PITCH + 0.1))
 unit_cell = pcell("cmim", w="1.62u", l="1.62u")
-TRUNK_COLUMNS = [column for column in range(1, COLUMNS - 2) if column != 5]
+TRUNK_COLUMNS = [column for column in range(1, COLUMNS - 1) if column != BRIDGE_UNITS]
 
 
 def net_order(side):
@@ -319,8 +323,8 @@ def draw_array(origin_x, origin_y, side, drop_y):
 
     # middle-node straps over the bit units of each bridge
     for row in range(SUB_ROWS):
-        left, y = centre(5, row)
-        right = centre(COLUMNS - 3, row)[0]
+        left, y = centre(BRIDGE_UNITS, row)
+        right = centre(BRIDGE_UNITS + 15, row)[0]
         box(TOPMETAL1, left - 0.86, y - STRAP / 2, right + STRAP / 2, y + STRAP / 2)
 
     # row tracks to the trunks
@@ -374,8 +378,11 @@ def draw_array(origin_x, origin_y, side, drop_y):
     top_y = centre(0, ROWS - 1)[1] + STRAP / 2
     for low, high in (spine_left, spine_right):
         box(TOPMETAL1, low, centre(0, 0)[1] - STRAP / 2, high, top_y)
-    box(METAL[5], left, bottom, centre(0, 0)[0] - ARM_END - 0.6, upper)
-    box(METAL[5], centre(COLUMNS - 1, 0)[0] + ARM_END + 0.6, bottom, right, upper)
+    # ground shields over the channels, so no track or trunk sees a strap
+    for row in range(ROWS):
+        low = centre(0, row - 1)[1] + 1.41 + CHANNEL_GAP
+        high = centre(0, row)[1] - 1.41 - CHANNEL_GAP
+        box(METAL[5], left, low if row else bottom, right, high)
     # the left spine comes down to the driver row over its own shield
     drop_x = (spine_left[0] + spine_left[1]) / 2
     box(TOPMETAL1, spine_left[0], drop_y - STRAP / 2, spine_left[1], centre(0, 0)[1])
@@ -480,16 +487,21 @@ def draw_drivers(origin_x, base_y, side, trunks, trunk_top, ring_tap, jog_top, l
             attach("vss", device["left"], "global")
             x += DEVICE_PITCH
         if entry["zero"]:
+            # a sub-dac bit ties to its middle node, so the switch's own coupling stays inside
+            # the bridge rather than bypassing it
             device = mos("nmos", 0.5, x, nmos_top, True)
             attach("boot", device["gate"], "side")
             attach("bottom", device["right"], owner)
-            attach("top", device["left"], "side")
+            if entry["middle"]:
+                attach("mid", device["left"], entry["middle"])
+            else:
+                attach("top", device["left"], "side")
             x += DEVICE_PITCH
         if entry["reset"]:
             device = mos("nmos", 0.3, x, nmos_top, True)
             attach("boot", device["gate"], "side")
-            attach("bottom", device["right"], owner)
-            attach("mid", device["left"], owner)
+            attach("top", device["right"], "side")
+            attach("mid", device["left"], entry["middle"])
             x += DEVICE_PITCH
         end = x - 0.6
         candidates = [start + 0.45 + 0.55 * step for step in range(int((end - start) / 0.55))]
@@ -501,7 +513,7 @@ def draw_drivers(origin_x, base_y, side, trunks, trunk_top, ring_tap, jog_top, l
         for net, lane_key in jogs:
             # a middle node drops at the far end of its slice, away from the bottom-plate drop
             connections.append((net, lane_key, candidates[::-1] if lane_key == "mid" else candidates,
-                                owner))
+                                net if lane_key == "mid" else owner))
 
         if entry["buffer"]:
             buffers.append((entry, start, candidates))
@@ -641,8 +653,9 @@ def build():
         trunks, trunk_top, ring_tap, bottom, right, drop_x = draw_array(origin_x, 0.0, side,
                                                                         lanes["top"])
         assert abs(bottom - array_bottom) < 1e-6
-        start, end = draw_drivers(origin_x, base_y, side, trunks, trunk_top, ring_tap, jog_top,
-                                  lanes, drop_x)
+        # the driver row starts clear of the spine's drop, so no slice sees the top plate
+        start, end = draw_drivers(origin_x + SLICE_OFFSET, base_y, side, trunks, trunk_top, ring_tap,
+                                  jog_top, lanes, drop_x)
         drivers.append((side, start, end, lanes, drop_x))
         array_right = max(right, end)
         if side == "p":

@@ -33,9 +33,10 @@ DRIVERS = {
     0: (0.15, 0.3, 1, 1, "minimum devices"),
 }
 
-# sub-dac bridge: bits of 1, 2, 4 and 8 units on a middle node, coupled to the top plate by 5 units,
-# so bit k is 2**k * 5 / 20 = 2**k / 4 cu and every code step is the same quarter unit
-BRIDGE_UNITS = 5
+# sub-dac bridge: bits of 1, 2, 4 and 8 units on a middle node, coupled to the top plate by series
+# units, so every code step is the same fraction of a unit. 5 series units give a quarter unit on
+# their own; the sixth makes up for the middle node's wiring to ground in the drawn array.
+BRIDGE_UNITS = 6
 SUB_UNITS = [1, 2, 4, 8]
 
 # equalizing switch: two nmos in series, width and length
@@ -86,7 +87,7 @@ def cell(kind, x, y, name, output, *inputs):
         label(x - 40, y, inputs[0])
 
 
-def driver(x, y, tag, bottom, control, zero_charge, side, widths):
+def driver(x, y, tag, bottom, control, zero_charge, side, widths, tie=None):
     """Bottom-plate driver: vref pull-up, ground pull-down, tri-stated while tracking if zero-charge."""
     wn, wp, ngn, ngp, reason = widths
     gate = control
@@ -104,7 +105,7 @@ def driver(x, y, tag, bottom, control, zero_charge, side, widths):
     mos("nmos", x + 140, y + 100, f"Md{tag}", bottom, gate, "vss", "vss", wn, ngn)
     text(x + 180, y - 20, reason, 0.2)
     if zero_charge:
-        mos("nmos", x + 260, y + 100, f"Mt{tag}", bottom, f"boot_{side}", f"top_{side}", "vss", 0.5)
+        mos("nmos", x + 260, y + 100, f"Mt{tag}", bottom, f"boot_{side}", tie or f"top_{side}", "vss", 0.5)
         text(x + 300, y + 80, "tie switch: zero charge while tracking", 0.2)
 
 
@@ -159,10 +160,9 @@ def main(path):
         for weight in range(3):
             middle = f"mid{weight}_{side}"
             cap(x0, y, f"Cbridge{weight}_{side}", top, middle, CU_SIDE, BRIDGE_UNITS)
-            text(x0 - 200, y, "series units of the bridge: 5 of 20 on the middle node", 0.2)
-            mos("nmos", x0 + 100, y + 50, f"Mr{weight}_{side}", middle, f"boot_{side}",
-                f"bs{4 * weight}_{side}", "vss", 0.3)
-            text(x0 + 140, y + 70, "middle node reset while tracking: zero charge", 0.2)
+            text(x0 - 200, y, "series units of the bridge: 6, against 15 and the middle node's wiring", 0.2)
+            mos("nmos", x0 + 100, y + 50, f"Mr{weight}_{side}", middle, f"boot_{side}", top, "vss", 0.3)
+            text(x0 + 140, y + 70, "middle node to the top plate while tracking: zero charge", 0.2)
             y += 300
             for bit, units in enumerate(SUB_UNITS):
                 index = 4 * weight + bit
@@ -170,7 +170,7 @@ def main(path):
                 bottom = f"bs{index}_{side}"
                 cap(x0, y, f"C{tag}", middle, bottom, CU_SIDE, units)
                 driver(x0 + 300, y, tag, bottom, f"sub_{side}[{index}]", True, side,
-                       (0.15, 0.3, 1, 1, f"sub-dac {units} of 20 bridge units: minimum devices"))
+                       (0.15, 0.3, 1, 1, f"sub-dac {units} bridge units: minimum devices"), middle)
                 y += 300
 
     # equalizing switch between the top plates
