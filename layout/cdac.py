@@ -25,7 +25,7 @@ LANE_PITCH = 0.5
 DEVICE_PITCH = 1.7
 STRAP = 1.64           # TM1.a
 EQUALIZE = 2.0         # width of each of the two series switches, as in the schematic
-BRIDGE_UNITS = 6       # series units of each sub-dac bridge, as in the schematic
+BRIDGE_UNITS = 7       # series units of each sub-dac bridge, as in the schematic
 
 ly = pya.Layout()
 ly.dbu = 0.001
@@ -199,11 +199,9 @@ def assign_units():
         for column in range(BRIDGE_UNITS):
             grid[(column, row)] = f"k{weight}"
         grid[(BRIDGE_UNITS, row)] = f"pad{weight}"
-        column = BRIDGE_UNITS + 1
-        for bit, units in ((3, 8), (2, 4), (1, 2), (0, 1)):
-            for _ in range(units):
-                grid[(column, row)] = f"m{4 * weight + bit}"
-                column += 1
+        # the small bits in the middle, so the strap's ends fall on the 8-unit bit
+        for offset, bit in enumerate((3, 3, 3, 3, 2, 2, 1, 0, 1, 2, 2, 3, 3, 3, 3)):
+            grid[(BRIDGE_UNITS + 1 + offset, row)] = f"m{4 * weight + bit}"
     centre_x, centre_y = (COLUMNS - 1) / 2, SUB_ROWS + (MAIN_ROWS - 1) / 2
     grid[(round(centre_x), round(centre_y))] = "c1"
     pairs = []
@@ -245,16 +243,21 @@ def is_unit(unit):
     return unit is not None and not unit.startswith("pad")
 
 
+def is_series(unit):
+    return unit.startswith("k")
+
+
 grid = assign_units()
 rows_nets = []
 for row in range(ROWS):
     rows_nets.append(sorted({plate_net(grid[(column, row)]) for column in range(COLUMNS)
-                             if is_unit(grid.get((column, row)))}))
+                             if is_unit(grid.get((column, row))) and not is_series(grid[(column, row)])}))
 TRACK_PITCH = 0.6
 # tracks keep 1.2 um from the strap lines above and below them
 PITCH_Y = max(5.0, snap(2.4 + 0.29 + (max(len(nets) for nets in rows_nets) - 1) * TRACK_PITCH + 0.1))
 unit_cell = pcell("cmim", w="1.62u", l="1.62u")
-TRUNK_COLUMNS = [column for column in range(1, COLUMNS - 1) if column != BRIDGE_UNITS]
+# no trunk passes under the bridges' series units, whose plates are middle nodes
+TRUNK_COLUMNS = list(range(BRIDGE_UNITS + 1, COLUMNS - 1))
 
 
 def net_order(side):
@@ -288,8 +291,11 @@ def draw_array(origin_x, origin_y, side, drop_y):
     # trunks run under the plate rims, shielded from the straps by the plates
     places = sorted(centre(column, 0)[0] + offset for column in TRUNK_COLUMNS for offset in (-1.11, 1.11))
     names = net_order(side)
-    trunks = {}
+    # a middle node goes straight down from its pad, with no track
+    trunks = {f"mid{weight}": centre(BRIDGE_UNITS, 0)[0] - 1.2 - 0.7 * weight for weight in range(SUB_ROWS)}
     for number, name in enumerate(names):
+        if name in trunks:
+            continue
         target = places[round(number * (len(places) - 1) / (len(names) - 1))]
         for spot in sorted(set(places) - set(trunks.values()), key=lambda spot: abs(spot - target)):
             # a middle node's trunk keeps 3 um from every other trunk
@@ -305,11 +311,19 @@ def draw_array(origin_x, origin_y, side, drop_y):
             # the middle node's strap comes down onto the arm of the last series unit
             box(METAL[5], x - PITCH_X + ARM_END - 0.1, y - 0.5, x + 0.12, y + 0.5)
             box(TOPVIA1, x - 0.4, y - 0.21, x + 0.02, y + 0.21)
+            middle = plate_net(f"k{unit[3:]}")
+            via(4, trunks[middle], y)
+            trunk_top[middle] = y
             continue
         place(unit_cell, x - 0.81, y - 0.81)
         # plate and arms under the unit's own strap stubs
         box(METAL[5], x - 1.41, y - 1.41, x + 1.41, y + 1.41)
         box(METAL[5], x - ARM_END, y - ARM_HALF, x + ARM_END, y + ARM_HALF)
+        if is_series(unit):
+            # the series units' plates join on Metal5 up to the middle node's pad
+            box(METAL[5], x + ARM_END - 0.1, y - ARM_HALF, x + PITCH_X - ARM_END + 0.1, y + ARM_HALF)
+            box(TOPMETAL1, x - PITCH_X / 2, y - STRAP / 2, x + PITCH_X / 2, y + STRAP / 2)
+            continue
         # bottom plate down to its track in the channel below the row
         net = plate_net(unit)
         level = track_y(row, net)
@@ -329,7 +343,7 @@ def draw_array(origin_x, origin_y, side, drop_y):
 
     # row tracks to the trunks
     for row, nets in enumerate(rows_nets):
-        for net in nets:
+        for net in filter(None, nets):
             level = track_y(row, net)
             xs = [centre(column, row)[0] for column in range(COLUMNS)
                   if is_unit(grid.get((column, row))) and plate_net(grid[(column, row)]) == net]
@@ -489,7 +503,7 @@ def draw_drivers(origin_x, base_y, side, trunks, trunk_top, ring_tap, jog_top, l
         if entry["zero"]:
             # a sub-dac bit ties to its middle node, so the switch's own coupling stays inside
             # the bridge rather than bypassing it
-            device = mos("nmos", 0.5, x, nmos_top, True)
+            device = mos("nmos", 0.15 if entry["middle"] else 0.5, x, nmos_top, True)
             attach("boot", device["gate"], "side")
             attach("bottom", device["right"], owner)
             if entry["middle"]:
@@ -547,14 +561,14 @@ def draw_drivers(origin_x, base_y, side, trunks, trunk_top, ring_tap, jog_top, l
     label(3, min(point for key, point in private["side"] if key == "boot"), lanes["boot"],
           f"boot_{side}")
 
-    # jog lanes: trunk down, across on metal3, and down again into the slice
-    # middle-node jogs keep 1.3 um from their neighbours
+    # jog lanes: trunk down, across on metal3, and down again into the slice. The middle nodes
+    # take the top lanes, 2 um apart and 2 um above the rest, because a bit's jog running beside
+    # its middle node's would add to that bit alone.
+    connections.sort(key=lambda connection: not connection[0].startswith("mid"))
     jog_ys, jog_y = [], jog_top
     for net, lane_key, candidates, owner in connections:
-        if net.startswith("mid"):
-            jog_y -= 2 * LANE_PITCH
         jog_ys.append(jog_y)
-        jog_y -= 3 * LANE_PITCH if net.startswith("mid") else LANE_PITCH
+        jog_y -= 4 * LANE_PITCH if net.startswith("mid") else LANE_PITCH
     for jog_y, (net, lane_key, candidates, owner) in zip(jog_ys, connections):
         metal4_run(trunks[net], trunk_top[net], jog_y)
     for jog_y, (net, lane_key, candidates, owner) in zip(jog_ys, connections):

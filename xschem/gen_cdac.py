@@ -35,8 +35,8 @@ DRIVERS = {
 
 # sub-dac bridge: bits of 1, 2, 4 and 8 units on a middle node, coupled to the top plate by series
 # units, so every code step is the same fraction of a unit. 5 series units give a quarter unit on
-# their own; the sixth makes up for the middle node's wiring to ground in the drawn array.
-BRIDGE_UNITS = 6
+# their own; two more make up for the middle node's wiring to ground (about 7 Cu) in the drawn array.
+BRIDGE_UNITS = 7
 SUB_UNITS = [1, 2, 4, 8]
 
 # equalizing switch: two nmos in series, width and length
@@ -105,8 +105,12 @@ def driver(x, y, tag, bottom, control, zero_charge, side, widths, tie=None):
     mos("nmos", x + 140, y + 100, f"Md{tag}", bottom, gate, "vss", "vss", wn, ngn)
     text(x + 180, y - 20, reason, 0.2)
     if zero_charge:
-        mos("nmos", x + 260, y + 100, f"Mt{tag}", bottom, f"boot_{side}", tie or f"top_{side}", "vss", 0.5)
-        text(x + 300, y + 80, "tie switch: zero charge while tracking", 0.2)
+        if tie:
+            mos("nmos", x + 260, y + 100, f"Mt{tag}", bottom, f"boot_{side}", tie, "vss", 0.15)
+            text(x + 300, y + 80, "tie to the middle node: minimum, its coupling adds to this bit alone", 0.2)
+        else:
+            mos("nmos", x + 260, y + 100, f"Mt{tag}", bottom, f"boot_{side}", f"top_{side}", "vss", 0.5)
+            text(x + 300, y + 80, "tie switch: zero charge while tracking", 0.2)
 
 
 def main(path):
@@ -160,7 +164,7 @@ def main(path):
         for weight in range(3):
             middle = f"mid{weight}_{side}"
             cap(x0, y, f"Cbridge{weight}_{side}", top, middle, CU_SIDE, BRIDGE_UNITS)
-            text(x0 - 200, y, "series units of the bridge: 6, against 15 and the middle node's wiring", 0.2)
+            text(x0 - 200, y, "series units of the bridge: 7, against 15 and the middle node's wiring", 0.2)
             mos("nmos", x0 + 100, y + 50, f"Mr{weight}_{side}", middle, f"boot_{side}", top, "vss", 0.3)
             text(x0 + 140, y + 70, "middle node to the top plate while tracking: zero charge", 0.2)
             y += 300
