@@ -390,8 +390,9 @@ def draw_array(origin_x, origin_y, side, drop_y):
 
     # spines join the rows' strap ends over a ground shield merged with the ring
     top_y = centre(0, ROWS - 1)[1] + STRAP / 2
-    for low, high in (spine_left, spine_right):
-        box(TOPMETAL1, low, centre(0, 0)[1] - STRAP / 2, high, top_y)
+    # the right spine stops above the sub-dac rows, clear of their bit units
+    box(TOPMETAL1, spine_left[0], centre(0, 0)[1] - STRAP / 2, spine_left[1], top_y)
+    box(TOPMETAL1, spine_right[0], centre(0, SUB_ROWS)[1] - STRAP / 2, spine_right[1], top_y)
     # ground shields over the channels, so no track or trunk sees a strap
     for row in range(ROWS):
         low = centre(0, row - 1)[1] + 1.41 + CHANNEL_GAP
@@ -494,6 +495,14 @@ def draw_drivers(origin_x, base_y, side, trunks, trunk_top, ring_tap, jog_top, l
         point = tap(x + 0.2, nmos_top - 0.5, False)
         attach("vss", point, "global")
         x += DEVICE_PITCH
+        if entry["reset"]:
+            # the middle node's switch to the top plate comes first, with a ground source beside
+            # its top-plate side rather than a sub-dac bit
+            device = mos("nmos", 0.3, x, nmos_top, True)
+            attach("boot", device["gate"], "side")
+            attach("top", device["right"], "side")
+            attach("mid", device["left"], entry["middle"])
+            x += DEVICE_PITCH
         for _ in range(entry["ngn"]):
             device = mos("nmos", entry["wn"] / entry["ngn"], x, nmos_top, True)
             attach("control", device["gate"], owner)
@@ -511,12 +520,6 @@ def draw_drivers(origin_x, base_y, side, trunks, trunk_top, ring_tap, jog_top, l
             else:
                 attach("top", device["left"], "side")
             x += DEVICE_PITCH
-        if entry["reset"]:
-            device = mos("nmos", 0.3, x, nmos_top, True)
-            attach("boot", device["gate"], "side")
-            attach("top", device["right"], "side")
-            attach("mid", device["left"], entry["middle"])
-            x += DEVICE_PITCH
         end = x - 0.6
         candidates = [start + 0.45 + 0.55 * step for step in range(int((end - start) / 0.55))]
 
@@ -524,9 +527,13 @@ def draw_drivers(origin_x, base_y, side, trunks, trunk_top, ring_tap, jog_top, l
         jogs = [(owner, "bottom")]
         if entry["reset"]:
             jogs.append((entry["reset"], "mid"))
+        middle = (start + end) / 2
         for net, lane_key in jogs:
-            # a middle node drops at the far end of its slice, away from the bottom-plate drop
-            connections.append((net, lane_key, candidates[::-1] if lane_key == "mid" else candidates,
+            # a middle node drops in the middle of its slice, away from every bottom-plate drop,
+            # because a drop beside it would add to that one bit
+            connections.append((net, lane_key,
+                                sorted(candidates, key=lambda spot: abs(spot - middle))
+                                if lane_key == "mid" else candidates,
                                 net if lane_key == "mid" else owner))
 
         if entry["buffer"]:
