@@ -45,7 +45,8 @@ set_output_delay -clock valid -max 4.1 $array_outputs
 set_output_delay -clock valid -min 0 $array_outputs
 
 # outputs that clk launches, alone or through a toggle pair or the sub-DAC codes,
-# are read on clk and get a fifth of its period
-set clocked_outputs [get_ports {sub_p[*] sub_n[*] sample busy eoc done_cal cal_code0[*] cal_code1[*] cal_code2[*] cal_count[*]}]
+# are read on clk and get a fifth of its period. equalize is held to clk alone, because it
+# rises after the last decision and falls at the rising edge of clk.
+set clocked_outputs [get_ports {sub_p[*] sub_n[*] sample busy equalize eoc done_cal cal_code0[*] cal_code1[*] cal_code2[*] cal_count[*]}]
 set_output_delay -clock clk -max 40 -add_delay $clocked_outputs
 set_output_delay -clock clk -min 0 -add_delay $clocked_outputs
