@@ -252,9 +252,9 @@ rows_nets = []
 for row in range(ROWS):
     rows_nets.append(sorted({plate_net(grid[(column, row)]) for column in range(COLUMNS)
                              if is_unit(grid.get((column, row))) and not is_series(grid[(column, row)])}))
-TRACK_PITCH = 0.6
-# tracks keep 1.2 um from the strap lines above and below them
-PITCH_Y = max(5.0, snap(2.4 + 0.29 + (max(len(nets) for nets in rows_nets) - 1) * TRACK_PITCH + 0.1))
+TRACK_PITCH = 0.55
+# every track lies under its channel's shield, clear of the slots beside the plates
+PITCH_Y = snap(2 * (1.41 + CHANNEL_GAP + 0.145) + (max(len(nets) for nets in rows_nets) - 1) * TRACK_PITCH + 0.01)
 unit_cell = pcell("cmim", w="1.62u", l="1.62u")
 # no trunk passes under the bridges' series units, whose plates are middle nodes
 TRUNK_COLUMNS = list(range(BRIDGE_UNITS + 1, COLUMNS - 1))
