@@ -74,7 +74,7 @@ xarray top_p top_n boot_p boot_n sample equalize
 * dc path for the floating top plates, over 10000 times their impedance at 1 mhz
 rtop_p top_p 0 1e9
 rtop_n top_n 0 1e9
-* the sub-dac middle nodes float behind their off reset switches: a 1 tohm shunt on every node gives
+* the sub-dac middle nodes float behind their off switches: a 1 tohm shunt on every node gives
 * them an operating point and moves nothing at 1 mhz
 .options rshunt=1e12
 

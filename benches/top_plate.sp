@@ -96,7 +96,7 @@ xcomparator top_p top_n clkc comp comp_n valid vdd 0 comparator
 xload_comp comp_load comp vdd 0 sg13g2_inv_1
 xload_valid valid_load valid vdd 0 sg13g2_inv_1
 
-* the sub-dac middle nodes float behind their off reset switches: a 1 tohm shunt on every node gives
+* the sub-dac middle nodes float behind their off switches: a 1 tohm shunt on every node gives
 * them an operating point and moves nothing at 1 mhz
 .options rshunt=1e12
 
