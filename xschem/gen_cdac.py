@@ -16,8 +16,9 @@ BANKS = [
     (1, 2, "c2"), (0, 1, "c1"),
 ]
 
-# zero-charge banks: c16r always, plus the binary banks that make up cp - 1 units
-ZERO_BANKS = {4, 3, 2, 1, 0}
+# zero-charge banks: c16r always, plus the binary banks that make up cp - 1 units; the drawn
+# array's top-plate parasitic is about 65 cu, so c32 and c16 hold no charge either
+ZERO_BANKS = {6, 5, 4, 3, 2, 1, 0}
 
 # pull-down and pull-up widths in um, reason
 DRIVERS = {
@@ -109,8 +110,9 @@ def driver(x, y, tag, bottom, control, zero_charge, side, widths, tie=None):
             mos("nmos", x + 260, y + 100, f"Mt{tag}", bottom, f"boot_{side}", tie, "vss", 0.15)
             text(x + 300, y + 80, "tie to the middle node: minimum, its coupling adds to this bit alone", 0.2)
         else:
-            mos("nmos", x + 260, y + 100, f"Mt{tag}", bottom, f"boot_{side}", f"top_{side}", "vss", 0.5)
-            text(x + 300, y + 80, "tie switch: zero charge while tracking", 0.2)
+            mos("nmos", x + 260, y + 100, f"Mt{tag}", bottom, f"boot_{side}", f"top_{side}", "vss", 0.15)
+            text(x + 300, y + 80, "tie switch: minimum, since its bottom-to-top coupling adds to the bank "
+                 "alone; c32 tracks through it in about 1.5 ns", 0.2)
 
 
 def main(path):
