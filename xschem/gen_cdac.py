@@ -8,7 +8,6 @@ schematic is generated. Edit this script, not cdac.sch, and run `make xschem/cda
 import sys
 
 CU_SIDE = "1.62e-6"          # 4.2 fF unit
-CMIN_SIDE = "1.145e-6"       # smallest square cap_cmim above the 1.30 um2 of MIM.f, 2.15 fF
 
 # bank index, units, name; index is the controller's dac bit
 BANKS = [
@@ -17,8 +16,9 @@ BANKS = [
     (1, 2, "c2"), (0, 1, "c1"),
 ]
 
-# zero-charge banks: c16r always, plus the binary banks that make up cp - 1 units
-ZERO_BANKS = {4, 3, 2, 1, 0}
+# zero-charge banks: c16r always, plus the binary banks that make up cp - 1 units; the drawn
+# array's top-plate parasitic is about 65 cu, so c32 and c16 hold no charge either
+ZERO_BANKS = {6, 5, 4, 3, 2, 1, 0}
 
 # pull-down and pull-up widths in um, reason
 DRIVERS = {
@@ -34,7 +34,14 @@ DRIVERS = {
     0: (0.15, 0.3, 1, 1, "minimum devices"),
 }
 
-SUB_WEIGHTS = ["0.25", "0.5", "1", "2"]
+# sub-dac bridge: bits of 1, 2, 4 and 8 units on a middle node, coupled to the top plate by series
+# units, so every code step is the same fraction of a unit. 5 series units give a quarter unit on
+# their own; two more make up for the middle node's wiring to ground (about 7 Cu) in the drawn array.
+BRIDGE_UNITS = 7
+SUB_UNITS = [1, 2, 4, 8]
+
+# equalizing switch: width of each of its two series nmos
+EQUALIZE = 2.0
 
 lines = []
 
@@ -81,7 +88,7 @@ def cell(kind, x, y, name, output, *inputs):
         label(x - 40, y, inputs[0])
 
 
-def driver(x, y, tag, bottom, control, zero_charge, side, widths):
+def driver(x, y, tag, bottom, control, zero_charge, side, widths, tie=None):
     """Bottom-plate driver: vref pull-up, ground pull-down, tri-stated while tracking if zero-charge."""
     wn, wp, ngn, ngp, reason = widths
     gate = control
@@ -99,8 +106,13 @@ def driver(x, y, tag, bottom, control, zero_charge, side, widths):
     mos("nmos", x + 140, y + 100, f"Md{tag}", bottom, gate, "vss", "vss", wn, ngn)
     text(x + 180, y - 20, reason, 0.2)
     if zero_charge:
-        mos("nmos", x + 260, y + 100, f"Mt{tag}", bottom, f"boot_{side}", f"top_{side}", "vss", 0.5)
-        text(x + 300, y + 80, "tie switch: zero charge while tracking", 0.2)
+        if tie:
+            mos("nmos", x + 260, y + 100, f"Mt{tag}", bottom, f"boot_{side}", tie, "vss", 0.15)
+            text(x + 300, y + 80, "tie to the middle node: minimum, its coupling adds to this bit alone", 0.2)
+        else:
+            mos("nmos", x + 260, y + 100, f"Mt{tag}", bottom, f"boot_{side}", f"top_{side}", "vss", 0.15)
+            text(x + 300, y + 80, "tie switch: minimum, since its bottom-to-top coupling adds to the bank "
+                 "alone; c32 tracks through it in about 1.5 ns", 0.2)
 
 
 def main(path):
@@ -118,8 +130,9 @@ def main(path):
     for net in ["top_p", "top_n", "boot_p", "boot_n"]:
         pin("iopin", -400, y, net)
         y += 20
-    pin("ipin", -400, y, "sample")
-    y += 20
+    for net in ["sample", "equalize"]:
+        pin("ipin", -400, y, net)
+        y += 20
     for net in ["dac_p[9:0]", "dac_n[9:0]", "sub_p[11:0]", "sub_n[11:0]"]:
         pin("ipin", -400, y, net)
         y += 20
@@ -149,27 +162,29 @@ def main(path):
                    side, DRIVERS[index])
             y += 300
 
-        # calibration sub-DACs: 0.25, 0.5, 1, 2 Cu for c64, c128, c256
+        # calibration sub-dacs: a bridge for each of c64, c128, c256
         for weight in range(3):
-            for bit, size in enumerate(SUB_WEIGHTS):
+            middle = f"mid{weight}_{side}"
+            cap(x0, y, f"Cbridge{weight}_{side}", top, middle, CU_SIDE, BRIDGE_UNITS)
+            text(x0 - 200, y, "series units of the bridge: 7, against 15 and the middle node's wiring", 0.2)
+            mos("nmos", x0 + 100, y + 50, f"Mr{weight}_{side}", middle, f"boot_{side}", top, "vss", 0.3)
+            text(x0 + 140, y + 70, "middle node to the top plate while tracking: zero charge", 0.2)
+            y += 300
+            for bit, units in enumerate(SUB_UNITS):
                 index = 4 * weight + bit
                 tag = f"s{index}_{side}"
                 bottom = f"bs{index}_{side}"
-                if bit == 0:
-                    middle = f"mid{weight}_{side}"
-                    cap(x0, y, f"C{tag}a", top, middle, CMIN_SIDE)
-                    cap(x0, y + 100, f"C{tag}b", middle, bottom, CMIN_SIDE)
-                    mos("nmos", x0 + 100, y + 50, f"Mr{tag}", middle, f"boot_{side}", bottom, "vss", 0.3)
-                    text(x0 - 200, y, "0.25 cu: two smallest mim in series, middle reset while tracking", 0.2)
-                elif bit == 1:
-                    cap(x0, y, f"C{tag}", top, bottom, CMIN_SIDE)
-                elif bit == 2:
-                    cap(x0, y, f"C{tag}", top, bottom, CU_SIDE)
-                else:
-                    cap(x0, y, f"C{tag}", top, bottom, CU_SIDE, 2)
+                cap(x0, y, f"C{tag}", middle, bottom, CU_SIDE, units)
                 driver(x0 + 300, y, tag, bottom, f"sub_{side}[{index}]", True, side,
-                       (0.15, 0.3, 1, 1, f"sub-dac {size} cu: minimum devices"))
+                       (0.15, 0.3, 1, 1, f"sub-dac {units} bridge units: minimum devices"), middle)
                 y += 300
+
+    # equalizing switch between the top plates
+    cell("buf_1", 6000, 100, "xequalize", "equalize_gate", "equalize")
+    mos("nmos", 6200, 0, "Mq0", "top_p", "equalize_gate", "equalize_mid", "vss", EQUALIZE)
+    mos("nmos", 6200, 200, "Mq1", "equalize_mid", "equalize_gate", "top_n", "vss", EQUALIZE)
+    text(6240, -20, "2 um: 0.9 V falls to 20 uV in 90 ns at ss, -40 C (0.2 mV allowed)", 0.2)
+    text(6240, 180, "minimum length: longer devices leak more here; off leakage scales with width", 0.2)
 
     with open(path, "w") as out:
         out.write("\n".join(lines) + "\n")
