@@ -67,9 +67,9 @@ module sar_adc_model (
   bit  sampling_noise = 1'b1;
   int unsigned seed = 1;
 
-  // bank k of the controller's dac bits: c1 .. c16r (0 .. 4) take no charge
+  // bank k of the controller's dac bits: c1 .. c32 (0 .. 6) take no charge
   function automatic bit takes_charge(input int bank);
-    return bank >= 5;
+    return bank >= 7;
   endfunction
 
   initial begin
