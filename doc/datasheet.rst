@@ -70,9 +70,10 @@ Each side holds the same array, in units Cu of about 4.2 fF:
      - 2
      - 1
 
-Only 512 Cu, the top-plate parasitic included, takes charge from the input. C16r, C8 to C1
-and the sub-DACs hold no charge while the input is tracked, because their bottom plates are
-tied to the top plate, and they go to ``vref`` at the sampling edge. One code is then
+About 512 Cu, the top-plate parasitic included, takes charge from the input. The drawn
+array's top-plate parasitic is about 65 Cu a side, so only C256, C128 and C64 take charge, and
+C32, C16, C16r, C8 to C1 and the sub-DACs hold none while the input is tracked, because their
+bottom plates are tied to the top plate. They go to ``vref`` at the sampling edge. One code is then
 0.9 V/512 = 1.758 mV, codes 0 to 1023 span ±0.9 V, and the switched capacitors reach
 ±0.926 V. The raw code runs from 0 to 1055 and the output is ``clip(raw - 16, 0, 1023)``, so
 an input beyond the range saturates and never wraps.
@@ -198,18 +199,43 @@ the controller flips those capacitors to the other code and takes a twelfth deci
 calibration cycle of its own. If d12 equals d11 there is no vote. Otherwise the weight is too
 large when d11 equals the weight's own decision (d3, d2 or d1) and too small when it differs.
 
-Each weight has a 5-bit signed code from -15 to +15, applied through a sub-DAC of 0.25, 0.5, 1
-and 2 Cu on each side, so one code step is 0.5 LSB and the range is ±7.5 LSB. Votes pass a
+Each weight has a 5-bit signed code from -15 to +15, applied through a sub-DAC on each side,
+so one code step is 0.5 LSB and the range is ±7.5 LSB. A sub-DAC is a bridge of full units:
+bits of 1, 2, 4 and 8 units drive a middle node, which 7 units in series couple to the top
+plate, so the bits act as 0.25, 0.5, 1 and 2 Cu and every code step is the same share of a
+unit. A positive code switches the bits with the weight's own capacitor on the same side,
+and a negative code on the other side. Votes pass a
 four-vote majority filter and step the code by one. The first filtered vote arms the weight's
 reversal detector, and when the filtered sign reverses, the code returns to the code before
 the reversal and the weight's done flag rises. The weights are calibrated in sequence from C64
 upward, and ``done_cal`` rises with the third flag. After it the codes hold and no twelfth
 decision is taken, so the converter's timing and power are those of plain conversions.
 
-Calibration needs an input that visits the code patterns. A busy input (a sine of any
-frequency, or the telemetry of a switching converter) reaches them in a few percent of
-conversions. A DC input that stays on one code, or a zero input, may leave calibration
-waiting. ``cal_count`` holds the conversions taken to reach ``done_cal``.
+A code that reaches +15 or -15 while the filtered votes still push it outward ends that
+weight's calibration. Its done flag rises and the rail code stays in ``cal_code0..2``, so a
+rail code means that the weight's error is at or beyond the ±7.5 LSB range, and the converter
+then runs with that much error left on the weight.
+
+Background calibration needs an input that visits the code patterns. The model of the
+converter reaches ``done_cal`` from a near-Nyquist tone of 0.45 V peak differential or more at
+every corner, and never within 60,000 conversions from smaller tones or from a static input
+(``make calibration_activity``, whose table is the page "Calibration against input
+activity"). The input-free mode covers the rest.
+
+While ``start`` is low, ``cal_enable`` is high and ``done_cal`` is low, the converter
+calibrates without the input. After reset or ``recal`` the first rising edge of ``clk``
+takes ``cal_enable``, the second opens the switches, and from the third on every edge starts
+an input-free conversion. The top plates hold their charge, and between these conversions a
+switch in the array joins them, so they start each conversion at the same voltage. The
+controller forces the pattern of the weight being calibrated, with the banks above it at
+``vref`` on both sides and the polarity alternating from one conversion to the next, converts
+the residue on C8 to C1, flips and takes d12, and votes and hands over as in the background.
+A pseudo-random offset of 0 to 1.5 LSB, set on two bits of the C64 sub-DAC while the plates
+are joined, spreads the residue so that votes come from both directions. These conversions
+give no ``eoc`` and leave ``code`` unchanged, and ``cal_count`` counts them. When ``start``
+rises, the first conversion converts the held plates and gives no ``eoc``, the next edge
+samples the input, and the background calibration carries on from the codes reached.
+``cal_count`` holds the conversions taken to reach ``done_cal``.
 
 .. list-table::
    :header-rows: 1
@@ -218,7 +244,8 @@ waiting. ``cal_count`` holds the conversions taken to reach ``done_cal``.
    * - Control
      - Effect
    * - ``cal_enable`` high
-     - votes are taken and applied while ``done_cal`` is low
+     - votes are taken and applied while ``done_cal`` is low, from the input while ``start``
+       is high and without it while ``start`` is low
    * - ``cal_enable`` low
      - no twelfth decision is taken and the codes hold; the done flags keep their state
    * - ``recal`` high at a sampling edge

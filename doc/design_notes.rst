@@ -93,6 +93,65 @@ Operating point of the weight bench
    transient operating point, and a sample had not finished after ten minutes. A 1 Tohm shunt
    on every node (``rshunt``) brought a sample to 11 s.
 
+Redrawn capacitor array
+-----------------------
+
+Figures in this section come from ``cdac_weights`` on the extracted array, 30 fixed-seed
+samples at tt (``signoff run signoff/cdac.toml``), unless another run is named.
+
+Bank tracks beside the top-plate straps
+   In the first redraw every unit had the same plate and stubs, but the Metal3 bank tracks in
+   the channels between rows lay open to the fringe of the TopMetal1 straps. The small banks
+   carry more track per unit, so C64, C128 and C256 read -0.95, -2.8 and -8.1 LSB against the
+   calibration's own targets. A grounded Metal5 shield over each channel, 0.3 um from the
+   plates, with every track under it, brought them to 0.0, +0.1 and -0.8 LSB. A 0.8 um gap to
+   the shield cut the bottom-plate capacitance to ground to 1.85 pF but left C256 at -2.9 LSB,
+   so the gap stays at 0.3 um.
+
+Tie switches bypassing the sub-DAC bridge
+   The bridge's bits first had their tie switches to the top plate, and each switch's
+   coupling (about 0.17 fF) went straight onto the top plate beside the bridge, so bit 0 read
+   0.6 to 0.83 LSB against 0.5. Each bit now ties to its bridge's middle node, and the middle
+   node alone ties to the top plate.
+
+Middle-node wiring beside one bit
+   The middle node's track, jog lane and drop first ran beside the wiring of one bit, which
+   read 15 to 60 % high, and trunks passing under the series units coupled other bits to the
+   middle node. The series units' plates now join on Metal5 with no track, the middle node
+   takes the top jog lanes 2 um from everything else, its drop sits in the middle of its
+   slice, and no trunk passes under the series units.
+
+Spine beside the last bit unit
+   The right-hand top-plate spine ran 0.3 um from an arm of the last unit of bit 3, which put
+   0.22 fF from ``bs3`` on the top plate, and the step from code 7 to code 8 read about 20 %
+   large. That spine now stops above the sub-DAC rows.
+
+Bridge gain
+   With five series units, which alone give a quarter unit per bridge unit, the middle node's
+   own wiring to ground (about 30 fF) made every step about 15 % small. The bridge has seven
+   series units.
+
+Equalizing switch leakage
+   The equalizing switch must settle a full-scale plate difference within the half period
+   before the first input-free conversion and leak little while the plates are held. Its
+   leakage scaled with width over stack height just as its drive did, so a stack did not
+   help, longer sg13_lv devices leaked more, and an hv device met the leakage but not the
+   settling. Two sg13_lv devices of 2 um in series settle 0.9 V to 20 uV in 90 ns at ss_cold
+   and droop the held differential by 0.62 mV in 200 ns at ff_hot with 0.9 V across them
+   (a deck on the schematic, run once). In a conversion the plate difference about halves
+   with each decision, so the switch sees roughly 12 ns of full-scale difference rather than
+   200 ns, which by the same leakage is an estimated 0.04 mV. No row measures it.
+
+Top-plate parasitic of the shielded array
+   The channel shields and the bridges raise the top-plate parasitic from 14.5 to about
+   65 Cu. With only C16r and C8 to C1 holding no charge, 561 Cu took charge from the input
+   and codes 0 to 1023 spanned about ±0.82 V, so the -0.5 dBFS test tone clipped
+   (``model_dynamic`` at tt gave 53.1 to 57.9 dB on an earlier redraw with 40.5 Cu). C32 and
+   C16 are now zero-charge as well, which leaves 448 Cu of banks and about 60 Cu of charge-taking
+   parasitic. Their tie switches first took 0.5 um like the old ones, whose coupling adds to
+   their own banks, and C256 read -1.04 LSB against its target. Every tie switch is now of
+   minimum width, and C256 reads -0.85 LSB.
+
 Comparator
 ----------
 
@@ -258,6 +317,27 @@ Registers that reset on an edge only
    high from time zero with no rising edge, so the registers clocked by ``valid`` were never
    cleared. The testbench and the whole-converter benches raise reset a few ns after time zero.
 
+Equalize against the sampling edge
+   The first ``equalize`` was gated by ``busy`` alone, so at a sampling edge it fell one gate
+   after ``busy`` rose and the plates were shorted at the start of a conversion. Icarus showed
+   the overlap and Verilator did not. ``equalize`` is now also gated by the low phase of
+   ``clk`` and by the cleared select register, so it falls one gate ahead of ``busy``. This
+   relies on the first ``valid`` edge of an input-free conversion coming before ``clk`` falls,
+   about 85 ns of margin at 5 MS/s.
+
+Sample glitch at the end of the mode
+   ``sample`` first took a term of its own for the mode, and when the mode ended two terms
+   changed on the same edge, which can glitch. The idle refresh pair now holds the switches
+   open through the mode and until the falling edge after it, so one term changes at a time.
+
+Slack of the input-free logic
+   The first versions of the mode left -0.18, -0.14, -0.22 and -0.033 ns of setup slack at
+   the slow corner in ``logic_flow``: ``equalize`` was timed in the group of outputs due after
+   ``valid``, ``busy`` drove more loads, more registers took ``valid``, and the dither passed
+   three gates after ``valid``. ``equalize`` is now held to ``clk`` alone and taken from the
+   cleared select register, and the dither level sits in flops on the falling clock edge,
+   which gave +0.017 ns.
+
 Controller flow
 ---------------
 
@@ -367,6 +447,22 @@ String case statement in Icarus
    trials ran the directed checks on a drawn array instead, which failed their codes. The
    testbench selects its group with ``if`` and string equality, which both simulators read
    alike, and the same pin trials then gave identical results in Icarus and Verilator.
+
+Rail stop with a noiseless array
+   A nominal array without noise never votes, because d12 always equals d11, so the cases of a
+   weight beyond the code range use the noisy drawn array of seed 1 with C256 moved by +5 and
+   -7 Cu a side. Calibration ends with -15 and +15 and ``done_cal`` high after 7,283 and
+   10,240 conversions (``logic_bench``, Verilator).
+
+Codes of the two modes compared directly
+   A first check compared the learned codes of the input-free mode with those of a background
+   run, and failed, because each weight's target moves with the codes below it. The check now
+   holds each code to its distance from its own target, from reset only.
+
+Reset test counts
+   Three of the 14 reset patterns now run the input-free mode, so the reset test's samples
+   fell from 518 to 503 and its conversions from 70 to 55. The runner's expected counts and
+   its test cases follow.
 
 Real-number model
 -----------------

@@ -4,7 +4,9 @@ Design review
 The plan was reviewed before design work by working concrete
 cases through it by hand and with small arithmetic models. A second reading of the plan and the
 requirements added the cases R1 to R4, and a reading of the first converter, with its runs
-repeated, added RV1 to RV6. Every case below was accepted; the fix column says what changed
+repeated, added RV1 to RV6. A reading of the converter with its model, logic bench, flow and
+drawn array, with the model run on the parameter files of a sign-off run in cases that its
+benches did not cover, added RV7 to RV17; the rows below hold those that are fixed. Every case below was accepted; the fix column says what changed
 and the last column names the test or run that covers it.
 
 .. list-table::
@@ -159,3 +161,50 @@ and the last column names the test or run that covers it.
        wires, signal left to right, with netlists equal to the earlier ones apart from names.
      - netgen comparison of the old and new netlists and the four block benches at tt, run
        once when the schematics were redrawn
+   * - RV7
+     - With -4 LSB injected on C256 (``tm_inj`` = -8) and a full-scale tone, ``done_cal`` never
+       rose in 15 of 20 model samples because the learned code sat at +15. Without injection
+       the codes were already +1 to +2 (C64), +2 to +4 (C128) and +5 to +10 (C256), because the
+       small banks of the drawn array carried more wiring per unit and each weight is
+       calibrated against the weights below it, so the error doubled at each level.
+       ``calibration_range`` compared each weight with its binary value and read 5.04 LSB.
+     - serious
+     - Every unit is drawn alike, with its bottom plate only under its own top-plate stubs, and
+       the bank tracks run under grounded shields away from the top plate. The range row
+       measures each weight against the calibration's own target. A code on its rail whose
+       votes still push outward ends that weight's calibration with the rail code.
+     - ``cdac_weights`` on the extracted array (rows ``calibration_range``,
+       ``target_error_c64``, ``target_error_c128``, ``target_error_c256``); ``model_dynamic``
+       with ``tm_inj`` = -8 and +7 on each weight (rows ``injection_done`` and
+       ``injection_error``); ``logic_bench`` check ``rail_stop``
+   * - RV8
+     - The 0.5 Cu sub-DAC bits read 1.20 to 1.29 LSB, so single code steps ran from 0.04 to
+       0.77 LSB, while ``calibration_step`` is a slope over eight codes and read 0.547 LSB.
+     - serious
+     - Each sub-DAC is a bridge of full units: bits of 1, 2, 4 and 8 units on a middle node,
+       coupled to the top plate by 7 units in series, so every step is the same share of a
+       unit.
+     - ``cdac_weights``: every one of the 30 code steps of each sub-DAC, on either side, within
+       0.5 LSB ±20 % (row ``subdac_steps``)
+   * - RV10
+     - C128 and C256 calibrated only when the input swung beyond about half scale, so an
+       output-voltage input that sits still could leave ``done_cal`` low for good.
+     - serious
+     - While ``start`` is low the controller calibrates without the input. It holds and
+       equalizes the top plates, forces each weight's pattern against its target, converts the
+       residue on C8 to C1 with a dither of 0 to 1.5 LSB, and votes and hands over as in the
+       background. ``make calibration_activity`` gives the swing that background calibration
+       needs.
+     - ``adc_input_free`` on transistors at ss_cold (row ``input_free_flip``); ``model_dynamic``
+       from reset with a static input (rows ``input_free_time`` and ``input_free_codes``);
+       ``logic_bench`` checks ``free_reset``, ``free_recal``, ``free_exit``,
+       ``free_background`` and ``free_disturb_*``; the activity sweep in the datasheet
+   * - RV15
+     - The reference supplied 33 of the 81.5 uW, because about 8 pF of extracted bottom-plate
+       wiring was charged from ``vref`` in every conversion.
+     - moderate
+     - Bottom plates only as large as the MIM's enclosure and the arms under their own
+       top-plate stubs, and tracks in shielded channels. The shields that hold the ratios keep
+       about 3 pF from the bottom plates to ground, so the share is lower but above its aim.
+     - ``adc_power`` on the extracted array, which prints ``reference_uw`` beside
+       ``analog_uw``

@@ -143,6 +143,8 @@ module model_bench;
     int  taken;
     int  slot;
     real dwell_level;
+    real learning_noise_mv;
+    real converting_noise_mv;
 
     void'($value$plusargs("mode=%s", mode));
     void'($value$plusargs("period_ns=%f", period_ns));
@@ -177,7 +179,13 @@ module model_bench;
       $fatal(1, "model_bench: unknown mode %s", mode);
     end
 
+    // a noiseless comparator gives a weight that sits almost exactly on its target no votes
+    // at all, so a run that converts without noise may learn with some
+    converting_noise_mv = adc.noise_mv;
+    if ($value$plusargs("learn_noise_mv=%f", learning_noise_mv))
+      adc.noise_mv = learning_noise_mv;
     calibrate(done, taken);
+    adc.noise_mv = converting_noise_mv;
     if (done)
       $display("done %0d", taken);
     else

@@ -30,6 +30,10 @@ INPUTS = [-0.85 + 1.7 * k / (IN_RANGE - 1) for k in range(IN_RANGE)] + [0.93, -0
 # conversions allowed for the model's calibration
 MODEL_CAP = 60000
 
+# comparator noise while the model learns its codes (the plan's 0.35 mV); its conversions are
+# noiseless, but a weight that sits almost exactly on its target draws no vote without noise
+LEARNING_NOISE_MV = 0.35
+
 # a sampled input must be the level that the piece applied
 INPUT_TOLERANCE = 1e-3
 
@@ -58,7 +62,8 @@ def model_codes(folder, root, inputs):
 
     The model takes the weights and the whole top-plate capacitance measured on this netlist at
     this corner, with no comparator offset, noise, kT/C or switch distortion, so that its codes
-    can be set against the transistors' one for one.
+    can be set against the transistors' one for one. Only while it learns its codes does the
+    comparator carry noise.
     """
     started = time.time()
     header, netlist = signoff_files()
@@ -73,7 +78,7 @@ def model_codes(folder, root, inputs):
         handle.write("".join(f"{level:.6f}\n" for level in inputs))
     settings = {"mode": "dc", "period_ns": 1e9 / environment("SIGNOFF_FSAMPLE"),
                 "amplitude": model_run.AMPLITUDE, "points": model_run.POINTS, "cycles": model_run.CYCLES,
-                "cap": MODEL_CAP, "inputs": levels}
+                "cap": MODEL_CAP, "inputs": levels, "learn_noise_mv": LEARNING_NOISE_MV}
     lines = model_run.run(root, parameters, 1, settings, os.path.join(place, "model.log"))
     done, taken = model_run.calibration(lines)
     if not done:
