@@ -10,6 +10,7 @@ module sar_cal (
     input  logic [14:0]      cal_load_code,
     input  logic [2:0]       cal_load_done,
     input  logic             conversion_end,
+    input  logic             vote_hit,
     input  logic             vote_valid,
     input  logic             vote_down,
     output logic             cal_active,
@@ -30,6 +31,8 @@ module sar_cal (
   logic [1:0]  window_down;
   logic        armed;
   logic        armed_down;
+  logic [7:0]  dwell;
+  logic [7:0]  dwell_before;
 
   function automatic logic signed [5:0] injection(input logic mode, input logic [1:0] select,
                                                    input logic [3:0] amount, input logic [1:0] weight);
@@ -93,6 +96,8 @@ module sar_cal (
   logic       filtered;
   logic       filtered_down;
   logic       at_rail;
+  logic [7:0] dwell_here;
+  logic       dwell_out;
 
   always_comb begin
     downs = {1'b0, window_down} + {2'b0, vote_down};
@@ -100,6 +105,8 @@ module sar_cal (
     filtered = window_full && (downs >= 3'd3 || downs <= 3'd1);
     filtered_down = downs >= 3'd3;
     at_rail = filtered_down ? learned[cal_weight] == 5'(-5'sd15) : learned[cal_weight] == 5'sd15;
+    dwell_here = dwell + 8'd1;
+    dwell_out = dwell == 8'hff;
   end
 
   always_ff @(posedge clk or posedge reset) begin
@@ -114,6 +121,8 @@ module sar_cal (
       window_down <= '0;
       armed <= 1'b0;
       armed_down <= 1'b0;
+      dwell <= '0;
+      dwell_before <= '0;
       cal_count <= '0;
     end else begin
       enable_q <= cal_enable;
@@ -128,18 +137,24 @@ module sar_cal (
         window_votes <= '0;
         window_down <= '0;
         armed <= 1'b0;
+        dwell <= '0;
+        dwell_before <= '0;
         cal_count <= '0;
       end else if (recal) begin
         done <= '0;
         window_votes <= '0;
         window_down <= '0;
         armed <= 1'b0;
+        dwell <= '0;
+        dwell_before <= '0;
         cal_count <= '0;
       end else if (tm_changed && done_kept != 3'b111) begin
         done <= done_kept;
         window_votes <= '0;
         window_down <= '0;
         armed <= 1'b0;
+        dwell <= '0;
+        dwell_before <= '0;
         cal_count <= '0;
       end else if (conversion_end && cal_active) begin
         if (cal_count != 16'hffff)
@@ -148,23 +163,47 @@ module sar_cal (
         if (vote_valid) begin
           window_votes <= window_votes + 2'd1;
           window_down <= window_full ? 2'd0 : downs[1:0];
+        end
 
-          if (filtered && at_rail) begin
+        if (vote_hit)
+          dwell <= dwell_here;
+
+        if (vote_valid && filtered) begin
+          dwell <= '0;
+          dwell_before <= dwell_here;
+
+          if (at_rail) begin
             // a code on its rail that is still pushed outward ends its weight, so a weight
             // beyond the range hands over with the rail code instead of hanging
             done[cal_weight] <= 1'b1;
             armed <= 1'b0;
-          end else if (filtered && !armed) begin
+            dwell_before <= '0;
+          end else if (!armed) begin
             armed <= 1'b1;
             armed_down <= filtered_down;
             learned[cal_weight] <= step(learned[cal_weight], filtered_down);
-          end else if (filtered && filtered_down == armed_down) begin
+          end else if (filtered_down == armed_down) begin
             learned[cal_weight] <= step(learned[cal_weight], filtered_down);
-          end else if (filtered) begin
-            // reversal: keep the code from before it and hand over
+          end else begin
+            // Reversal: the target lies between this code and the one before. Votes come at a
+            // rate that grows with the error, so the code that took more hits to decide is the
+            // nearer one and is kept.
+            if (dwell_before > dwell_here)
+              learned[cal_weight] <= step(learned[cal_weight], filtered_down);
             done[cal_weight] <= 1'b1;
             armed <= 1'b0;
+            dwell_before <= '0;
           end
+        end else if (vote_hit && dwell_out) begin
+          // A code that gets no filtered vote in 256 hits has an error below what the votes
+          // resolve, and is kept. Without an input the residues sit on a comb of four dither
+          // levels, so near zero error there may be no vote at all.
+          done[cal_weight] <= 1'b1;
+          armed <= 1'b0;
+          dwell <= '0;
+          dwell_before <= '0;
+          window_votes <= '0;
+          window_down <= '0;
         end
       end
     end

@@ -65,6 +65,7 @@ module sar_ctrl (
   logic [2:0]       apply_sign;
   logic [2:0][3:0]  apply_mag;
   logic [2:0][4:0]  learned;
+  logic             vote_hit;
   logic             vote_valid;
   logic             vote_down;
 
@@ -80,6 +81,7 @@ module sar_ctrl (
       .cal_load_code,
       .cal_load_done,
       .conversion_end(tally),
+      .vote_hit,
       .vote_valid,
       .vote_down,
       .cal_active,
@@ -323,6 +325,7 @@ module sar_ctrl (
       end_toggle <= 1'b0;
       eoc_set <= 1'b0;
       code <= '0;
+      vote_hit <= 1'b0;
       vote_valid <= 1'b0;
       vote_down <= 1'b0;
     end else if (busy && last) begin
@@ -337,6 +340,7 @@ module sar_ctrl (
           code <= {9'(half - 10'd8), last_decision};
       end
       if (report || free) begin
+        vote_hit <= position == 4'd12;
         vote_valid <= position == 4'd12 && comp != decisions[0];
         vote_down <= decisions[0] != weight_decision;
       end
