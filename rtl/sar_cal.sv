@@ -32,7 +32,9 @@ module sar_cal (
   logic        armed;
   logic        armed_down;
   logic [7:0]  dwell;
-  logic [7:0]  dwell_before;
+  logic        settling;
+  logic        trial;
+  logic signed [7:0] balance;
 
   function automatic logic signed [5:0] injection(input logic mode, input logic [1:0] select,
                                                    input logic [3:0] amount, input logic [1:0] weight);
@@ -69,7 +71,8 @@ module sar_cal (
   always_comb begin
     for (int k = 0; k < 3; k++) begin
       logic [4:0] applied;
-      applied = saturate(6'(signed'(learned[k])) + injection(tm_q, tm_sel_q, tm_inj_q, 2'(k)));
+      applied = saturate(6'(signed'(learned[k])) + injection(tm_q, tm_sel_q, tm_inj_q, 2'(k)) +
+                         ((trial && cal_weight == 2'(k)) ? (armed_down ? 6'sd1 : -6'sd1) : 6'sd0));
       apply_sign[k] = applied[4];
       apply_mag[k] = applied[4] ? 4'(-applied) : applied[3:0];
     end
@@ -98,6 +101,8 @@ module sar_cal (
   logic       at_rail;
   logic [7:0] dwell_here;
   logic       dwell_out;
+  logic signed [7:0] balance_here;
+  logic       back;
 
   always_comb begin
     downs = {1'b0, window_down} + {2'b0, vote_down};
@@ -107,6 +112,8 @@ module sar_cal (
     at_rail = filtered_down ? learned[cal_weight] == 5'(-5'sd15) : learned[cal_weight] == 5'sd15;
     dwell_here = dwell + 8'd1;
     dwell_out = dwell == 8'hff;
+    balance_here = balance + (!vote_valid ? 8'sd0 : vote_down ? 8'sd1 : -8'sd1);
+    back = armed_down ? balance_here < 0 : balance_here > 0;
   end
 
   always_ff @(posedge clk or posedge reset) begin
@@ -122,7 +129,9 @@ module sar_cal (
       armed <= 1'b0;
       armed_down <= 1'b0;
       dwell <= '0;
-      dwell_before <= '0;
+      settling <= 1'b0;
+      trial <= 1'b0;
+      balance <= '0;
       cal_count <= '0;
     end else begin
       enable_q <= cal_enable;
@@ -138,7 +147,9 @@ module sar_cal (
         window_down <= '0;
         armed <= 1'b0;
         dwell <= '0;
-        dwell_before <= '0;
+        settling <= 1'b0;
+        trial <= 1'b0;
+        balance <= '0;
         cal_count <= '0;
       end else if (recal) begin
         done <= '0;
@@ -146,7 +157,9 @@ module sar_cal (
         window_down <= '0;
         armed <= 1'b0;
         dwell <= '0;
-        dwell_before <= '0;
+        settling <= 1'b0;
+        trial <= 1'b0;
+        balance <= '0;
         cal_count <= '0;
       end else if (tm_changed && done_kept != 3'b111) begin
         done <= done_kept;
@@ -154,56 +167,70 @@ module sar_cal (
         window_down <= '0;
         armed <= 1'b0;
         dwell <= '0;
-        dwell_before <= '0;
+        settling <= 1'b0;
+        trial <= 1'b0;
+        balance <= '0;
         cal_count <= '0;
       end else if (conversion_end && cal_active) begin
         if (cal_count != 16'hffff)
           cal_count <= cal_count + 16'd1;
 
-        if (vote_valid) begin
-          window_votes <= window_votes + 2'd1;
-          window_down <= window_full ? 2'd0 : downs[1:0];
-        end
-
         if (vote_hit)
           dwell <= dwell_here;
 
-        if (vote_valid && filtered) begin
-          dwell <= '0;
-          dwell_before <= dwell_here;
-
-          if (at_rail) begin
-            // a code on its rail that is still pushed outward ends its weight, so a weight
-            // beyond the range hands over with the rail code instead of hanging
-            done[cal_weight] <= 1'b1;
-            armed <= 1'b0;
-            dwell_before <= '0;
-          end else if (!armed) begin
-            armed <= 1'b1;
-            armed_down <= filtered_down;
-            learned[cal_weight] <= step(learned[cal_weight], filtered_down);
-          end else if (filtered_down == armed_down) begin
-            learned[cal_weight] <= step(learned[cal_weight], filtered_down);
-          end else begin
-            // Reversal: the target lies between this code and the one before. Votes come at a
-            // rate that grows with the error, so the code that took more hits to decide is the
-            // nearer one and is kept.
-            if (dwell_before > dwell_here)
-              learned[cal_weight] <= step(learned[cal_weight], filtered_down);
-            done[cal_weight] <= 1'b1;
-            armed <= 1'b0;
-            dwell_before <= '0;
+        if (settling) begin
+          // For 256 hits the two codes of the reversal take turns and their votes are summed.
+          // The sum follows the mean of their errors, so its sign picks the code nearer the
+          // target, also where noise turns the votes of a code near zero error either way.
+          if (vote_hit) begin
+            trial <= !trial;
+            balance <= balance_here;
           end
-        end else if (vote_hit && dwell_out) begin
-          // A code that gets no filtered vote in 256 hits has an error below what the votes
-          // resolve, and is kept. Without an input the residues sit on a comb of four dither
-          // levels, so near zero error there may be no vote at all.
-          done[cal_weight] <= 1'b1;
-          armed <= 1'b0;
-          dwell <= '0;
-          dwell_before <= '0;
-          window_votes <= '0;
-          window_down <= '0;
+          if (vote_hit && dwell_out) begin
+            if (back)
+              learned[cal_weight] <= step(learned[cal_weight], !armed_down);
+            done[cal_weight] <= 1'b1;
+            armed <= 1'b0;
+            settling <= 1'b0;
+            trial <= 1'b0;
+            balance <= '0;
+            dwell <= '0;
+          end
+        end else begin
+          if (vote_valid) begin
+            window_votes <= window_votes + 2'd1;
+            window_down <= window_full ? 2'd0 : downs[1:0];
+          end
+
+          if (vote_valid && filtered) begin
+            dwell <= '0;
+
+            if (at_rail) begin
+              // a code on its rail that is still pushed outward ends its weight, so a weight
+              // beyond the range hands over with the rail code instead of hanging
+              done[cal_weight] <= 1'b1;
+              armed <= 1'b0;
+            end else if (!armed) begin
+              armed <= 1'b1;
+              armed_down <= filtered_down;
+              learned[cal_weight] <= step(learned[cal_weight], filtered_down);
+            end else if (filtered_down == armed_down) begin
+              learned[cal_weight] <= step(learned[cal_weight], filtered_down);
+            end else begin
+              settling <= 1'b1;
+              trial <= 1'b1;
+              balance <= '0;
+            end
+          end else if (vote_hit && dwell_out) begin
+            // A code that gets no filtered vote in 256 hits has an error below what the votes
+            // resolve, and is kept. Without an input the residues sit on a comb of four dither
+            // levels, so near zero error there may be no vote at all.
+            done[cal_weight] <= 1'b1;
+            armed <= 1'b0;
+            dwell <= '0;
+            window_votes <= '0;
+            window_down <= '0;
+          end
         end
       end
     end
