@@ -1,4 +1,5 @@
-// the including module declares the pins, cal_code0 to cal_code2 and the sampled test mode
+// the including module declares the pins, cal_code0 to cal_code2, the sampled test mode and
+// trial_step
 
 // check bookkeeping
 int    passed = 0;
@@ -43,6 +44,7 @@ function automatic int applied_code(input int weight);
   value = learned_code(weight);
   if (tm_sampled && tm_sel_sampled == 2'(weight))
     value = value + (tm_inj_sampled[3] ? int'(tm_inj_sampled) - 16 : int'(tm_inj_sampled));
+  value = value + trial_step(weight);
   if (value > 15)
     value = 15;
   if (value < -15)

@@ -267,6 +267,13 @@ module logic_bench_tb;
     tm_inj_sampled = tm_inj;
   end
 
+  // At a reversal the code before it is applied on alternate hits while the two are compared.
+  function automatic int trial_step(input int weight);
+    if (dut.controller.cal.trial !== 1'b1 || dut.controller.cal.cal_weight != 2'(weight))
+      return 0;
+    return dut.controller.cal.armed_down ? 1 : -1;
+  endfunction
+
   `include "bench_steps.svh"
 
   // unknown bits on the converter's pins and the controller's outputs

@@ -185,6 +185,13 @@ module sar_ctrl_tb;
     tm_inj_sampled = tm_inj;
   end
 
+  // At a reversal the code before it is applied on alternate hits while the two are compared.
+  function automatic int trial_step(input int weight);
+    if (dut.cal.trial !== 1'b1 || dut.cal.cal_weight != 2'(weight))
+      return 0;
+    return dut.cal.armed_down ? 1 : -1;
+  endfunction
+
   `include "bench_steps.svh"
 
   // sub-DAC rule, checked once the decision has settled
