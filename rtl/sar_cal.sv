@@ -34,7 +34,7 @@ module sar_cal (
   logic [7:0]  dwell;
   logic        settling;
   logic        trial;
-  logic signed [7:0] balance;
+  logic signed [9:0] balance;
 
   function automatic logic signed [5:0] injection(input logic mode, input logic [1:0] select,
                                                    input logic [3:0] amount, input logic [1:0] weight);
@@ -101,7 +101,7 @@ module sar_cal (
   logic       at_rail;
   logic [7:0] dwell_here;
   logic       dwell_out;
-  logic signed [7:0] balance_here;
+  logic signed [9:0] balance_here;
   logic       back;
 
   always_comb begin
@@ -112,7 +112,7 @@ module sar_cal (
     at_rail = filtered_down ? learned[cal_weight] == 5'(-5'sd15) : learned[cal_weight] == 5'sd15;
     dwell_here = dwell + 8'd1;
     dwell_out = dwell == 8'hff;
-    balance_here = balance + (!vote_valid ? 8'sd0 : vote_down ? 8'sd1 : -8'sd1);
+    balance_here = balance + (!vote_valid ? 10'sd0 : vote_down ? 10'sd1 : -10'sd1);
     back = armed_down ? balance_here < 0 : balance_here > 0;
   end
 
