@@ -22,6 +22,8 @@ module sar_cal (
     output logic [15:0]      cal_count
 );
 
+  localparam logic signed [9:0] BALANCE_LIMIT = 10'sd16;
+
   logic [2:0]  done;
   logic        enable_q;
   logic        tm_q;
@@ -103,6 +105,7 @@ module sar_cal (
   logic       dwell_out;
   logic signed [9:0] balance_here;
   logic       back;
+  logic       settled;
 
   always_comb begin
     downs = {1'b0, window_down} + {2'b0, vote_down};
@@ -114,6 +117,7 @@ module sar_cal (
     dwell_out = dwell == 8'hff;
     balance_here = balance + (!vote_valid ? 10'sd0 : vote_down ? 10'sd1 : -10'sd1);
     back = armed_down ? balance_here < 0 : balance_here > 0;
+    settled = dwell_out || balance_here >= BALANCE_LIMIT || balance_here <= -BALANCE_LIMIT;
   end
 
   always_ff @(posedge clk or posedge reset) begin
@@ -179,14 +183,15 @@ module sar_cal (
           dwell <= dwell_here;
 
         if (settling) begin
-          // For 256 hits the two codes of the reversal take turns and their votes are summed.
-          // The sum follows the mean of their errors, so its sign picks the code nearer the
-          // target, also where noise turns the votes of a code near zero error either way.
+          // The two codes of the reversal take turns, one a hit, and their votes are summed
+          // until the sum reaches 16 either way or 256 hits have passed. The sum follows the
+          // mean of their errors, so its sign picks the code nearer the target, also where
+          // noise turns the votes of a code near zero error either way.
           if (vote_hit) begin
             trial <= !trial;
             balance <= balance_here;
           end
-          if (vote_hit && dwell_out) begin
+          if (vote_hit && settled) begin
             if (back)
               learned[cal_weight] <= step(learned[cal_weight], !armed_down);
             done[cal_weight] <= 1'b1;
