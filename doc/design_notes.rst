@@ -501,3 +501,24 @@ Uneven sub-DAC steps of the drawn array
    code 1 to code 2 is 0.76 LSB, and a loop that stops within one step of the reversal can
    leave that much. The SNDR after ``done_cal`` in the same runs is 57.8 to 58.9 dB. This is
    left as it is, and it is the array's, not the model's.
+
+Weight errors counted as ngspice errors
+   The block-bench runner voided a run whose log held a line starting with "error", which was
+   meant for ngspice's own messages. The redrawn array's ``cdac_weights`` prints
+   ``error_c64_lsb`` and its kin, so every model run failed. The runner now matches only
+   ngspice's own error lines.
+
+Sampling banks of the model after the zero-charge change
+   With C32 and C16 zero-charge in the array, the model still counted them as sampling banks
+   when it set the agreement run's hold gain, so the held gain came out at 0.912 where the
+   transistors hold nearly all of the input. The model's codes spanned ±0.976 V, ±0.93 V read
+   999 and 23, and the model and the transistors disagreed by 41 LSB (``adc_dc`` at tt,
+   10 MS/s). The model's charge banks and its parameter script now both start at C64.
+
+A weight on its target draws no vote without noise
+   The agreement run learns its codes with the comparator's noise left out. On the redrawn
+   array at tt, C128 sat within about 0.001 LSB of its target at code 1, and a noiseless
+   comparator gave 4 votes in 3,256 flips over 58,000 conversions, so the filter never fired
+   and ``done_cal`` never rose (``adc_dc`` at tt). The agreement model now learns with 0.35 mV
+   of comparator noise and converts the 16 inputs without it, and ``adc_dc`` at tt then gave
+   0.90 LSB of fit error and 1 LSB of model agreement.

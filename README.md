@@ -94,45 +94,35 @@ ff, 125 C").
 ![Drawn capacitor array](doc/cdac_layout.png)
 
 `layout/cdac.py` draws the `cdac` cell, and `make gds` writes `build/gds/cdac.gds`; the picture
-above is made from it by `layout/cdac_png.py`. Each side holds 21 by 26 positions of 5.0 by
-6.1 um inside a ring of shorted dummy units tied to `vss`. The sub-DAC units and C1 fill a
-5 by 4 block at the centre, with the `top` tap. The other positions are taken in
-point-symmetric pairs, sorted by distance from the centre and dealt out so that every bank is
-spread over the whole radius. Each unit's Metal5 bottom plate grows to 0.21 um of its
-neighbours and drops through Via4 to a Metal4 stub and a Metal3 track of its bank under the
-row. The tracks meet one Metal4 trunk a net under the array, and the trunks run down and
-across jog lanes into a row of driver slices below the array, one slice a bottom-plate net.
-The top plates are joined by TopMetal1 (1.64 um), each unit reaching halfway to each
-neighbour over its own plate, and the top-plate trunk drops straight to the tie switches'
-lane. The 0.25 Cu pairs take their middle node up through a TopMetal1 island onto Ca's
-plate. The bank buffers and the `track_hold` gates are kit cells from the kit's stdcell GDS in
-a row under the slices.
+above is made from it by `layout/cdac_png.py`. Every unit of every bank is drawn alike, so
+that the ratios hold by construction. A unit's Metal5 bottom plate is the MIM's enclosure
+(2.82 um square) with arms as tall as the plate reaching 2.2 um to each side, only under the
+unit's own TopMetal1 stubs, and every unit carries the same 1.64 um stubs halfway to its
+neighbours whether or not a neighbour continues them. The main banks sit in a 23 by 23 grid
+of point-symmetric pairs at a pitch of 5.0 by 7.02 um, with C1 at the centre, inside a ring of
+shorted dummy units tied to `vss`. The bank tracks run on Metal3 in the channels between rows,
+each channel under a grounded Metal5 shield 0.3 um from the plates, and the trunks run on
+Metal4 under the plate rims. Two TopMetal1 spines join the rows inside the ring, and the left
+one leaves through the ring over its own ground shield to the driver row, so the top plate
+never runs beside or over a bank wire.
 
-Figures of the extracted array from `cdac_weights` in `signoff run signoff/cdac.toml` (.ac on
-the array alone, 30 fixed-seed samples at tt).
-A weight in LSB is twice its capacitance in Cu, with Cu taken from the 527 units of the main
-banks, so it includes each unit's share of the top-plate wiring.
+Each calibrated weight has a sub-DAC bridge a side in the three bottom rows: 7 units in series
+from the top plate to a middle node, and bits of 1, 2, 4 and 8 units from the middle node to
+their drivers, so every bit is the same share of a unit. The middle node has no track of its
+own and is tied to the top plate while the input is tracked, with each bit tied to it.
+C32, C16, C16r, C8 to C1 and the sub-DACs hold no charge, because the top-plate parasitic of
+the shielded array is about 65 Cu. The switch that equalizes the two top plates for the
+input-free calibration (two sg13_lv NMOS of 2 um in series, driven by a kit buffer from
+`equalize`) sits between the two driver rows. The driver slices, one a bottom-plate net, and
+the kit cells of the bank buffers and `track_hold` lie in rows below the array.
 
-| Figure | Nominal | Extracted, mean of 30 (both sides) | Sample sigma |
-|---|---|---|---|
-| C256 | 512 LSB | 511.2 | 0.11 to 0.12 |
-| C128 | 256 LSB | 255.7 | 0.10 |
-| C64 | 128 LSB | 128.0 | 0.06 to 0.07 |
-| C32, C16, C16r | 64, 32, 32 LSB | 64.4, 32.0, 32.1 | 0.03 to 0.04 |
-| C8, C4, C2, C1 | 16, 8, 4, 2 LSB | 16.2, 8.1, 4.2, 2.2 | 0.01 to 0.03 |
-| 0.25 Cu bit of C64, C128, C256 | 0.5 LSB | 0.49, 0.60, 0.42 | |
-| 0.5 Cu bits | 1.0 LSB | 1.20 to 1.29 | |
-| 1 Cu and 2 Cu bits | 2.0 and 4.0 LSB | 2.15 to 2.23 and 4.16 to 4.22 | |
-| Top-plate parasitic Cp, array alone | | 14.5 Cu | |
-| `cal_range_lsb` (row `calibration_range`, at most 7.5 LSB) | | 4.67 to 5.04 | |
+Figures of the extracted array from `cdac_weights` (.ac on the array alone, 30 fixed-seed
+samples at tt) in the run named under Results. A weight in LSB is twice its capacitance in Cu,
+with Cu taken from the 527 units of the main banks. The target of a weight is the sum of the
+weights that its calibration flip compares it with, C64 and C128 with the codes that bring them
+nearest their own targets.
 
-The sample sigmas agree with an independent draw for every unit (0.11 LSB expected for C256,
-against 1.8 LSB if a bank shared one draw), and so do those of the schematic (0.12 to 0.15 LSB
-for C256 over the same seeds, 0.14 expected). The 0.25 Cu bits differ from their schematic
-value of 0.475 LSB because the middle node's own wiring loads the series pair. Every sub-DAC
-stays monotonic. In the last CI run, `signoff run signoff/cdac.toml` passed the kit's DRC (7 s), LVS against
-`build/netlist/cdac.spice` (2 s) and the extraction (2 s), and caught the planted fault
-`fault_layout` by LVS.
+ARRAY_TABLE
 
 ## Real-number model
 
