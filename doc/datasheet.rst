@@ -71,8 +71,8 @@ Each side holds the same array, in units Cu of about 4.2 fF:
      - 1
 
 About 512 Cu, the top-plate parasitic included, takes charge from the input. The drawn
-array's top-plate parasitic is about 65 Cu a side, so only C256, C128 and C64 take charge, and
-C32, C16, C16r, C8 to C1 and the sub-DACs hold none while the input is tracked, because their
+array's top-plate parasitic is about 65 Cu a side, so only C256, C128, C64 and C16 take charge,
+and C32, C16r, C8 to C1 and the sub-DACs hold none while the input is tracked, because their
 bottom plates are tied to the top plate. They go to ``vref`` at the sampling edge. One code is then
 0.9 V/512 = 1.758 mV, codes 0 to 1023 span ±0.9 V, and the switched capacitors reach
 ±0.926 V. The raw code runs from 0 to 1055 and the output is ``clip(raw - 16, 0, 1023)``, so
@@ -206,8 +206,14 @@ plate, so the bits act as 0.25, 0.5, 1 and 2 Cu and every code step is the same 
 unit. A positive code switches the bits with the weight's own capacitor on the same side,
 and a negative code on the other side. Votes pass a
 four-vote majority filter and step the code by one. The first filtered vote arms the weight's
-reversal detector, and when the filtered sign reverses, the code returns to the code before
-the reversal and the weight's done flag rises. The weights are calibrated in sequence from C64
+reversal detector. When the filtered sign reverses, the code at the reversal and the code
+before it take turns, changing at every flip of that weight, and the votes of both are summed.
+When the sum reaches ±16, or after 256 flips, the weight keeps the lower code for a net vote
+down, the higher for a net vote up and the code at the reversal for a tie, and its done flag
+rises. The sum follows the mean error of the two codes, so it keeps the nearer one even where
+noise makes the votes at a code close to its target fall either way. A code that takes no
+filtered vote in 256 flips also ends its weight, because such a code is within a fraction of a
+step of its target. The weights are calibrated in sequence from C64
 upward, and ``done_cal`` rises with the third flag. After it the codes hold and no twelfth
 decision is taken, so the converter's timing and power are those of plain conversions.
 
@@ -406,11 +412,55 @@ controller after the OpenROAD flow.
      - 0.547 LSB (0.532 to 0.547)
      - ff_hot
      - extracted
-   * - ``calibration_range``: largest MSB weight error plus 4 LSB of injection, 30 samples
+   * - ``calibration_range``: largest error of an MSB weight against the calibration's own
+       target, plus 4 LSB of injection, 30 samples
      - at most 7.5 LSB
-     - 5.04 LSB (4.67 to 5.04)
-     - tt, sample 22
+     - @RANGE@
+     - @RANGEAT@
      - extracted
+   * - ``target_error_c64``, ``target_error_c128``, ``target_error_c256``: mean error of each
+       weight against its target over 30 samples
+     - -1 to 1 LSB
+     - @TARGETS@
+     - tt
+     - extracted
+   * - ``subdac_steps``: largest error of the 30 code steps of each sub-DAC, on either side,
+       from 0.5 LSB, 30 samples
+     - at most 20 %
+     - @STEPS@
+     - @STEPSAT@
+     - extracted
+   * - ``input_free_flip``: input-free calibration with C256 loaded 3 LSB too large and too
+       small, every forced comparison's d12 shows the error's sign, no ``eoc``, ``equalize``
+       never high with ``sample`` or ``busy``
+     - 0 errors
+     - @FREEFLIP@
+     - ss_cold, -40 and 125 C
+     - extracted
+   * - ``injection_done``: calibrations from reset, ``tm_inj`` of -8 and +7 on each weight in
+       turn, full-scale tone, that end without ``done_cal``
+     - 0
+     - @INJDONE@
+     - every corner
+     - model
+   * - ``injection_error``: largest remaining error of any weight against its target in those
+       six calibrations, 10 samples a corner
+     - at most 0.5 LSB
+     - @INJERR@
+     - @INJERRAT@
+     - model
+   * - ``input_free_time``: clock periods from reset to ``done_cal`` with ``start`` low and a
+       static input of +0.3 V, 10 samples a corner
+     - at most 2,000
+     - @FREETIME@
+     - @FREETIMEAT@
+     - model
+   * - ``input_free_codes``: largest difference of a learned code of the input-free mode from
+       the background's on the same sample
+     - at most 1 step
+     - @FREECODES@
+     - @FREECODESAT@
+     - model
    * - ``sndr``: -0.5 dBFS sine of 2039 cycles in 4096 conversions after ``done_cal``, CDAC
        mismatch drawn, 10 samples a corner
      - at least 56 dB
@@ -428,7 +478,7 @@ controller after the OpenROAD flow.
      - 8,466 (3,460 to 8,466)
      - ss_cold
      - model
-   * - ``logic_bench``: failed checks of 67 around the model
+   * - ``logic_bench``: failed checks of 105 around the model
      - 0
      - 0
      - no corner

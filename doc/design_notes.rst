@@ -147,10 +147,15 @@ Top-plate parasitic of the shielded array
    65 Cu. With only C16r and C8 to C1 holding no charge, 561 Cu took charge from the input
    and codes 0 to 1023 spanned about ±0.82 V, so the -0.5 dBFS test tone clipped
    (``model_dynamic`` at tt gave 53.1 to 57.9 dB on an earlier redraw with 40.5 Cu). C32 and
-   C16 are now zero-charge as well, which leaves 448 Cu of banks and about 60 Cu of charge-taking
-   parasitic. Their tie switches first took 0.5 um like the old ones, whose coupling adds to
-   their own banks, and C256 read -1.04 LSB against its target. Every tie switch is now of
-   minimum width, and C256 reads -0.85 LSB.
+   C16 were first made zero-charge as well, with tie switches of 0.5 um like the old ones. A
+   tie switch's coupling adds to its own bank, and C256 read -1.04 LSB against its target. With
+   every tie switch of minimum width C256 read -0.85 LSB, but in ``adc_timing`` at ss_cold the
+   plates then took 39 ns after the last decision to settle within a quarter LSB, with a
+   tail of about 9 ns time constant from the C32 bank behind its tie switch, and the decision
+   margin fell to 13.0 ns at -40 C and 15.7 ns at 125 C (CI run of the redrawn array). Now only
+   C32 joins the zero-charge banks, which leaves 464 Cu of banks and about 60 Cu of
+   charge-taking parasitic, its tie switch is 0.5 um, C16r's 0.3 um and the others' 0.15 um,
+   and C256 reads -0.89 LSB.
 
 Comparator
 ----------
@@ -338,6 +343,39 @@ Slack of the input-free logic
    cleared select register, and the dither level sits in flops on the falling clock edge,
    which gave +0.017 ns.
 
+Code kept at a reversal
+   The loop kept the code at which the reversed filtered vote came, one step past the zero of
+   the weight's error. Near zero the comparator's noise makes the votes fall either way, so the
+   walk often stepped once more (C64 at +0.06 LSB walked on to +0.82 LSB). With ``tm_inj`` of
+   -8 and +7 on each weight the remaining error reached 1.06 LSB, and the input-free codes were
+   up to 4 steps from the background's (``model_dynamic``, 10 samples a corner, old array).
+   Three attempts on the 30 parameter files of that run, each with the model and the
+   controller RTL:
+
+   1. keep whichever of the two codes had the longer dwell, and end a weight whose code takes
+      no filtered vote in 256 flips: 0.87 LSB, since with noise the vote rate near zero
+      settles on a floor and the dwell tells the codes apart poorly;
+   2. let the two codes take turns for a fixed number of flips and keep the one that the sign
+      of their summed votes names: 0.625, 0.518, 0.518 and 0.449 LSB for 64, 128, 192 and 256
+      flips, but at 256 flips the calibration-time case took 30,311 conversions, over its
+      30,000;
+   3. as the second, ending as soon as the sum reaches ±16: 0.449 LSB, calibration time at most
+      24,624 conversions, codes within one step of the background's. Ending at ±24 or ±32 gave
+      0.551 LSB.
+
+   The third is the controller's rule. On the redrawn array ``model_dynamic`` gives at most
+   0.33 LSB and ``model_calibration`` at most 23,938 conversions (ss_cold), where the old rule
+   took 8,466.
+
+Input-free walks without votes
+   With a static held value the dither gives a comb of four residues 0.5 LSB apart, and a code
+   whose error lies between two of them gets no vote at all. Before the dwell limit, C64 at
+   +0.012 LSB held for 12,000 periods and C256 at +0.047 LSB for about 5,500 (old array,
+   ss_cold). The dwell limit of 256 flips ends such a weight, and in the runs of the third
+   attempt above it fired in 5 of 30 input-free runs, always at codes within 0.31 LSB of their
+   target. One earlier stall held C128 at code 0, 1.0 LSB from its target, for about 2,000
+   periods and was not explained. It did not recur with the new rule.
+
 Controller flow
 ---------------
 
@@ -513,7 +551,7 @@ Sampling banks of the model after the zero-charge change
    when it set the agreement run's hold gain, so the held gain came out at 0.912 where the
    transistors hold nearly all of the input. The model's codes spanned ±0.976 V, ±0.93 V read
    999 and 23, and the model and the transistors disagreed by 41 LSB (``adc_dc`` at tt,
-   10 MS/s). The model's charge banks and its parameter script now both start at C64.
+   10 MS/s). The model's charge banks and its parameter script now leave C32 out.
 
 A weight on its target draws no vote without noise
    The agreement run learns its codes with the comparator's noise left out. On the redrawn

@@ -172,7 +172,9 @@ and the last column names the test or run that covers it.
      - Every unit is drawn alike, with its bottom plate only under its own top-plate stubs, and
        the bank tracks run under grounded shields away from the top plate. The range row
        measures each weight against the calibration's own target. A code on its rail whose
-       votes still push outward ends that weight's calibration with the rail code.
+       votes still push outward ends that weight's calibration with the rail code. At a
+       reversal the two codes around it take turns and the sign of their summed votes keeps
+       the nearer one, because the first code past the reversal left up to 1.06 LSB.
      - ``cdac_weights`` on the extracted array (rows ``calibration_range``,
        ``target_error_c64``, ``target_error_c128``, ``target_error_c256``); ``model_dynamic``
        with ``tm_inj`` = -8 and +7 on each weight (rows ``injection_done`` and

@@ -152,7 +152,9 @@ PINS = {
 # circuit
 BANKS = [(9, 256, "c256"), (8, 128, "c128"), (7, 64, "c64"), (6, 32, "c32"), (5, 16, "c16"),
          (4, 16, "c16r"), (3, 8, "c8"), (2, 4, "c4"), (1, 2, "c2"), (0, 1, "c1")]
-ZERO_BANKS = {6, 5, 4, 3, 2, 1, 0}
+ZERO_BANKS = {6, 4, 3, 2, 1, 0}
+# tie switch widths as in the schematic
+TIE_WIDTHS = {6: 0.5, 4: 0.3}
 # pull-down and pull-up width, fingers, buffer (as in the schematic)
 DRIVERS = {9: (2.0, 8.0, 2, 4, "buf_2"), 8: (1.0, 4.0, 1, 2, "buf_2"), 7: (0.5, 2.0, 1, 1, "buf_1"),
            6: (0.3, 1.0, 1, 1, None), 5: (0.15, 0.5, 1, 1, None), 4: (0.15, 0.5, 1, 1, None),
@@ -174,6 +176,7 @@ def slices(side):
         wn, wp, ngn, ngp, buffer = DRIVERS[index]
         result.append({"net": f"b{name}", "control": f"dac_{side}[{index}]", "wn": wn, "wp": wp,
                        "ngn": ngn, "ngp": ngp, "buffer": buffer, "zero": index in ZERO_BANKS,
+                       "tie": TIE_WIDTHS.get(index, 0.15),
                        "middle": None, "reset": None})
     return result
 
@@ -511,9 +514,9 @@ def draw_drivers(origin_x, base_y, side, trunks, trunk_top, ring_tap, jog_top, l
             x += DEVICE_PITCH
         if entry["zero"]:
             # a sub-dac bit ties to its middle node, so the switch's own coupling stays inside
-            # the bridge rather than bypassing it; every tie switch is of minimum width because
-            # its coupling adds to its own bank alone
-            device = mos("nmos", 0.15, x, nmos_top, True)
+            # the bridge rather than bypassing it; tie switches are narrow because their
+            # coupling adds to their own bank alone
+            device = mos("nmos", entry.get("tie", 0.15), x, nmos_top, True)
             attach("boot", device["gate"], "side")
             attach("bottom", device["right"], owner)
             if entry["middle"]:

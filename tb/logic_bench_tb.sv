@@ -136,7 +136,8 @@ module logic_bench_tb;
     real sum;
     sum = ref_parasitic[side];
     for (int k = 5; k < 10; k++)
-      sum = sum + ref_cap[side][k];
+      if (k != 6)
+        sum = sum + ref_cap[side][k];
     return sum;
   endfunction
 

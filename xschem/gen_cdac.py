@@ -17,8 +17,12 @@ BANKS = [
 ]
 
 # zero-charge banks: c16r always, plus the binary banks that make up cp - 1 units; the drawn
-# array's top-plate parasitic is about 65 cu, so c32 and c16 hold no charge either
-ZERO_BANKS = {6, 5, 4, 3, 2, 1, 0}
+# array's top-plate parasitic is about 65 cu, so c32 holds no charge either
+ZERO_BANKS = {6, 4, 3, 2, 1, 0}
+
+# tie switch width in um: its bottom-to-top coupling adds to its own bank, so it is as narrow as
+# the bank's settling after each conversion allows at ss, -40 c
+TIE_WIDTHS = {6: 0.5, 4: 0.3}
 
 # pull-down and pull-up widths in um, reason
 DRIVERS = {
@@ -88,7 +92,7 @@ def cell(kind, x, y, name, output, *inputs):
         label(x - 40, y, inputs[0])
 
 
-def driver(x, y, tag, bottom, control, zero_charge, side, widths, tie=None):
+def driver(x, y, tag, bottom, control, zero_charge, side, widths, tie=None, tie_width=0.15):
     """Bottom-plate driver: vref pull-up, ground pull-down, tri-stated while tracking if zero-charge."""
     wn, wp, ngn, ngp, reason = widths
     gate = control
@@ -110,9 +114,10 @@ def driver(x, y, tag, bottom, control, zero_charge, side, widths, tie=None):
             mos("nmos", x + 260, y + 100, f"Mt{tag}", bottom, f"boot_{side}", tie, "vss", 0.15)
             text(x + 300, y + 80, "tie to the middle node: minimum, its coupling adds to this bit alone", 0.2)
         else:
-            mos("nmos", x + 260, y + 100, f"Mt{tag}", bottom, f"boot_{side}", f"top_{side}", "vss", 0.15)
-            text(x + 300, y + 80, "tie switch: minimum, since its bottom-to-top coupling adds to the bank "
-                 "alone; c32 tracks through it in about 1.5 ns", 0.2)
+            mos("nmos", x + 260, y + 100, f"Mt{tag}", bottom, f"boot_{side}", f"top_{side}", "vss",
+                tie_width)
+            text(x + 300, y + 80, "tie switch: narrow, its coupling adds to the bank alone; wider on "
+                 "c32 and c16r, which must settle after each conversion at ss, -40 c", 0.2)
 
 
 def main(path):
@@ -159,7 +164,7 @@ def main(path):
             tag = f"{name}_{side}"
             cap(x0, y, f"C{tag}", top, bottom, CU_SIDE, units)
             driver(x0 + 300, y, tag, bottom, f"dac_{side}[{index}]", index in ZERO_BANKS,
-                   side, DRIVERS[index])
+                   side, DRIVERS[index], tie_width=TIE_WIDTHS.get(index, 0.15))
             y += 300
 
         # calibration sub-dacs: a bridge for each of c64, c128, c256

@@ -110,8 +110,8 @@ Each calibrated weight has a sub-DAC bridge a side in the three bottom rows: 7 u
 from the top plate to a middle node, and bits of 1, 2, 4 and 8 units from the middle node to
 their drivers, so every bit is the same share of a unit. The middle node has no track of its
 own and is tied to the top plate while the input is tracked, with each bit tied to it.
-C32, C16, C16r, C8 to C1 and the sub-DACs hold no charge, because the top-plate parasitic of
-the shielded array is about 65 Cu. The switch that equalizes the two top plates for the
+C32, C16r, C8 to C1 and the sub-DACs hold no charge, because the top-plate parasitic of the
+shielded array is about 65 Cu. The switch that equalizes the two top plates for the
 input-free calibration (two sg13_lv NMOS of 2 um in series, driven by a kit buffer from
 `equalize`) sits between the two driver rows. The driver slices, one a bottom-plate net, and
 the kit cells of the bank buffers and `track_hold` lie in rows below the array.
@@ -128,7 +128,7 @@ ARRAY_TABLE
 
 `model/sar_adc_model.sv` is a real-number SystemVerilog model of the converter around the same
 `sar_ctrl` RTL. At the sampling edge each top plate takes the charge of its 496 Cu of sampling
-banks and its parasitic from the held input, while C16r, C8 to C1 and the sub-DACs hold none.
+banks and its parasitic from the held input, while C32, C16r, C8 to C1 and the sub-DACs hold none.
 At each comparator clock the plate voltages follow from charge conservation with every bottom
 plate at `vref` or ground, as the controller's bank and sub-DAC outputs set them. The
 comparator adds an offset that moves linearly between its two measured common modes and a
@@ -156,18 +156,23 @@ transistors'. No model row depends on that time, since no conversion overruns.
 
 | Bench | What it runs | Figures |
 |---|---|---|
-| `model_dynamic` | calibration on a -0.5 dBFS tone of 2039 cycles in 4096 conversions until `done_cal`, then 4096 conversions of the same tone, mismatch drawn, 10 samples a corner | `sndr_db`, `sfdr_db`, `enob_bits`, `done_conversions` |
+| `model_dynamic` | calibration on a -0.5 dBFS tone of 2039 cycles in 4096 conversions until `done_cal`, then 4096 conversions of the same tone, mismatch drawn, 10 samples a corner; on the same sample, six calibrations from reset with `tm_inj` = -8 and +7 on each weight in turn, and one input-free calibration from reset with `start` low and +0.3 V held | `sndr_db`, `sfdr_db`, `enob_bits`, `done_conversions`, `injection_not_done`, `injection_error_lsb` (largest remaining error of any weight against its target), `input_free_periods`, `input_free_code_steps` (against the background's codes) |
 | `model_calibration` | 2000 conversions at 20 mV, then the step to the tone, with 3 LSB (`tm_inj` = 6) injected on C256 | `conversions` from the step to `done_cal`, each weight's remaining error against the lower weights, `sndr_db` after `done_cal` |
-| `adc_dc` | the model learns its codes with the comparator's offset and noise left out, then the transistor run starts from them through the load port, and both convert the same 16 inputs | `model_error_lsb` |
+| `adc_dc` | the model learns its codes with the comparator's offset left out and 0.35 mV of noise, then the transistor run starts from them through the load port, and both convert the same 16 inputs without noise | `model_error_lsb` |
 
 `tools/spectrum.py` takes the spectrum of a coherent record (no window) and gives SNDR, SFDR and
 ENOB, with tests on known tones in `tests/test_spectrum.py`.
+
+`make calibration_activity`, outside CI, sweeps the amplitude of the tone and a static input
+at tt, ss_cold and ff_hot (nominal parameters from the block benches, through
+`calibration/activity.toml`) and writes the conversions to `done_cal`, or never within 60,000,
+into `doc/calibration_activity.rst`.
 
 ## Logic bench
 
 `logic_bench` runs `tb/logic_bench_tb.sv` around the model in Verilator and Icarus, and the
 reset test `tb/logic_reset_tb.sv` in Icarus (`tools/logic_bench.py`). It prints `failures` over
-67 checks and `unknown_outputs`.
+105 checks and `unknown_outputs`.
 
 | Group | Cases |
 |---|---|
@@ -176,6 +181,10 @@ reset test `tb/logic_reset_tb.sv` in Icarus (`tools/logic_bench.py`). It prints 
 | test mode | +6 and -6 injected on each weight leave the opposite code (DR1), a `tm` change after `done_cal` (DR9) |
 | calibration | six seeds of drawn banks, offsets and 0.35 mV of noise: done flags in order, each learned code within one step of the code nearest its target, then 500 codes against a noiseless reference |
 | disturbance | 1,000 random-time changes of every control pin in Verilator and 300 in Icarus, with recovery and calibration checked after each |
+| rail | C256 moved beyond the code range either way: calibration ends on the rail code with `done_cal` high |
+| input-free | from reset and from `recal` with `start` low and a static input, each learned code within one step of the code nearest its target; leaving the mode; the background after it |
+| input-free disturbance | `start`, `reset`, `recal`, `cal_enable` and `tm` changed at random times during the mode, with recovery checked after each |
+| monitors | `equalize` never high with `sample` or `busy`, and no `eoc` from an input-free conversion, in every run |
 | reset | 14 patterns of 0, 1, Z and X on every input, with the clock running, held or unknown |
 
 The planted fault `fault_logic` takes the vote sign from d11 alone, and the bench fails it.
@@ -199,7 +208,7 @@ the `logic_flow` bench, and `make flow` runs it alone. The flow's output stays i
 | `comp` | against `valid`: at least 1.0 ns before the edge in the slow library and 0.45 ns in the fast one (two delay gates), held for the rest of the bit cycle by the converter's output latch |
 | `dac_p`, `dac_n`, `sub_p`, `sub_n`, `cal_cycle`, `sample`, `busy`, `eoc`, `code` | against `valid`: within 1.5 ns of the edge |
 | control inputs and `reset` | against `clk`: within 40 ns of the rising edge |
-| outputs that `clk` launches | against `clk`: 40 ns before the next rising edge |
+| outputs that `clk` launches, and `equalize` | against `clk`: 40 ns before the next rising edge; `equalize` rises after the last decision and falls at the rising edge of `clk`, so it is held to `clk` alone |
 
 Power uses the activity of a simulation (`ACTIVITY`, with the controller instance in
 `ACTIVITY_SCOPE`): the real-number model converting a -0.5 dBFS near-Nyquist sine at 5 MS/s
