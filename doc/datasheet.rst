@@ -71,8 +71,8 @@ Each side holds the same array, in units Cu of about 4.2 fF:
      - 1
 
 About 512 Cu, the top-plate parasitic included, takes charge from the input. The drawn
-array's top-plate parasitic is about 65 Cu a side, so only C256, C128, C64 and C16 take charge,
-and C32, C16r, C8 to C1 and the sub-DACs hold none while the input is tracked, because their
+array's top-plate parasitic is about 65 Cu a side, so only C256, C128 and C64 take charge, and
+C32, C16, C16r, C8 to C1 and the sub-DACs hold none while the input is tracked, because their
 bottom plates are tied to the top plate. They go to ``vref`` at the sampling edge. One code is then
 0.9 V/512 = 1.758 mV, codes 0 to 1023 span ±0.9 V, and the switched capacitors reach
 ±0.926 V. The raw code runs from 0 to 1055 and the output is ``clip(raw - 16, 0, 1023)``, so

@@ -152,10 +152,13 @@ Top-plate parasitic of the shielded array
    every tie switch of minimum width C256 read -0.85 LSB, but in ``adc_timing`` at ss_cold the
    plates then took 39 ns after the last decision to settle within a quarter LSB, with a
    tail of about 9 ns time constant from the C32 bank behind its tie switch, and the decision
-   margin fell to 13.0 ns at -40 C and 15.7 ns at 125 C (CI run of the redrawn array). Now only
-   C32 joins the zero-charge banks, which leaves 464 Cu of banks and about 60 Cu of
-   charge-taking parasitic, its tie switch is 0.5 um, C16r's 0.3 um and the others' 0.15 um,
-   and C256 reads -0.89 LSB.
+   margin fell to 13.0 ns at -40 C and 15.7 ns at 125 C (CI run of the redrawn array). With C16
+   taking charge again and only C32 added, 464 Cu of banks and about 60 Cu of parasitic took
+   charge, codes spanned about ±0.88 V, and in the next CI run the SNDR at ff_hot fell to
+   47.2 dB in one sample while ``model_agreement`` read 2 LSB at tt. C32 and C16 are zero-charge
+   again, with tie switches of 0.5 um on C32 and 0.3 um on C16 and C16r and 0.15 um on the
+   rest. C256 reads -0.97 LSB against its target, and ``adc_timing`` at ss_cold, -40 C
+   gives the margin below.
 
 Comparator
 ----------

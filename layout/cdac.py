@@ -152,9 +152,9 @@ PINS = {
 # circuit
 BANKS = [(9, 256, "c256"), (8, 128, "c128"), (7, 64, "c64"), (6, 32, "c32"), (5, 16, "c16"),
          (4, 16, "c16r"), (3, 8, "c8"), (2, 4, "c4"), (1, 2, "c2"), (0, 1, "c1")]
-ZERO_BANKS = {6, 4, 3, 2, 1, 0}
+ZERO_BANKS = {6, 5, 4, 3, 2, 1, 0}
 # tie switch widths as in the schematic
-TIE_WIDTHS = {6: 0.5, 4: 0.3}
+TIE_WIDTHS = {6: 0.5, 5: 0.3, 4: 0.3}
 # pull-down and pull-up width, fingers, buffer (as in the schematic)
 DRIVERS = {9: (2.0, 8.0, 2, 4, "buf_2"), 8: (1.0, 4.0, 1, 2, "buf_2"), 7: (0.5, 2.0, 1, 1, "buf_1"),
            6: (0.3, 1.0, 1, 1, None), 5: (0.15, 0.5, 1, 1, None), 4: (0.15, 0.5, 1, 1, None),

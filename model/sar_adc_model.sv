@@ -52,8 +52,8 @@ module sar_adc_model (
   real cap_n [10];
   real step_p [12];
   real step_n [12];
-  real parasitic_p = 48.0;
-  real parasitic_n = 48.0;
+  real parasitic_p = 64.0;
+  real parasitic_n = 64.0;
   real offset_first_mv = 0.0;
   real offset_last_mv = 0.0;
   real noise_mv = 0.0;
@@ -67,9 +67,9 @@ module sar_adc_model (
   bit  sampling_noise = 1'b1;
   int unsigned seed = 1;
 
-  // bank k of the controller's dac bits: c1 .. c16r (0 .. 4) and c32 (6) take no charge
+  // bank k of the controller's dac bits: c1 .. c32 (0 .. 6) take no charge
   function automatic bit takes_charge(input int bank);
-    return bank == 5 || bank >= 7;
+    return bank >= 7;
   endfunction
 
   initial begin

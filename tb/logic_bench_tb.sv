@@ -135,9 +135,8 @@ module logic_bench_tb;
   function automatic real sampling_cap(input int side);
     real sum;
     sum = ref_parasitic[side];
-    for (int k = 5; k < 10; k++)
-      if (k != 6)
-        sum = sum + ref_cap[side][k];
+    for (int k = 7; k < 10; k++)
+      sum = sum + ref_cap[side][k];
     return sum;
   endfunction
 

@@ -76,8 +76,8 @@ def test_sign_files_keep_512_units_of_sampling():
     large = dict(sign_parameters(65.0))
     small = dict(sign_parameters(63.0))
     assert large["cap_p_7"] == 65.0 and large["cap_n_7"] == 65.0
-    assert large["parasitic_p"] == 47.0 and large["parasitic_n"] == 47.0
-    assert small["parasitic_p"] == 49.0
+    assert large["parasitic_p"] == 63.0 and large["parasitic_n"] == 63.0
+    assert small["parasitic_p"] == 65.0
 
 
 def test_draws_repeat_for_a_seed_and_differ_between_seeds():

@@ -141,8 +141,8 @@ def test_write_parameters_fails_on_a_missing_name(tmp_path):
 
 
 def test_agreement_hold_gain_against_the_model_capacitances():
-    # 464 Cu of charged banks and 19.75 Cu of parasitic sample, out of 527 + 11.25 + 19.75 Cu
-    ratio = (464 + 19.75) / (527 + 11.25 + 19.75)
+    # 448 Cu of charged banks and 19.75 Cu of parasitic sample, out of 527 + 11.25 + 19.75 Cu
+    ratio = (448 + 19.75) / (527 + 11.25 + 19.75)
     values = agreement_parameters(agreement_results(0.99 * ratio, offset_mv=2.0), 0.9, 27)
     assert values["hold_p_1"] == pytest.approx(0.99) and values["hold_n_1"] == pytest.approx(0.99)
     # 2 mV of held difference is 2 mV / ratio at the input, half on each side with opposite signs

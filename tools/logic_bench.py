@@ -60,7 +60,7 @@ def drawn_caps(seed, scale=MISMATCH_SCALE):
     return sides
 
 
-def parameters(caps_p, caps_n, noise_mv=0.0, offsets_mv=(0.0, 0.0), parasitic=(48.0, 48.0)):
+def parameters(caps_p, caps_n, noise_mv=0.0, offsets_mv=(0.0, 0.0), parasitic=(64.0, 64.0)):
     """The model's parameter lines that the testbench also reads, in a fixed order."""
     values = [("vref", 0.9), ("parasitic_p", parasitic[0]), ("parasitic_n", parasitic[1]),
               ("noise_mv", noise_mv), ("sampling_noise", 1.0 if noise_mv > 0.0 else 0.0),
@@ -74,7 +74,7 @@ def sign_parameters(c64):
     """Quiet nominal array with C64 set on both sides; the parasitic keeps 512 Cu sampling."""
     caps = nominal_caps()
     caps[7] = c64
-    parasitic = 512.0 - caps[5] - sum(caps[7:])
+    parasitic = 512.0 - sum(caps[7:])
     return parameters(caps, list(caps), parasitic=(parasitic, parasitic))
 
 

@@ -14,8 +14,8 @@ from spice_run import Deck, bench_deck, figures, run_decks, signoff_files
 
 # the controller's dac bits in order, bit 0 first
 BANKS = ["c1", "c2", "c4", "c8", "c16r", "c16", "c32", "c64", "c128", "c256"]
-# c32 and c16r and below hold no charge
-SAMPLING_BANKS = (5, 7, 8, 9)
+# c32 and below hold no charge
+SAMPLING_BANKS = range(7, 10)
 SUB_BITS = 12
 SIDES = ["p", "n"]
 

@@ -17,12 +17,12 @@ BANKS = [
 ]
 
 # zero-charge banks: c16r always, plus the binary banks that make up cp - 1 units; the drawn
-# array's top-plate parasitic is about 65 cu, so c32 holds no charge either
-ZERO_BANKS = {6, 4, 3, 2, 1, 0}
+# array's top-plate parasitic is about 65 cu, so c32 and c16 hold no charge either
+ZERO_BANKS = {6, 5, 4, 3, 2, 1, 0}
 
 # tie switch width in um: its bottom-to-top coupling adds to its own bank, so it is as narrow as
 # the bank's settling after each conversion allows at ss, -40 c
-TIE_WIDTHS = {6: 0.5, 4: 0.3}
+TIE_WIDTHS = {6: 0.5, 5: 0.3, 4: 0.3}
 
 # pull-down and pull-up widths in um, reason
 DRIVERS = {
@@ -117,7 +117,7 @@ def driver(x, y, tag, bottom, control, zero_charge, side, widths, tie=None, tie_
             mos("nmos", x + 260, y + 100, f"Mt{tag}", bottom, f"boot_{side}", f"top_{side}", "vss",
                 tie_width)
             text(x + 300, y + 80, "tie switch: narrow, its coupling adds to the bank alone; wider on "
-                 "c32 and c16r, which must settle after each conversion at ss, -40 c", 0.2)
+                 "c32, c16 and c16r, which must settle after each conversion at ss, -40 c", 0.2)
 
 
 def main(path):

@@ -110,8 +110,8 @@ Each calibrated weight has a sub-DAC bridge a side in the three bottom rows: 7 u
 from the top plate to a middle node, and bits of 1, 2, 4 and 8 units from the middle node to
 their drivers, so every bit is the same share of a unit. The middle node has no track of its
 own and is tied to the top plate while the input is tracked, with each bit tied to it.
-C32, C16r, C8 to C1 and the sub-DACs hold no charge, because the top-plate parasitic of the
-shielded array is about 65 Cu. The switch that equalizes the two top plates for the
+C32, C16, C16r, C8 to C1 and the sub-DACs hold no charge, because the top-plate parasitic of
+the shielded array is about 65 Cu. The switch that equalizes the two top plates for the
 input-free calibration (two sg13_lv NMOS of 2 um in series, driven by a kit buffer from
 `equalize`) sits between the two driver rows. The driver slices, one a bottom-plate net, and
 the kit cells of the bank buffers and `track_hold` lie in rows below the array.
@@ -128,7 +128,7 @@ ARRAY_TABLE
 
 `model/sar_adc_model.sv` is a real-number SystemVerilog model of the converter around the same
 `sar_ctrl` RTL. At the sampling edge each top plate takes the charge of its 496 Cu of sampling
-banks and its parasitic from the held input, while C32, C16r, C8 to C1 and the sub-DACs hold none.
+banks and its parasitic from the held input, while C32, C16, C16r, C8 to C1 and the sub-DACs hold none.
 At each comparator clock the plate voltages follow from charge conservation with every bottom
 plate at `vref` or ground, as the controller's bank and sub-DAC outputs set them. The
 comparator adds an offset that moves linearly between its two measured common modes and a
