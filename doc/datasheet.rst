@@ -273,8 +273,12 @@ samples the input, and the background calibration carries on from the codes reac
 Performance
 -----------
 
-The table below gives every row of the specification and every project row, with figures from
-the CI run at commit e5602d9 (``.ci/run`` in a fresh clone with an empty HOME, 8 cores).
+The table below gives every row of the specification and every project row. The rows of the
+redrawn array, ``sndr``, the calibration rows added with it and the logic rows give figures from
+runs on commit bd86d87 (``signoff run signoff/cdac.toml`` and single benches with ``signoff
+sim``) or from the CI run at 4e1f1b9 (``.ci/run`` in a fresh clone with an empty HOME, 8 cores),
+as each row says. The other rows give figures from the CI run at commit e5602d9, on the earlier
+array and controller, and were not run again on bd86d87 as a whole sign-off.
 ``signoff run`` judged each figure at the three corners that follow, unless the row names its
 own. The netlist column says where a figure comes from: ``extracted`` is the capacitor array from its C-only extraction with
 the other blocks from their schematics, ``schematic`` is a block's schematic with estimated wire
@@ -340,7 +344,7 @@ controller after the OpenROAD flow.
    * - ``decision_margin``: last decision, calibration cycle included, to the next sampling
        edge
      - at least 20 ns
-     - 32.6 ns (32.6 to 33.6)
+     - 26.8 ns at -40 C, run on bd86d87 (26.8 to 28.8 at 4e1f1b9)
      - ss_cold, -40 C
      - extracted
    * - ``calibration_flip``: with C256 loaded 3 LSB too large and too small, the twelfth
@@ -415,57 +419,57 @@ controller after the OpenROAD flow.
    * - ``calibration_range``: largest error of an MSB weight against the calibration's own
        target, plus 4 LSB of injection, 30 samples
      - at most 7.5 LSB
-     - @RANGE@
-     - @RANGEAT@
+     - 6.13 LSB
+     - tt, sample 28
      - extracted
    * - ``target_error_c64``, ``target_error_c128``, ``target_error_c256``: mean error of each
        weight against its target over 30 samples
      - -1 to 1 LSB
-     - @TARGETS@
+     - -0.11, -0.07 and -0.97 LSB
      - tt
      - extracted
    * - ``subdac_steps``: largest error of the 30 code steps of each sub-DAC, on either side,
        from 0.5 LSB, 30 samples
      - at most 20 %
-     - @STEPS@
-     - @STEPSAT@
+     - 19.2 % (steps of 0.404 to 0.536 LSB)
+     - tt, sample 21
      - extracted
    * - ``input_free_flip``: input-free calibration with C256 loaded 3 LSB too large and too
        small, every forced comparison's d12 shows the error's sign, no ``eoc``, ``equalize``
        never high with ``sample`` or ``busy``
      - 0 errors
-     - @FREEFLIP@
+     - 0 (run at 4e1f1b9, with C16 taking charge)
      - ss_cold, -40 and 125 C
      - extracted
    * - ``injection_done``: calibrations from reset, ``tm_inj`` of -8 and +7 on each weight in
        turn, full-scale tone, that end without ``done_cal``
      - 0
-     - @INJDONE@
+     - 0
      - every corner
      - model
    * - ``injection_error``: largest remaining error of any weight against its target in those
        six calibrations, 10 samples a corner
      - at most 0.5 LSB
-     - @INJERR@
-     - @INJERRAT@
+     - 0.33 LSB
+     - ff_hot, sample 4
      - model
    * - ``input_free_time``: clock periods from reset to ``done_cal`` with ``start`` low and a
        static input of +0.3 V, 10 samples a corner
      - at most 2,000
-     - @FREETIME@
-     - @FREETIMEAT@
+     - 1,390 (578 to 1,390 at ff_hot)
+     - ff_hot, sample 6
      - model
    * - ``input_free_codes``: largest difference of a learned code of the input-free mode from
        the background's on the same sample
      - at most 1 step
-     - @FREECODES@
-     - @FREECODESAT@
+     - 2 steps in 2 of 10 samples, not met
+     - ff_hot, sample 3
      - model
    * - ``sndr``: -0.5 dBFS sine of 2039 cycles in 4096 conversions after ``done_cal``, CDAC
        mismatch drawn, 10 samples a corner
      - at least 56 dB
-     - 57.2 dB (57.2 to 59.7)
-     - ff_hot, sample 1
+     - 57.46 dB at ff_hot (57.46 to 57.99), run on bd86d87
+     - ff_hot, sample 2
      - model
    * - ``sfdr`` (stretch): the same records
      - at least 72 dB
@@ -475,12 +479,12 @@ controller after the OpenROAD flow.
    * - ``calibration_time``: conversions to ``done_cal`` after the input steps from 20 mV to
        the sine, 3 LSB injected on C256
      - at most 30,000
-     - 8,466 (3,460 to 8,466)
+     - 24,166 (15,293 to 24,166), 4e1f1b9
      - ss_cold
      - model
    * - ``logic_bench``: failed checks of 105 around the model
      - 0
-     - 0
+     - 0, run on bd86d87
      - no corner
      - model
    * - ``logic_reset``: unknown output bits in the Icarus reset test
@@ -490,12 +494,12 @@ controller after the OpenROAD flow.
      - RTL
    * - ``logic_setup_slack``: worst setup slack with a 5 % derate
      - at least 0 ns
-     - 0.0043 ns
+     - 0.027 ns (4e1f1b9)
      - slow Liberty corner
      - routed
    * - ``logic_hold_slack``: worst hold slack with a 5 % derate
      - at least 0 ns
-     - 0.099 ns
+     - 0.096 ns (4e1f1b9)
      - fast Liberty corner
      - routed
    * - ``logic_routing``: routing, DRC and antenna violations
@@ -506,7 +510,7 @@ controller after the OpenROAD flow.
    * - ``logic_power`` (reported): controller power at 5 MS/s with calibration running, from
        the model's switching activity
      - none
-     - 384 uW
+     - 412 uW (4e1f1b9)
      - typical Liberty corner
      - routed
 

@@ -157,8 +157,9 @@ Top-plate parasitic of the shielded array
    charge, codes spanned about ±0.88 V, and in the next CI run the SNDR at ff_hot fell to
    47.2 dB in one sample while ``model_agreement`` read 2 LSB at tt. C32 and C16 are zero-charge
    again, with tie switches of 0.5 um on C32 and 0.3 um on C16 and C16r and 0.15 um on the
-   rest. C256 reads -0.97 LSB against its target, and ``adc_timing`` at ss_cold, -40 C
-   gives the margin below.
+   rest. C256 reads -0.97 LSB against its target (``signoff run signoff/cdac.toml``), and
+   ``adc_timing`` at ss_cold, -40 C gives a decision margin of 26.8 ns, against 32.6 ns on
+   the earlier array.
 
 Comparator
 ----------

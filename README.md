@@ -31,63 +31,62 @@ the PDK's OpenROAD flow. The datasheet is `doc/datasheet.rst`.
 
 ## Results
 
-Figures from the CI run at commit e5602d9 (`.ci/run` in a fresh clone with an empty HOME,
-8 cores, `signoff run` on `signoff/quanta_sentry.toml` and `signoff/cdac.toml`). The datasheet
-(`doc/datasheet.rst`, section Performance) describes each row. "Extracted" is the capacitor
-array from its C-only extraction with the other blocks from their schematics, which signoff's
-own table marks "schematic" because schematic blocks sit beside the array. "Model" is the
+The array was redrawn with equal wiring per unit and sub-DAC bridges of full units, and the
+controller gained the rail stop, the input-free calibration and a final comparison of the two
+codes at each reversal. The figures below name their runs. "Extracted" is the capacitor array
+from its C-only extraction with the other blocks from their schematics, which signoff's own
+table marks "schematic" because schematic blocks sit beside the array. "Model" is the
 real-number model with the controller RTL, and "routed" the controller after the OpenROAD flow.
+
+Runs on commit bd86d87, one bench at a time (`signoff sim`, or `signoff run signoff/cdac.toml`):
 
 | Row | Limit | Figure | Worst at | From |
 |---|---|---|---|---|
-| `dc_linearity_typ` | at most 2 LSB | 0.70 LSB | tt | extracted, model's codes loaded |
-| `dc_linearity` | at most 3 LSB | 1.38 LSB (0.58 to 1.38) | ff_hot | extracted, model's codes loaded |
-| `model_agreement` | at most 1 LSB | 1 LSB at every corner | tt | model and extracted |
-| `decision_margin` | at least 20 ns | 32.6 ns (32.6 to 33.6) | ss_cold, -40 C | extracted |
-| `analog_power` | at most 150 uW | 81.5 uW | tt | extracted |
+| `calibration_range` | at most 7.5 LSB | 6.13 LSB | tt, sample 28 | extracted array alone, 30 samples |
+| `target_error_c64`, `_c128`, `_c256` | -1 to 1 LSB | -0.11, -0.07, -0.97 LSB (mean of 30) | tt | extracted array alone |
+| `subdac_steps` | at most 20 % | 19.2 % | tt, sample 21 | extracted array alone, 30 samples |
+| `decision_margin` | at least 20 ns | 26.8 ns (flips: `calibration_flip` 0, `flip_plate_low` +84 mV) | ss_cold, -40 C | extracted |
+| `sndr` | at least 56 dB | 57.46 dB (57.46 to 57.99) | ff_hot, sample 2 | model, 10 samples |
+| `injection_done` | 0 | 0 | ff_hot | model, 10 samples |
+| `injection_error` | at most 0.5 LSB | 0.33 LSB | ff_hot, sample 4 | model, 10 samples |
+| `input_free_time` | at most 2,000 periods | 1,390 | ff_hot, sample 6 | model, 10 samples |
+| `input_free_codes` | at most 1 step | 2 steps, 2 of 10 samples, pending | ff_hot, sample 3 | model, 10 samples |
+| `logic_bench`, `logic_reset` | 0 | 0 of 105 checks, 0 | | model and RTL |
+
+`signoff run signoff/cdac.toml` ended in SIGNOFF PASS on bd86d87, with DRC, LVS, the C-only
+extraction and the planted `fault_layout` caught by LVS. The whole sign-off of the converter
+was not run on bd86d87. Its last whole run was CI's `.ci/run` at 4e1f1b9, a fresh clone with
+an empty HOME on 8 cores, in 1,659 s. That commit differs from bd86d87 only in the banks that
+hold no charge (C16 took charge there) and their tie switches, and the run failed `sndr`
+(47.2 dB at ff_hot, sample 10), `model_agreement` (2 LSB at tt) and `input_free_codes`
+(3 steps at ff_hot), which is why C16 holds no charge again. Of that run, the rows that do not
+depend on the array were:
+
+| Row | Limit | Figure | Worst at | From |
+|---|---|---|---|---|
 | `comparator_noise` | at most 0.5 mV | 0.372 mV (0.330 to 0.372) | ff_hot, 125 C | schematic, .noise estimate |
 | `comparator_offset` | at most 5 mV | 3.84 mV, sigma of 30 | tt | schematic |
-| `sndr` | at least 56 dB | 57.2 dB (57.2 to 59.7), 10 samples a corner | ff_hot, sample 1 | model |
-| `calibration_time` | at most 30,000 | 8,466 (3,460 to 8,466) | ss_cold | model |
-| `logic_bench` | 0 failures | 0 of 67 checks | | model and RTL |
-| `logic_reset` | 0 unknown outputs | 0 | | RTL, Icarus |
-| `logic_setup_slack` | at least 0 ns | 0.0043 ns | slow Liberty corner | routed |
-| `logic_hold_slack` | at least 0 ns | 0.099 ns | fast Liberty corner | routed |
-| `logic_routing` | 0 violations | 0 | | routed |
-| `logic_power` (reported) | | 384 uW | typical Liberty corner | routed, model's activity |
-| `speed_10msps` (stretch) | at most 2 LSB | 1.06 LSB | tt | extracted |
-| `sfdr` (stretch) | at least 72 dB | 65.9 dB, 14 of 30 samples below | ff_hot, sample 1 | model |
-| `dc_saturation` | 0 errors | 0 | every corner | extracted |
-| `calibration_flip` | 0 errors | 0 | ss_cold, -40 and 125 C | extracted |
-| `flip_plate_low` | at least -50 mV | -1.5 mV (-1.5 to 35.6) | ss_cold, -40 C | extracted |
-| `calibration_step` | 0.4 to 0.6 LSB | 0.547 LSB (0.532 to 0.547) | ff_hot | extracted |
-| `calibration_range` | at most 7.5 LSB | 5.04 LSB (4.67 to 5.04) | tt, sample 22 | extracted array alone |
+| `offset_corners` | at most 5 mV | 6.77 mV, not met (2.51 at ss_cold) | ff_hot | schematic, pending |
+| `offset_shift` | at most 7.03 mV | 1.53 mV, 3 sigma of 30 | ff_hot | schematic |
+| `bit_cycle` | at most 12 ns | 9.07 ns | ss_cold | schematic |
 | `idle_tracking` | at most 0.2 mV | 0.0071 mV | ff_hot | schematic |
 | `hold_leakage` | at most 0.18 mV | 0.0005 mV | ff_hot | schematic |
-| `offset_shift` | at most 7.03 mV | 1.53 mV, 3 sigma of 30 | ff_hot | schematic |
-| `bit_cycle` | at most 12 ns | 9.07 ns (5.55 to 9.07) | ss_cold | schematic |
 | `switch_startup` | at most 2 periods | 1 | every corner | schematic |
-| `offset_corners` | at most 5 mV | 6.77 mV, not met (2.51 at ss_cold) | ff_hot | schematic, pending |
+| `input_free_flip` | 0 errors | 0 | ss_cold, -40 and 125 C | extracted (C16 taking charge) |
+| `logic_setup_slack` | at least 0 ns | 0.027 ns | slow Liberty corner | routed |
+| `logic_hold_slack` | at least 0 ns | 0.096 ns | fast Liberty corner | routed |
+| `logic_routing` | 0 violations | 0 | | routed |
+| `logic_power` (reported) | | 412 uW | typical Liberty corner | routed, model's activity |
 
-The rows from `dc_saturation` down are the project's own, and `calibration_range` is the row of
-`signoff/cdac.toml`. `signoff run signoff/cdac.toml` ends in SIGNOFF PASS, and
-`signoff run signoff/quanta_sentry.toml` in SIGNOFF OPEN with `offset_corners` as its one
-open row. The planted faults `fault_circuit`, `fault_logic` and `fault_circuit_model` (and
-`fault_layout` of the array) were caught.
+In that run `analog_power` was 76.3 uW at tt, of which the reference drew 28.3 uW. On an
+earlier state of the redrawn array, with C32 and C16 taking charge, the reference drew 24.9 uW
+of 71.1 uW, against 33.3 of 81.5 uW on the earlier array. The final array's power was not
+run. The aim of 12 uW is not reached,
+because the channel shields that hold the ratios keep about 3 pF of bottom-plate capacitance to
+ground.
 
-The printed LSB of `adc_dc` is 1.769 mV at tt (1.758 mV ideal), and the codes sit at mid-scale
-511.5 for a zero input. Of the 81.5 uW, 33.3 uW is drawn from the reference. The extraction
-adds 8.0 pF of wiring capacitance to the cell, and the part of it on the bottom-plate tracks and
-trunks is charged from `vref` in every conversion.
-
-The crossings of the ranges (slow and cold, fast and hot at 1.14 V, passives against
-transistors) were run once outside CI (`doc/crossings.rst`). Their `adc_dc` runs predate the
-comparator's decision latch and the delayed register clock and were not run again.
-
-`signoff/pending` holds the rows not met, with their reasons, and CI prints it. It holds
-`offset_corners` alone: the comparator's offset sigma at ff_hot is 6.77 mV, and three recorded
-attempts on copies of the schematic reached 5.15 mV at best (design notes, "Offset spread at
-ff, 125 C").
+`signoff/pending` holds the rows not met, with their reasons, and CI prints it: `offset_corners`
+and `input_free_codes`.
 
 ## Capacitor array layout
 
@@ -122,7 +121,18 @@ with Cu taken from the 527 units of the main banks. The target of a weight is th
 weights that its calibration flip compares it with, C64 and C128 with the codes that bring them
 nearest their own targets.
 
-ARRAY_TABLE
+| Figure | Nominal | Extracted, p side, mean of 30 (least to greatest) |
+|---|---|---|
+| C256 | 512 LSB | 511.17 (510.92 to 511.48) |
+| C128 | 256 LSB | 256.01 (255.80 to 256.26) |
+| C64 | 128 LSB | 127.99 (127.86 to 128.13) |
+| C32, C16, C16r | 64, 32, 32 LSB | 63.99, 32.05, 32.04 |
+| C8, C1 | 16, 2 LSB | 16.23, 2.12 |
+| sub-DAC bits of C64 | 0.5, 1, 2, 4 LSB | 0.53, 0.98, 1.93, 3.94 |
+| code steps of every sub-DAC, either side | 0.5 LSB | 0.404 to 0.536 |
+| top-plate parasitic Cp, array alone | | 65.4 Cu |
+
+These come from `signoff run signoff/cdac.toml` on commit bd86d87.
 
 ## Real-number model
 
