@@ -322,7 +322,7 @@ controller after the OpenROAD flow.
    * - ``dc_linearity_typ``: 16 DC inputs at 5 MS/s with the model's calibration codes loaded,
        largest error from the best-fit line
      - at most 2 LSB
-     - 0.70 LSB
+     - 0.72 LSB, run on bd86d87
      - tt
      - extracted
    * - ``dc_linearity``: the same at every corner
@@ -365,7 +365,7 @@ controller after the OpenROAD flow.
      - extracted
    * - ``speed_10msps`` (stretch): the 16 DC inputs at 10 MS/s
      - at most 2 LSB
-     - 1.06 LSB
+     - 1.26 LSB, run on bd86d87
      - tt
      - extracted
    * - ``comparator_noise``: input-referred noise at the last decision's common mode, at

@@ -45,6 +45,10 @@ Runs on commit bd86d87, one bench at a time (`signoff sim`, or `signoff run sign
 | `calibration_range` | at most 7.5 LSB | 6.13 LSB | tt, sample 28 | extracted array alone, 30 samples |
 | `target_error_c64`, `_c128`, `_c256` | -1 to 1 LSB | -0.11, -0.07, -0.97 LSB (mean of 30) | tt | extracted array alone |
 | `subdac_steps` | at most 20 % | 19.2 % | tt, sample 21 | extracted array alone, 30 samples |
+| `dc_linearity_typ` | at most 2 LSB | 0.72 LSB | tt | extracted, model's codes loaded |
+| `model_agreement` | at most 1 LSB | 1 LSB | tt | model and extracted |
+| `dc_saturation` | 0 errors | 0 | tt | extracted |
+| `speed_10msps` (stretch) | at most 2 LSB | 1.26 LSB | tt | extracted |
 | `decision_margin` | at least 20 ns | 26.8 ns (flips: `calibration_flip` 0, `flip_plate_low` +84 mV) | ss_cold, -40 C | extracted |
 | `sndr` | at least 56 dB | 57.46 dB (57.46 to 57.99) | ff_hot, sample 2 | model, 10 samples |
 | `injection_done` | 0 | 0 | ff_hot | model, 10 samples |
