@@ -7,7 +7,8 @@ ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
 CASES = os.path.join(ROOT, "tests", "cases", "adc_dc")
 sys.path.insert(0, os.path.join(ROOT, "tools"))
 
-from adc_dc import INPUTS, PER_PIECE, join, load_code, log_error, model_error, piece_deck, split  # noqa: E402
+from adc_dc import INPUTS, PER_PIECE, finer_step, join, load_code, log_error, model_error, piece_deck, split  # noqa: E402
+from spice_run import stalled  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 
@@ -110,3 +111,23 @@ def test_model_error_rejects_a_short_model_record():
 def test_log_error_tells_a_figure_from_an_error():
     assert log_error(os.path.join(CASES, "error_figures.log")) is None
     assert log_error(os.path.join(CASES, "error_line.log")) == "Error: no such vector error_c64_lsb"
+
+
+def test_log_error_names_a_collapsed_time_step_before_the_abort():
+    error = log_error(os.path.join(CASES, "stalled.log"))
+    assert error.startswith("doAnalyses: TRAN:  Timestep too small; time = 3.64937e-07")
+    assert stalled(error)
+    assert not stalled(log_error(os.path.join(CASES, "cosim_failed.log")))
+    assert not stalled(None)
+
+
+def test_finer_step_halves_the_transient_step_only():
+    deck = "title\n.param step=0.1n\n.tran 0.1n {100n+4*period} uic\n.end\n"
+    assert finer_step(deck) == "title\n.param step=0.1n\n.tran 0.05n {100n+4*period} uic\n.end\n"
+    assert ".tran 20p 1u" in finer_step(".tran 40p 1u\n")
+
+
+@pytest.mark.parametrize("deck", ["title\n.end\n", ".tran 0.1n 1u\n.tran 0.2n 2u\n", ".tran 1e-10 1u\n"])
+def test_finer_step_fails_without_exactly_one_step_in_ps_or_ns(deck):
+    with pytest.raises(MeasureError):
+        finer_step(deck)

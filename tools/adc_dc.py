@@ -7,6 +7,7 @@ figures are taken over every piece together.
 """
 
 import os
+import re
 import subprocess
 import sys
 import time
@@ -17,7 +18,7 @@ from converter_run import conversions  # noqa: E402
 from measure import MeasureError, best_fit, environment, fit_error, print_figure, run_post  # noqa: E402
 import model_run  # noqa: E402
 from model_parameters import agreement_decks, agreement_parameters, write_parameters  # noqa: E402
-from spice_run import inline, log_error, run_decks, signoff_files, spiceinit  # noqa: E402
+from spice_run import inline, log_error, run_decks, signoff_files, spiceinit, stalled  # noqa: E402
 
 FULL_SCALE = 0.9
 IN_RANGE = 16
@@ -48,6 +49,17 @@ def piece_deck(template, root, header, netlist, levels, load_code):
     names += [f"level{k + 1}=0" for k in range(len(levels), PER_PIECE)]
     return "\n".join([title, f".include {header}", f".include {netlist}",
                       ".param " + " ".join(names), f".param load_code={load_code}", inline(body, root)]) + "\n"
+
+
+TRAN_STEP = re.compile(r"^(\.tran\s+)(\d+(?:\.\d*)?)([pn])(\s)", re.MULTILINE | re.IGNORECASE)
+
+
+def finer_step(deck):
+    """The deck with its transient print step, and so its largest step, halved."""
+    found = TRAN_STEP.findall(deck)
+    if len(found) != 1:
+        raise MeasureError(f"expected one .tran line with a step in ps or ns, found {len(found)}")
+    return TRAN_STEP.sub(lambda match: f"{match.group(1)}{float(match.group(2)) / 2:g}{match.group(3)}{match.group(4)}", deck)
 
 
 def load_code(codes):
@@ -133,9 +145,34 @@ def report(results, predicted):
     print_figure("model_error_lsb", model_error(results, predicted))
 
 
+def start(piece, deck, pdk_root):
+    with open(os.path.join(piece, "run.sp"), "w") as handle:
+        handle.write(deck)
+    with open(os.path.join(piece, ".spiceinit"), "w") as handle:
+        handle.write(spiceinit(pdk_root))
+    log = open(os.path.join(piece, "run.log"), "w")
+    process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=piece, stdout=log, stderr=subprocess.STDOUT)
+    return process, log, time.time()
+
+
+def finish(index, piece, process, log, started):
+    """The piece's error line, or None."""
+    status = process.wait()
+    log.close()
+    print(f"piece {index}: ngspice exit {status} after {time.time() - started:.0f} s")
+    error = log_error(os.path.join(piece, "run.log"))
+    if status != 0 and not error:
+        error = "ngspice failed"
+    if error:
+        print(f"piece {index}: {error}")
+    return error
+
+
 def simulate(folder, pieces_levels, code):
     """Runs every piece at once, one ngspice thread each; a failed piece fails the bench.
 
+    A piece whose time step collapses runs once more with half the step, because the latch near
+    a metastable decision can stall the solver at one step and pass at another.
     ADC_DC_AT_ONCE, if set, runs the pieces in groups of that many, for a machine that is shared.
     """
     root = os.getcwd()
@@ -152,22 +189,16 @@ def simulate(folder, pieces_levels, code):
         for index, levels in group:
             piece = os.path.join(folder, f"piece{index}")
             os.makedirs(piece, exist_ok=True)
-            with open(os.path.join(piece, "run.sp"), "w") as handle:
-                handle.write(piece_deck(template, root, header, netlist, levels, code))
-            with open(os.path.join(piece, ".spiceinit"), "w") as handle:
-                handle.write(spiceinit(pdk_root))
-            log = open(os.path.join(piece, "run.log"), "w")
-            process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=piece,
-                                       stdout=log, stderr=subprocess.STDOUT)
-            runs.append((index, piece, process, log, time.time()))
+            deck = piece_deck(template, root, header, netlist, levels, code)
+            runs.append((index, piece, deck, *start(piece, deck, pdk_root)))
 
-        for index, piece, process, log, started in runs:
-            status = process.wait()
-            log.close()
-            print(f"piece {index}: ngspice exit {status} after {time.time() - started:.0f} s")
-            error = log_error(os.path.join(piece, "run.log"))
-            if status != 0 or error:
-                print(f"piece {index}: {error or 'ngspice failed'}")
+        for index, piece, deck, process, log, started in runs:
+            error = finish(index, piece, process, log, started)
+            if stalled(error):
+                print(f"piece {index}: run again with half the time step")
+                os.replace(os.path.join(piece, "run.log"), os.path.join(piece, "stalled.log"))
+                error = finish(index, piece, *start(piece, finer_step(deck), pdk_root))
+            if error:
                 failed.append(index)
             pieces.append(piece)
     if failed:

@@ -38,13 +38,25 @@ def inline(text, root):
 ERROR_LINE = re.compile(r"^\s*error\b", re.IGNORECASE)
 
 
+# ngspice writes this after a line of reference values, and reports the aborted run only later
+TIMESTEP = re.compile(r"(?:doAnalyses: )?TRAN:\s+Timestep too small.*", re.IGNORECASE)
+
+
 def log_error(path):
     """The first line of an ngspice log that voids the run, or None."""
     with open(path) as handle:
         for line in handle:
+            found = TIMESTEP.search(line)
+            if found:
+                return found.group(0).strip()
             if ERROR_LINE.match(line) or "failed to load" in line:
                 return line.strip()
     return None
+
+
+def stalled(error):
+    """Whether a log_error line is the transient's time step collapsing."""
+    return bool(error) and TIMESTEP.search(error) is not None
 
 
 def spiceinit(pdk_root):
