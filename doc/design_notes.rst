@@ -564,3 +564,11 @@ A weight on its target draws no vote without noise
    and ``done_cal`` never rose (``adc_dc`` at tt). The agreement model now learns with 0.35 mV
    of comparator noise and converts the 16 inputs without it, and ``adc_dc`` at tt then gave
    0.90 LSB of fit error and 1 LSB of model agreement.
+
+Time step stalled near a metastable decision
+   In the CI run on the final array, the second piece of ``adc_dc`` at ff_hot stopped at
+   364.9 ns with "Timestep too small", and the log showed only the later "incomplete or empty
+   netlist" message. The comparator's latch was regenerating from about 0.69 V on both sides, a
+   decision within a fraction of an LSB of its threshold. The same deck ran to the end with
+   half the time step (0.05 ns) and with a relative tolerance of 2e-4. A piece that stalls now
+   runs once more with half the step, and the runner reports the stall line itself.
