@@ -131,3 +131,51 @@ def test_finer_step_halves_the_transient_step_only():
 def test_finer_step_fails_without_exactly_one_step_in_ps_or_ns(deck):
     with pytest.raises(MeasureError):
         finer_step(deck)
+
+
+def fake_ngspice(folder, script):
+    """An ngspice stand-in on PATH that runs the given shell lines in the piece's folder."""
+    binary = folder / "bin"
+    binary.mkdir()
+    path = binary / "ngspice"
+    path.write_text("#!/bin/sh\n" + script)
+    path.chmod(0o755)
+    return str(binary)
+
+
+STALL = ('echo " Reference value :  3.6e-07doAnalyses: TRAN:  Timestep too small; time = 3.6e-07, '
+         'timestep = 1.25e-22: cause unrecorded."\necho "Error: incomplete or empty netlist"\nexit 1\n')
+
+
+def run_pieces(tmp_path, monkeypatch, script):
+    from adc_dc import simulate
+    monkeypatch.chdir(ROOT)
+    monkeypatch.setenv("PATH", fake_ngspice(tmp_path, script) + os.pathsep + os.environ["PATH"])
+    monkeypatch.setenv("SIGNOFF_HEADER", "/h/header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "/h/cells.spice")
+    monkeypatch.setenv("SIGNOFF_PROCESS", "tt")
+    work = tmp_path / "run"
+    work.mkdir()
+    return work, simulate(str(work), [[0.1], [0.2]], 0)
+
+
+def test_simulate_runs_a_stalled_piece_again_with_half_the_step(tmp_path, monkeypatch, capsys):
+    script = ('if grep -q "level1=0.200000" run.sp && grep -q "^\\.tran 0.1n" run.sp; then\n' + STALL +
+              'fi\ngrep "^\\.tran" run.sp > adc_dc.dat\n')
+    work, paths = run_pieces(tmp_path, monkeypatch, script)
+    assert [open(path).read().split()[1] for path in paths] == ["0.1n", "0.05n"]
+    assert (work / "piece1" / "stalled.log").is_file()
+    assert not (work / "piece0" / "stalled.log").exists()
+    assert "Timestep too small" not in capsys.readouterr().out
+
+
+def test_simulate_fails_a_piece_that_stalls_twice(tmp_path, monkeypatch):
+    with pytest.raises(MeasureError, match=r"pieces \[1\] failed"):
+        run_pieces(tmp_path, monkeypatch, 'if grep -q "level1=0.200000" run.sp; then\n' + STALL + 'fi\n')
+
+
+def test_simulate_does_not_repeat_a_piece_with_another_error(tmp_path, monkeypatch):
+    script = 'echo run >> ../count\nif grep -q "level1=0.100000" run.sp; then echo "Error: unknown subckt"; fi\n'
+    with pytest.raises(MeasureError, match=r"pieces \[0\] failed"):
+        run_pieces(tmp_path, monkeypatch, script)
+    assert (tmp_path / "run" / "count").read_text().count("run") == 2

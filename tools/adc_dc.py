@@ -156,14 +156,15 @@ def start(piece, deck, pdk_root):
 
 
 def finish(index, piece, process, log, started):
-    """The piece's error line, or None."""
-    status = process.wait()
+    """The piece's error line, or None, once its ngspice has ended."""
     log.close()
-    print(f"piece {index}: ngspice exit {status} after {time.time() - started:.0f} s")
+    print(f"piece {index}: ngspice exit {process.returncode} after {time.time() - started:.0f} s")
     error = log_error(os.path.join(piece, "run.log"))
-    if status != 0 and not error:
+    if process.returncode != 0 and not error:
         error = "ngspice failed"
-    if error:
+    if stalled(error):
+        print(f"piece {index}: the transient stalled, see stalled.log")
+    elif error:
         print(f"piece {index}: {error}")
     return error
 
@@ -171,8 +172,8 @@ def finish(index, piece, process, log, started):
 def simulate(folder, pieces_levels, code):
     """Runs every piece at once, one ngspice thread each; a failed piece fails the bench.
 
-    A piece whose time step collapses runs once more with half the step, because the latch near
-    a metastable decision can stall the solver at one step and pass at another.
+    A piece whose time step collapses starts again at once with half the step, because the latch
+    near a metastable decision can stall the solver at one step and pass at another.
     ADC_DC_AT_ONCE, if set, runs the pieces in groups of that many, for a machine that is shared.
     """
     root = os.getcwd()
@@ -182,28 +183,34 @@ def simulate(folder, pieces_levels, code):
     pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
     at_once = int(os.environ.get("ADC_DC_AT_ONCE", "0")) or len(pieces_levels)
 
-    pieces = []
     failed = []
     for group in split(list(enumerate(pieces_levels)), at_once):
-        runs = []
+        running = {}
         for index, levels in group:
             piece = os.path.join(folder, f"piece{index}")
             os.makedirs(piece, exist_ok=True)
             deck = piece_deck(template, root, header, netlist, levels, code)
-            runs.append((index, piece, deck, *start(piece, deck, pdk_root)))
+            running[index] = (piece, deck, False, *start(piece, deck, pdk_root))
 
-        for index, piece, deck, process, log, started in runs:
-            error = finish(index, piece, process, log, started)
-            if stalled(error):
-                print(f"piece {index}: run again with half the time step")
-                os.replace(os.path.join(piece, "run.log"), os.path.join(piece, "stalled.log"))
-                error = finish(index, piece, *start(piece, finer_step(deck), pdk_root))
-            if error:
-                failed.append(index)
-            pieces.append(piece)
+        while running:
+            time.sleep(0.5)
+            for index, (piece, deck, retried, process, log, started) in list(running.items()):
+                if process.poll() is None:
+                    continue
+                del running[index]
+                error = finish(index, piece, process, log, started)
+                if stalled(error) and not retried:
+                    print(f"piece {index}: run again with half the time step")
+                    os.replace(os.path.join(piece, "run.log"), os.path.join(piece, "stalled.log"))
+                    finer = finer_step(deck)
+                    running[index] = (piece, finer, True, *start(piece, finer, pdk_root))
+                elif error:
+                    if stalled(error):
+                        print(f"piece {index}: {error}")
+                    failed.append(index)
     if failed:
-        raise MeasureError(f"pieces {failed} failed, see their run.log")
-    return [os.path.join(piece, "adc_dc.dat") for piece in pieces]
+        raise MeasureError(f"pieces {sorted(failed)} failed, see their run.log")
+    return [os.path.join(folder, f"piece{index}", "adc_dc.dat") for index in range(len(pieces_levels))]
 
 
 def main():
