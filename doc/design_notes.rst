@@ -571,4 +571,5 @@ Time step stalled near a metastable decision
    netlist" message. The comparator's latch was regenerating from about 0.69 V on both sides, a
    decision within a fraction of an LSB of its threshold. The same deck ran to the end with
    half the time step (0.05 ns) and with a relative tolerance of 2e-4. A piece that stalls now
-   runs once more with half the step, and the runner reports the stall line itself.
+   starts again at once with half the step, and the runner names the stall in its own words,
+   because signoff voids a command bench that prints an ngspice error line.
