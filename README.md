@@ -38,6 +38,17 @@ from its C-only extraction with the other blocks from their schematics, which si
 table marks "schematic" because schematic blocks sit beside the array. "Model" is the
 real-number model with the controller RTL, and "routed" the controller after the OpenROAD flow.
 
+The whole CI run on commit 2911fcd (`.ci/run` in a fresh clone with an empty HOME, 8 cores)
+took 1,682 s and ended in SIGNOFF PASS for `cdac` and SIGNOFF OPEN for the converter, whose
+only failed rows are the two pending ones. It gave `dc_linearity` 0.65 to 0.72 LSB (worst at
+tt), `model_agreement` 1 LSB at every corner, `decision_margin` 26.8 ns (ss_cold, -40 C),
+`analog_power` 77.3 uW, `sndr` 57.46 to 59.45 dB, `calibration_time` 21,664 conversions
+(ss_cold), `injection_error` 0.35 LSB, `input_free_time` 1,390 periods, `input_free_codes`
+2 steps (pending, 4 of 30 samples), `speed_10msps` 1.26 LSB and the stretch `sfdr` 67.2 to
+81.0 dB (7 of 30 samples under 72 dB). At ff_hot one `adc_dc` piece stalled and was run again
+with half the time step (design notes, "Time step stalled near a metastable decision"). The
+three planted faults were caught.
+
 Runs on commit bd86d87, one bench at a time (`signoff sim`, or `signoff run signoff/cdac.toml`):
 
 | Row | Limit | Figure | Worst at | From |
