@@ -2,21 +2,11 @@ import math
 import os
 import sys
 
-kit = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
-sys.path[:0] = [f"{kit}/libs.tech/klayout/python",
-                f"{kit}/libs.tech/klayout/python/pycell4klayout-api/source/python"]
-
-import pya  # noqa: E402
-import sg13g2_pycell_lib  # noqa: E402,F401
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from drawing import (ACTIV, CONT, GATPOLY, METAL, NWELL, PSD, TOPMETAL1, TOPVIA1,  # noqa: E402
+                     Drawing, snap)
 
 OUTPUT = sys.argv[1] if len(sys.argv) > 1 else "build/gds/cdac.gds"
-STDCELLS = f"{kit}/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds"
-
-ACTIV, GATPOLY, CONT, PSD, NWELL = (1, 0), (5, 0), (6, 0), (14, 0), (31, 0)
-METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0)}
-VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0)}
-TOPVIA1, TOPMETAL1 = (125, 0), (126, 0)
-LABEL = {1: (8, 25), 2: (10, 25), 3: (30, 25), 4: (50, 25), 5: (67, 25), 6: (126, 25)}
 
 # array grid: 21 x 26 units inside a ring of dummies
 COLUMNS = 23
@@ -27,53 +17,11 @@ STRAP = 1.64           # TM1.a
 EQUALIZE = 2.0         # width of each of the two series switches, as in the schematic
 BRIDGE_UNITS = 7       # series units of each sub-dac bridge, as in the schematic
 
-ly = pya.Layout()
-ly.dbu = 0.001
-top = ly.create_cell("cdac")
-layers = {}
-
-
-def layer(spec):
-    if spec not in layers:
-        layers[spec] = ly.layer(*spec)
-    return layers[spec]
-
-
-def snap(value):
-    return round(value / 0.005) * 0.005
-
-
-def box(spec, x0, y0, x1, y1):
-    x0, x1 = sorted((x0, x1))
-    y0, y1 = sorted((y0, y1))
-    top.shapes(layer(spec)).insert(pya.DBox(snap(x0), snap(y0), snap(x1), snap(y1)))
-
-
-def label(level, x, y, text):
-    top.shapes(layer(LABEL[level])).insert(pya.DText(text, snap(x), snap(y)))
-
-
-def via(level, x, y, pad=0.29, lower=True):
-    """Via between metal level and level + 1, with pads on both."""
-    half = 0.095
-    box(VIA[level], x - half, y - half, x + half, y + half)
-    for metal in (level, level + 1):
-        if metal > level or lower:
-            box(METAL[metal], x - pad / 2, y - pad / 2, x + pad / 2, y + pad / 2)
-
-
-def stack(x, y, low, high, pad=0.4):
-    """Via stack onto a standard-cell pin, whose own Metal1 encloses the via."""
-    for level in range(low, high):
-        via(level, x, y, pad, lower=level > low)
-
-
-def wire_v(level, x, y0, y1, width=0.29):
-    box(METAL[level], x - width / 2, min(y0, y1) - 0.145, x + width / 2, max(y0, y1) + 0.145)
-
-
-def wire_h(level, y, x0, x1, width=0.29):
-    box(METAL[level], min(x0, x1) - 0.145, y - width / 2, max(x0, x1) + 0.145, y + width / 2)
+drawing = Drawing("cdac")
+ly, top = drawing.layout, drawing.top
+layer, box, label, via, stack = drawing.layer, drawing.box, drawing.label, drawing.via, drawing.stack
+wire_v, wire_h = drawing.wire_v, drawing.wire_h
+pcell, place, shapes_of, stdcell = drawing.pcell, drawing.place, drawing.shapes_of, drawing.stdcell
 
 
 # vertical metal4 runs, kept apart by this register
@@ -97,46 +45,6 @@ def free_x(candidates, y0, y1):
         if metal4_free(x, y0, y1):
             return x
     raise RuntimeError("no free metal4 track")
-
-
-# kit cells
-pcells = {}
-
-
-def pcell(kind, **params):
-    key = (kind, tuple(sorted(params.items())))
-    if key not in pcells:
-        pcells[key] = ly.create_cell(kind, "SG13_dev", params)
-    return pcells[key]
-
-
-def place(cell, x, y):
-    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(snap(x), snap(y))))
-
-
-def shapes_of(cell, spec):
-    boxes = []
-    iterator = cell.begin_shapes_rec(layer(spec))
-    while not iterator.at_end():
-        shape = iterator.shape()
-        if not shape.is_text():
-            boxes.append(shape.dbox.transformed(iterator.dtrans()))
-        iterator.next()
-    return boxes
-
-
-stdcell_layout = pya.Layout()
-stdcell_layout.read(STDCELLS)
-stdcells = {}
-
-
-def stdcell(name):
-    if name not in stdcells:
-        source = stdcell_layout.cell(f"sg13g2_{name}")
-        target = ly.create_cell(source.name)
-        target.copy_tree(source)
-        stdcells[name] = target
-    return stdcells[name]
 
 
 # pin centres of the standard cells used, from the kit's layout
@@ -759,7 +667,6 @@ def build():
 
 
 build()
-os.makedirs(os.path.dirname(OUTPUT) or ".", exist_ok=True)
-ly.write(OUTPUT)
+drawing.write(OUTPUT)
 print(f"wrote {OUTPUT}: unit pitch {PITCH_X:g} x {PITCH_Y:g} um, {top.dbbox().width():.1f} x "
       f"{top.dbbox().height():.1f} um")
