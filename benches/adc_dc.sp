@@ -1,9 +1,9 @@
 quanta-sentry adc_dc: one piece of the dc run, three dc inputs after a dropped first conversion
 * tools/adc_dc.py runs the inputs as parallel pieces of this deck, each with its own reset, and
-* puts the models, the cells, the piece's differential inputs level1 to level3 and load_code after
-* this title. load_code holds the codes that the real-number model learned at the same corner,
-* loaded with all done flags through the load port at the first sampling edge, so no calibration
-* cycle runs
+* puts the models, the cells, the piece's differential inputs level1 to level3, load_code and
+* the controller's delays after this title. load_code holds the codes that the real-number model
+* learned at the same corner, loaded with all done flags through the load port at the first
+* sampling edge, so no calibration cycle runs
 
 .include $ROOT/spice/sar_adc.spice
 .include $ROOT/benches/converter.spice

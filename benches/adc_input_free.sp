@@ -4,7 +4,8 @@ quanta-sentry adc_input_free: forced comparisons of the input-free calibration o
 * edge after reset enables calibration, the second opens the switches and the third starts the
 * first input-free conversion. c64 and c128 are loaded done; c256's code is loaded 3 LSB too
 * large (+6) at the first sampling edge and 3 LSB too small (-6) at the fifth. the input sits
-* at +0.3 V differential throughout
+* at +0.3 V differential throughout. tools/adc_input_free.py puts the models, the cells and
+* the controller's delays after this title
 
 .include $ROOT/spice/sar_adc.spice
 .include $ROOT/benches/converter.spice

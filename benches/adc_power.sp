@@ -1,8 +1,8 @@
 quanta-sentry adc_power: one piece of the power run, four conversions after a dropped first one
-* tools/adc_power.py runs two pieces of this deck in parallel and puts the models, the cells and
-* the piece's differential inputs level1 to level4 after this title. nothing is loaded, so c64
-* is being calibrated. the inputs put conversions on the c64 patterns, so flips with their
-* twelfth decision are part of the average
+* tools/adc_power.py runs two pieces of this deck in parallel and puts the models, the cells,
+* the controller's delays and the piece's differential inputs level1 to level4 after this title.
+* nothing is loaded, so c64 is being calibrated. the inputs put conversions on the c64 patterns,
+* so flips with their twelfth decision are part of the average
 
 .include $ROOT/spice/sar_adc.spice
 .include $ROOT/benches/converter.spice

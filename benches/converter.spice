@@ -1,7 +1,8 @@
 * converter with its controller, shared by the whole-converter benches
 * the deck supplies clk, reset, start and cal_load as analog nodes, the inputs vinp and vinn
 * behind their source resistors, and the parameters cal_on, load_code, load_done, tm_on,
-* tm_sel_value and tm_inj_value; the load code steps to load_code_late at load_switch
+* tm_sel_value and tm_inj_value; the load code steps to load_code_late at load_switch. the
+* bench's script adds the controller delays
 
 * supply and reference
 vsupply vdd 0 {vdd}
@@ -53,12 +54,12 @@ vload_code13 load_code13 0 pwl(0 {vdd*(floor(load_code/8192)-2*floor(load_code/1
 vload_code14 load_code14 0 pwl(0 {vdd*(floor(load_code/16384)-2*floor(load_code/32768))} {load_switch} {vdd*(floor(load_code/16384)-2*floor(load_code/32768))}
 + {load_switch+0.1n} {vdd*(floor(load_code_late/16384)-2*floor(load_code_late/32768))})
 
-* bridges stand for the controller's cells at the typical corner of the kit's Liberty: an
-* input buffer (50 ps), a flip-flop's clock to output and one gate (250 ps) and an output
-* edge of a small driver (60 ps)
-.model logic_in adc_bridge in_low={0.35*vdd} in_high={0.65*vdd} rise_delay=50p fall_delay=50p
-.model logic_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=60p t_fall=60p
-.model controller d_cosim simulation="$ROOT/build/cosim/sar_ctrl_cosim.so" delay=250p
+* the bridges and the controller take the corner's delays from tools/controller_timing.py:
+* ctrl_in for the input buffers, ctrl_core for the registers and gates, ctrl_edge for the
+* output drivers' edge
+.model logic_in adc_bridge in_low={0.35*vdd} in_high={0.65*vdd} rise_delay={ctrl_in} fall_delay={ctrl_in}
+.model logic_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise={ctrl_edge} t_fall={ctrl_edge}
+.model controller d_cosim simulation="$ROOT/build/cosim/sar_ctrl_cosim.so" delay={ctrl_core}
 
 abridge_in [valid comp clk reset start cal_enable recal tm tm_sel0 tm_sel1 tm_inj0 tm_inj1 tm_inj2 tm_inj3 cal_load load_done0 load_done1 load_done2 load_code0 load_code1 load_code2 load_code3 load_code4 load_code5 load_code6 load_code7 load_code8 load_code9 load_code10 load_code11 load_code12 load_code13 load_code14]
 + [d_valid d_comp d_clk d_reset d_start d_cal_enable d_recal d_tm d_tm_sel0 d_tm_sel1 d_tm_inj0 d_tm_inj1 d_tm_inj2 d_tm_inj3 d_cal_load d_load_done0 d_load_done1 d_load_done2 d_load_code0 d_load_code1 d_load_code2 d_load_code3 d_load_code4 d_load_code5 d_load_code6 d_load_code7 d_load_code8 d_load_code9 d_load_code10 d_load_code11 d_load_code12 d_load_code13 d_load_code14] logic_in

@@ -7,9 +7,12 @@ ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
 CASES = os.path.join(ROOT, "tests", "cases", "adc_dc")
 sys.path.insert(0, os.path.join(ROOT, "tools"))
 
-from adc_dc import INPUTS, PER_PIECE, finer_step, join, load_code, log_error, model_error, piece_deck, split  # noqa: E402
-from spice_run import stalled  # noqa: E402
+from adc_dc import INPUTS, PER_PIECE, join, load_code, model_error, piece_deck, split  # noqa: E402
+from spice_run import finer_step, log_error, stalled  # noqa: E402
 from measure import MeasureError  # noqa: E402
+
+
+CONTROLLER = {"ctrl_in": 50e-12, "ctrl_core": 250e-12, "ctrl_edge": 60e-12}
 
 
 def test_inputs_span_the_range_and_beyond():
@@ -44,13 +47,14 @@ def test_join_rejects_a_swapped_input():
 def test_piece_deck_places_models_and_levels_after_the_title():
     with open(os.path.join(CASES, "piece.sp")) as handle:
         template = handle.read()
-    deck = piece_deck(template, ROOT, "/h/header.spice", "/h/cells.spice", [0.25, -0.5], 1234)
+    deck = piece_deck(template, ROOT, "/h/header.spice", "/h/cells.spice", [0.25, -0.5], 1234, CONTROLLER)
     lines = deck.splitlines()
     assert lines[0] == "test piece deck"
     assert lines[1] == ".include /h/header.spice"
     assert lines[2] == ".include /h/cells.spice"
     assert lines[3] == ".param level1=0.250000 level2=-0.500000 level3=0"
     assert lines[4] == ".param load_code=1234"
+    assert lines[5] == ".param ctrl_in=5e-11 ctrl_core=2.5e-10 ctrl_edge=6e-11"
     assert "$ROOT" not in deck
     assert f'simulation="{ROOT}/build/cosim/sar_ctrl_cosim.so"' in deck
     assert not any(line.startswith(".include") and "fixture" in line for line in lines)
@@ -59,7 +63,7 @@ def test_piece_deck_places_models_and_levels_after_the_title():
 def test_piece_deck_fails_on_a_missing_include():
     template = "title\n.include $ROOT/tests/cases/adc_dc/missing.spice\n.end\n"
     with pytest.raises(MeasureError):
-        piece_deck(template, ROOT, "/h/header.spice", "/h/cells.spice", [0.1], 0)
+        piece_deck(template, ROOT, "/h/header.spice", "/h/cells.spice", [0.1], 0, CONTROLLER)
 
 
 def test_log_error_finds_a_failed_cosimulation():

@@ -6,7 +6,7 @@ import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "tools"))
 
-from adc_input_free_post import COLUMNS, measure  # noqa: E402
+from adc_input_free import COLUMNS, measure  # noqa: E402
 from measure import MeasureError, read_wrdata  # noqa: E402
 
 VDD = 1.2

@@ -7,8 +7,6 @@ figures are taken over every piece together.
 """
 
 import os
-import re
-import subprocess
 import sys
 import time
 
@@ -18,7 +16,8 @@ from converter_run import conversions  # noqa: E402
 from measure import MeasureError, best_fit, environment, fit_error, print_figure, run_post  # noqa: E402
 import model_run  # noqa: E402
 from model_parameters import agreement_decks, agreement_parameters, write_parameters  # noqa: E402
-from spice_run import inline, log_error, run_decks, signoff_files, spiceinit, stalled  # noqa: E402
+from controller_timing import corner_parameters  # noqa: E402
+from spice_run import Deck, DecksFailed, inline, run_decks, signoff_files  # noqa: E402
 
 FULL_SCALE = 0.9
 IN_RANGE = 16
@@ -42,24 +41,15 @@ def split(inputs, size):
     return [inputs[start:start + size] for start in range(0, len(inputs), size)]
 
 
-def piece_deck(template, root, header, netlist, levels, load_code):
-    """The template with models, cells, the piece's levels and the load code after its title line."""
+def piece_deck(template, root, header, netlist, levels, load_code, controller):
+    """The template with models, cells, the piece's levels, the load code and the controller's
+    delays after its title line."""
     title, _, body = template.partition("\n")
     names = [f"level{k + 1}={level:.6f}" for k, level in enumerate(levels)]
     names += [f"level{k + 1}=0" for k in range(len(levels), PER_PIECE)]
-    return "\n".join([title, f".include {header}", f".include {netlist}",
-                      ".param " + " ".join(names), f".param load_code={load_code}", inline(body, root)]) + "\n"
-
-
-TRAN_STEP = re.compile(r"^(\.tran\s+)(\d+(?:\.\d*)?)([pn])(\s)", re.MULTILINE | re.IGNORECASE)
-
-
-def finer_step(deck):
-    """The deck with its transient print step, and so its largest step, halved."""
-    found = TRAN_STEP.findall(deck)
-    if len(found) != 1:
-        raise MeasureError(f"expected one .tran line with a step in ps or ns, found {len(found)}")
-    return TRAN_STEP.sub(lambda match: f"{match.group(1)}{float(match.group(2)) / 2:g}{match.group(3)}{match.group(4)}", deck)
+    delays = [f"{name}={value:.6g}" for name, value in controller.items()]
+    return "\n".join([title, f".include {header}", f".include {netlist}", ".param " + " ".join(names),
+                      f".param load_code={load_code}", ".param " + " ".join(delays), inline(body, root)]) + "\n"
 
 
 def load_code(codes):
@@ -145,72 +135,27 @@ def report(results, predicted):
     print_figure("model_error_lsb", model_error(results, predicted))
 
 
-def start(piece, deck, pdk_root):
-    with open(os.path.join(piece, "run.sp"), "w") as handle:
-        handle.write(deck)
-    with open(os.path.join(piece, ".spiceinit"), "w") as handle:
-        handle.write(spiceinit(pdk_root))
-    log = open(os.path.join(piece, "run.log"), "w")
-    process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=piece, stdout=log, stderr=subprocess.STDOUT)
-    return process, log, time.time()
-
-
-def finish(index, piece, process, log, started):
-    """The piece's error line, or None, once its ngspice has ended."""
-    log.close()
-    print(f"piece {index}: ngspice exit {process.returncode} after {time.time() - started:.0f} s")
-    error = log_error(os.path.join(piece, "run.log"))
-    if process.returncode != 0 and not error:
-        error = "ngspice failed"
-    if stalled(error):
-        print(f"piece {index}: the transient stalled, see stalled.log")
-    elif error:
-        print(f"piece {index}: {error}")
-    return error
-
-
 def simulate(folder, pieces_levels, code):
-    """Runs every piece at once, one ngspice thread each; a failed piece fails the bench.
+    """Runs the pieces at once, one ngspice thread each; a failed piece fails the bench.
 
-    A piece whose time step collapses starts again at once with half the step, because the latch
-    near a metastable decision can stall the solver at one step and pass at another.
-    ADC_DC_AT_ONCE, if set, runs the pieces in groups of that many, for a machine that is shared.
+    ADC_DC_AT_ONCE, if set, runs that many pieces at a time, for a machine that is shared.
     """
     root = os.getcwd()
     with open(os.path.join(root, DECK)) as handle:
         template = handle.read()
     header, netlist = signoff_files()
-    pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
+    controller = corner_parameters(root)
     at_once = int(os.environ.get("ADC_DC_AT_ONCE", "0")) or len(pieces_levels)
-
-    failed = []
-    for group in split(list(enumerate(pieces_levels)), at_once):
-        running = {}
-        for index, levels in group:
-            piece = os.path.join(folder, f"piece{index}")
-            os.makedirs(piece, exist_ok=True)
-            deck = piece_deck(template, root, header, netlist, levels, code)
-            running[index] = (piece, deck, False, *start(piece, deck, pdk_root))
-
-        while running:
-            time.sleep(0.5)
-            for index, (piece, deck, retried, process, log, started) in list(running.items()):
-                if process.poll() is None:
-                    continue
-                del running[index]
-                error = finish(index, piece, process, log, started)
-                if stalled(error) and not retried:
-                    print(f"piece {index}: run again with half the time step")
-                    os.replace(os.path.join(piece, "run.log"), os.path.join(piece, "stalled.log"))
-                    finer = finer_step(deck)
-                    running[index] = (piece, finer, True, *start(piece, finer, pdk_root))
-                elif error:
-                    if stalled(error):
-                        print(f"piece {index}: {error}")
-                    failed.append(index)
-    if failed:
-        raise MeasureError(f"pieces {sorted(failed)} failed, see their run.log")
-    return [os.path.join(folder, f"piece{index}", "adc_dc.dat") for index in range(len(pieces_levels))]
+    decks = [Deck(f"piece{index}",
+                  lambda results, text=piece_deck(template, root, header, netlist, levels, code, controller): text,
+                  read=lambda path: os.path.join(os.path.dirname(path), "adc_dc.dat"))
+             for index, levels in enumerate(pieces_levels)]
+    try:
+        paths = run_decks(folder, decks, at_once=at_once)
+    except DecksFailed as error:
+        raise MeasureError(f"pieces {sorted(int(name[5:]) for name in error.names)} failed, "
+                           f"see their run.log") from error
+    return [paths[deck.name] for deck in decks]
 
 
 def main():

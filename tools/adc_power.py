@@ -9,6 +9,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
+from controller_timing import corner_parameters  # noqa: E402
 from spice_run import Deck, bench_deck, run_decks, signoff_files  # noqa: E402
 from measure import (MeasureError, average, crossings, environment, print_figure,  # noqa: E402
                      read_wrdata, run_post)
@@ -57,9 +58,10 @@ def simulate(folder):
     """Both pieces at once, one ngspice thread each; a failed piece fails the bench."""
     root = os.getcwd()
     header, netlist = signoff_files()
+    controller = corner_parameters(root)
     decks = []
     for index, levels in enumerate(PIECES):
-        parameters = {f"level{k + 1}": level for k, level in enumerate(levels)}
+        parameters = {**{f"level{k + 1}": level for k, level in enumerate(levels)}, **controller}
         text = bench_deck(DECK, root, header, netlist, parameters)
         decks.append(Deck(f"piece{index}", lambda results, text=text: text, read=lambda path: path))
     run_decks(folder, decks)

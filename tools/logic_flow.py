@@ -370,7 +370,7 @@ def session(mode, corner, paths, out, extra=None):
     })
     env.update(extra or {})
     return run(["openroad", "-exit", "-no_init", "-threads", "1", FIGURES_TCL],
-               os.path.join(out, f"{corner}.log"), SESSION_MINUTES, env)
+               os.path.join(out, f"{mode}_{corner}.log"), SESSION_MINUTES, env)
 
 
 def main(argv=None):
@@ -420,6 +420,11 @@ def main(argv=None):
         setup[corner] = worst_slack(text, "max")
         hold[corner] = worst_slack(text, "min")
 
+    # valid to the array outputs, for the converter benches' controller delays
+    delays = {}
+    for corner in ("slow", "typical", "fast"):
+        delays[corner] = figures(session("delays", corner, paths, out), ["array_latest_ns", "array_earliest_ns"])
+
     # routing
     drc = route_violations(read(os.path.join(reports, "5_route_drc.rpt")),
                            read(os.path.join(logs, "5_2_route.log")))
@@ -452,6 +457,9 @@ def main(argv=None):
     for corner in ("slow", "fast"):
         print(f"setup_slack_{corner}_ns = {setup[corner]:.4f}")
         print(f"hold_slack_{corner}_ns = {hold[corner]:.4f}")
+    for corner in ("slow", "typical", "fast"):
+        print(f"array_latest_{corner}_ns = {delays[corner]['array_latest_ns']:.4f}")
+        print(f"array_earliest_{corner}_ns = {delays[corner]['array_earliest_ns']:.4f}")
     print(f"violations = {drc + antennas + int(counted['unrouted_nets'])}")
     print(f"drc_violations = {drc}")
     print(f"antenna_violations = {antennas}")

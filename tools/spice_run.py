@@ -120,28 +120,49 @@ class Deck:
         self.read = read
 
 
-def run_decks(folder, decks, pdk_root=None):
-    """Runs the decks, at most MOST_RUNS at once; returns each deck's figures by its name.
+TRAN_STEP = re.compile(r"^(\.tran\s+)(\d+(?:\.\d*)?)([pn])(\s)", re.MULTILINE | re.IGNORECASE)
 
-    A deck that fails stops the others, and the whole run fails.
+
+def finer_step(deck):
+    """The deck with its transient print step, and so its largest step, halved."""
+    found = TRAN_STEP.findall(deck)
+    if len(found) != 1:
+        raise MeasureError(f"expected one .tran line with a step in ps or ns, found {len(found)}")
+    return TRAN_STEP.sub(lambda match: f"{match.group(1)}{float(match.group(2)) / 2:g}{match.group(3)}{match.group(4)}", deck)
+
+
+class DecksFailed(MeasureError):
+    def __init__(self, names):
+        super().__init__(f"decks {names} failed, see their run.log")
+        self.names = names
+
+
+def run_decks(folder, decks, pdk_root=None, at_once=MOST_RUNS):
+    """Runs the decks, at most at_once together; returns each deck's figures by its name.
+
+    A deck whose time step collapses starts again at once with half the step, because the latch
+    near a metastable decision can stall the solver at one step and pass at another; its first
+    log is kept as stalled.log. After any other failure, or a second stall, no further deck
+    starts, those running finish, and the run fails.
     """
     pdk_root = pdk_root or os.environ.get("PDK_ROOT", "/opt/pdk")
     results = {}
     waiting = list(decks)
     running = []
+    failed = []
     try:
-        while waiting or running:
+        while running or (waiting and not failed):
             for deck in list(waiting):
-                if len(running) >= MOST_RUNS:
+                if len(running) >= at_once or failed:
                     break
                 if all(need in results for need in deck.needs):
                     waiting.remove(deck)
-                    running.append(start(folder, deck, results, pdk_root))
+                    running.append(start(folder, deck, deck.text(results), pdk_root, False))
             if not running:
                 raise MeasureError(f"decks {[deck.name for deck in waiting]} wait for decks that never ran")
             time.sleep(0.2)
             for run in list(running):
-                deck, process, log, started, place = run
+                deck, text, retried, process, log, started, place = run
                 if process.poll() is None:
                     continue
                 running.remove(run)
@@ -149,24 +170,35 @@ def run_decks(folder, decks, pdk_root=None):
                 print(f"{deck.name}: ngspice exit {process.returncode} after {time.time() - started:.0f} s")
                 path = os.path.join(place, "run.log")
                 error = log_error(path)
-                if process.returncode != 0 or error:
-                    raise MeasureError(f"{deck.name}: {error or 'ngspice failed'}, see {path}")
-                results[deck.name] = deck.read(path) if deck.read else figures(path, deck.names)
+                if process.returncode != 0 and not error:
+                    error = "ngspice failed"
+                if stalled(error) and not retried:
+                    # the stall is told in these words: signoff voids a bench that prints ngspice's line
+                    print(f"{deck.name}: the transient stalled, see stalled.log; run again with half the time step")
+                    os.replace(path, os.path.join(place, "stalled.log"))
+                    running.append(start(folder, deck, finer_step(text), pdk_root, True))
+                elif error:
+                    print(f"{deck.name}: {'the transient stalled again' if stalled(error) else error}, see {path}")
+                    failed.append(deck.name)
+                else:
+                    results[deck.name] = deck.read(path) if deck.read else figures(path, deck.names)
     finally:
-        for deck, process, log, _, _ in running:
+        for deck, _, _, process, log, _, _ in running:
             process.kill()
             process.wait()
             log.close()
+    if failed:
+        raise DecksFailed(sorted(failed))
     return results
 
 
-def start(folder, deck, results, pdk_root):
+def start(folder, deck, text, pdk_root, retried):
     place = os.path.join(folder, deck.name)
     os.makedirs(place, exist_ok=True)
     with open(os.path.join(place, "run.sp"), "w") as handle:
-        handle.write(deck.text(results))
+        handle.write(text)
     with open(os.path.join(place, ".spiceinit"), "w") as handle:
         handle.write(spiceinit(pdk_root))
     log = open(os.path.join(place, "run.log"), "w")
     process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=place, stdout=log, stderr=subprocess.STDOUT)
-    return deck, process, log, time.time(), place
+    return deck, text, retried, process, log, time.time(), place

@@ -1,5 +1,6 @@
 # one corner of the routed controller, read afresh, as FIGURES_MODE asks:
-# timing (worst setup and hold slack) or routed (antennas, unrouted nets, cells, power)
+# timing (worst setup and hold slack), delays (valid to the array outputs) or routed
+# (antennas, unrouted nets, cells, power)
 
 proc figure {name value} {
   puts "figure $name $value"
@@ -22,6 +23,25 @@ if {$::env(FIGURES_MODE) eq "timing"} {
   report_worst_slack -max -digits 4
   report_worst_slack -min -digits 4
   report_tns -digits 4
+  exit
+}
+
+# latest and earliest array output after valid at its port, which the converter benches use
+if {$::env(FIGURES_MODE) eq "delays"} {
+  set array_outputs [get_ports {dac_p[*] dac_n[*] cal_cycle}]
+  foreach {kind name} {max array_latest_ns min array_earliest_ns} {
+    set arrivals {}
+    foreach path_end [find_timing_paths -path_delay $kind -from [get_clocks valid] -to $array_outputs \
+                        -group_path_count 1000 -endpoint_path_count 1] {
+      lappend arrivals [expr {[$path_end data_arrival_time] * 1e9}]
+    }
+    if {[llength $arrivals] != [llength $array_outputs]} {
+      puts "error: [llength $arrivals] timed paths to [llength $array_outputs] array outputs"
+      exit 1
+    }
+    set pick [expr {$kind eq "max" ? "max" : "min"}]
+    figure $name [format %.4f [tcl::mathfunc::$pick {*}$arrivals]]
+  }
   exit
 }
 

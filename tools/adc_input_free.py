@@ -14,8 +14,12 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
+from controller_timing import corner_parameters  # noqa: E402
 from measure import (MeasureError, crossings, environment, print_figure, read_wrdata, run_post,  # noqa: E402
                      smallest, value_at)
+from spice_run import Deck, bench_deck, run_decks, signoff_files  # noqa: E402
+
+DECK = "benches/adc_input_free.sp"
 
 READ_DELAY = 0.1e-9
 FLIP_DECISIONS = 13
@@ -82,10 +86,19 @@ def measure(data, vdd):
     return errors, margins
 
 
+def simulate(folder):
+    """The deck with the corner's controller delays; returns its waveform file."""
+    root = os.getcwd()
+    header, netlist = signoff_files()
+    text = bench_deck(DECK, root, header, netlist, corner_parameters(root))
+    deck = Deck("run", lambda results: text, read=lambda path: os.path.join(os.path.dirname(path), "adc_input_free.dat"))
+    return run_decks(folder, [deck])["run"]
+
+
 def main():
     folder = os.environ.get("SIGNOFF_DIR", os.getcwd())
     vdd = environment("SIGNOFF_VDD")
-    data = read_wrdata(os.path.join(folder, "adc_input_free.dat"), COLUMNS)
+    data = read_wrdata(simulate(folder), COLUMNS)
     errors, margins = measure(data, vdd)
     for error in errors:
         print(f"adc_input_free: {error}")
