@@ -21,10 +21,7 @@ N 360 20 420 20 {lab=clock_next}
 N 420 20 440 20 {lab=clock_next}
 N 520 20 600 20 {lab=clkc}
 N 600 20 760 20 {lab=clkc}
-N 0 160 0 220 {lab=vss}
-N 600 80 600 220 {lab=vss}
 N -300 220 0 220 {lab=vss}
-N 0 220 600 220 {lab=vss}
 C {ipin.sym} -300 -20 0 0 {name=p_valid lab=valid}
 C {ipin.sym} -300 20 0 0 {name=p_busy lab=busy}
 C {ipin.sym} -300 100 0 0 {name=p_dly_out lab=dly_out}
@@ -35,14 +32,7 @@ C {iopin.sym} -300 220 0 1 {name=p_vss lab=vss}
 C {sg13g2_stdcells/sg13g2_nand2b_1.sym} 0 0 0 0 {name=xstart VDD=vdd VSS=vss prefix=sg13g2_}
 C {sg13g2_stdcells/sg13g2_nor2_1.sym} 260 20 0 0 {name=xgate VDD=vdd VSS=vss prefix=sg13g2_}
 C {sg13g2_stdcells/sg13g2_buf_2.sym} 480 20 0 0 {name=xdrive VDD=vdd VSS=vss prefix=sg13g2_}
-C {sg13g2_pr/cap_cpara.sym} 400 -70 0 0 {name=Cwire1 model=cparasitic C=3f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 0 130 0 0 {name=Cwire2 model=cparasitic C=3f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 600 50 0 0 {name=Cwire3 model=cparasitic C=5f spiceprefix=X}
 C {lab_wire.sym} 420 20 0 0 {name=l1 sig_type=std_logic lab=clock_next}
-C {lab_pin.sym} 400 -40 0 0 {name=l2 sig_type=std_logic lab=vss}
 T {valid or not busy} -60 40 0 0 0.2 0.2 {}
 T {low at once on valid} 200 60 0 0 0.2 0.2 {}
 T {30 fF comparator clock} 460 60 0 0 0.2 0.2 {}
-T {wire} 420 -30 0 0 0.2 0.2 {}
-T {wire} 20 170 0 0 0.2 0.2 {}
-T {wire} 620 90 0 0 0.2 0.2 {}
