@@ -36,8 +36,6 @@ N 1180 -560 1360 -560 {lab=ramp_short}
 N 1360 -560 1580 -560 {lab=ramp_short}
 N 1080 -560 1080 -530 {lab=ramp_short}
 N 1080 -470 1080 -360 {lab=vss}
-N 1180 -560 1180 -530 {lab=ramp_short}
-N 1180 -470 1180 -360 {lab=vss}
 N 1360 -560 1360 -530 {lab=ramp_short}
 N 1360 -470 1360 -360 {lab=vss}
 N 1340 -500 1360 -500 {lab=vss}
@@ -100,8 +98,6 @@ N 1180 40 1360 40 {lab=ramp_long}
 N 1360 40 1580 40 {lab=ramp_long}
 N 1080 40 1080 70 {lab=ramp_long}
 N 1080 130 1080 240 {lab=vss}
-N 1180 40 1180 70 {lab=ramp_long}
-N 1180 130 1180 240 {lab=vss}
 N 1360 40 1360 70 {lab=ramp_long}
 N 1360 130 1360 240 {lab=vss}
 N 1340 100 1360 100 {lab=vss}
@@ -152,7 +148,6 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 1640 -480 0 0 {name=Mdetn_short model=sg13_lv_nmo
 C {sg13g2_pr/sg13_lv_pmos.sym} 1640 -640 0 0 {name=Mdetp_short model=sg13_lv_pmos w=0.3u l=0.5u ng=1 m=1 spiceprefix=X}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 1820 -560 0 0 {name=xsharp_short VDD=vdd VSS=vss prefix=sg13g2_}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 2020 -560 0 0 {name=xtiming_short VDD=vdd VSS=vss prefix=sg13g2_}
-C {sg13g2_pr/cap_cpara.sym} 1180 -500 0 0 {name=Cwire_short model=cparasitic C=2f spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 200 -560 3 0 {name=Rladder_short0 model=rppd w=0.5e-6 l=30u b=0 m=1 body=vss spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 300 -560 3 0 {name=Rladder_short1 model=rppd w=0.5e-6 l=30u b=0 m=1 body=vss spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 400 -560 3 0 {name=Rladder_short2 model=rppd w=0.5e-6 l=30u b=0 m=1 body=vss spiceprefix=X}
@@ -170,7 +165,6 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 1640 120 0 0 {name=Mdetn_long model=sg13_lv_nmos 
 C {sg13g2_pr/sg13_lv_pmos.sym} 1640 -40 0 0 {name=Mdetp_long model=sg13_lv_pmos w=0.3u l=0.5u ng=1 m=1 spiceprefix=X}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 1820 40 0 0 {name=xsharp_long VDD=vdd VSS=vss prefix=sg13g2_}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 2020 40 0 0 {name=xtiming_long VDD=vdd VSS=vss prefix=sg13g2_}
-C {sg13g2_pr/cap_cpara.sym} 1180 100 0 0 {name=Cwire_long model=cparasitic C=2f spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 200 40 3 0 {name=Rladder_long0 model=rppd w=0.5e-6 l=30u b=0 m=1 body=vss spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 300 40 3 0 {name=Rladder_long1 model=rppd w=0.5e-6 l=30u b=0 m=1 body=vss spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 400 40 3 0 {name=Rladder_long2 model=rppd w=0.5e-6 l=30u b=0 m=1 body=vss spiceprefix=X}
@@ -203,7 +197,6 @@ T {ron well below the ladder} -330 -660 0 0 0.2 0.2 {}
 T {empties the ladder too: no history} -330 -460 0 0 0.2 0.2 {}
 T {15.7 kohm units} 30 -550 0 0 0.2 0.2 {}
 T {30 fF: keeps cv2 power under 10 uW} 960 -430 0 0 0.2 0.2 {}
-T {wire} 1200 -480 0 0 0.2 0.2 {}
 T {empties the ramp in 0.3 ns, ss} 1300 -430 0 0 0.2 0.2 {}
 T {trip near vdd/2} 1700 -710 0 0 0.2 0.2 {}
 T {long and narrow: little crowbar on the ramp} 1700 -430 0 0 0.2 0.2 {}
