@@ -12,7 +12,7 @@ SEGMENT_PITCH = 1.4    # keeps the segments' SalBlock 0.5 um apart (Sal.b)
 LADDERS = [("short", 9), ("long", 8)]
 RAMP = {"w": "4.3u", "l": "4.3u"}
 DEVICE_PITCH = 2.2
-LANE_PITCH = 0.55
+LANE_PITCH = 0.9      # wide, to keep the ramp and sense lanes' side coupling low
 LANE_BASE = 1.5
 STRAP = 1.64           # TM1.a
 
@@ -82,68 +82,50 @@ def tap(x, y, well):
     return x + 0.25, y + 0.25
 
 
-# kind, width, length, gate, left, right: short half first, the long half alike
-PMOS = [("Mfeed", 1.0, 0.13, "start", "vdd", "feed"), ("Mdetp", 0.3, 0.5, "ramp", "vdd", "sense")]
-NMOS = [("Mclear", 0.5, 0.13, "start", "vss", "feed"), ("Mreset", 2.0, 0.13, "start", "vss", "ramp"),
-        ("Mdetn", 0.15, 0.5, "ramp", "vss", "sense")]
+# one half of the device row, outer end first: the ramp's devices lie next to the middle of the
+# row under the ladders' ramp ends, and the detector's inverter sits beside it, because every
+# femtofarad on ramp or sense adds to the delay. The long half is its mirror image.
+HALF_ROW = [
+    ("ptap",),
+    ("nmos", "Mclear", 0.5, 0.13, "start", "vss", "feed"),
+    ("gap",),
+    ("ntap",),
+    ("pmos", "Mfeed", 1.0, 0.13, "start", "feed", "vdd"),
+    ("pmos", "Mdetp", 0.3, 0.5, "ramp", "vdd", "sense"),
+    ("gap",),
+    ("nmos", "Mdetn", 0.15, 0.5, "ramp", "sense", "vss"),
+    ("cells", ["xsharp", "xtiming"]),
+    ("nmos", "Mreset", 2.0, 0.13, "start", "vss", "ramp"),
+]
 START = {"short": "in", "long": "timing_short"}
 
-
-def half_net(net, half):
-    if net == "start":
-        return START[half]
-    if net in ("vdd", "vss"):
-        return net
-    return f"{net}_{half}"
-
-
-def draw_devices():
-    x = 0.0
-    point = tap(x, -0.5, True)
-    attach("vdd", *point, 2)
-    x += 1.5
-    bottoms = []
-    for half in ("short", "long"):
-        for _, width, length, gate, left, right in PMOS:
-            device = mos("pmos", width, length, x, 0.0)
-            attach(half_net(gate, half), *device["gate"], 2)
-            attach(half_net(left, half), *device["left"], 2)
-            attach(half_net(right, half), *device["right"], 2)
-            bottoms.append(device["bottom"])
-            x += DEVICE_PITCH
-    box(NWELL, -0.4, min(bottoms) - 0.5, x - DEVICE_PITCH + 1.6, 0.9)
-
-    x += 1.5
-    point = tap(x, -0.5, False)
-    attach("vss", *point, 2)
-    x += 1.5
-    for half in ("short", "long"):
-        for _, width, length, gate, left, right in NMOS:
-            device = mos("nmos", width, length, x, 0.0)
-            attach(half_net(gate, half), *device["gate"], 2)
-            attach(half_net(left, half), *device["left"], 2)
-            attach(half_net(right, half), *device["right"], 2)
-            x += DEVICE_PITCH
-    return x
-
-
-# standard cells: instance, kit cell and the net on each pin
-CELLS = [
-    ("xfast", "or2_1", {"A": "in", "B": "timed", "X": "out"}),
-    ("xselect", "a21o_1", {"A1": "long", "A2": "timing_long", "B1": "timing_short", "X": "timed"}),
-    ("xsharp_short", "inv_1", {"A": "sense_short", "Y": "done_short"}),
-    ("xtiming_short", "inv_1", {"A": "done_short", "Y": "timing_short"}),
-    ("xsharp_long", "inv_1", {"A": "sense_long", "Y": "done_long"}),
-    ("xtiming_long", "inv_1", {"A": "done_long", "Y": "timing_long"}),
-]
+# standard cells: kit cell and the net on each pin
+CELLS = {
+    "xsharp": ("inv_1", {"A": "sense", "Y": "done"}),
+    "xtiming": ("inv_1", {"A": "done", "Y": "timing"}),
+    "xselect": ("a21o_1", {"A1": "long", "A2": "timing_long", "B1": "timing_short", "X": "timed"}),
+    "xfast": ("or2_1", {"A": "in", "B": "timed", "X": "out"}),
+}
 # or2 A lies under its B, so its stub steps left, clear of the cell's other pins
 JOGS = {("xfast", "A"): -0.6}
 CELLS_Y = -3.5
 
 
-def draw_cells(x):
+def half_net(net, half):
+    if net == "start":
+        return START[half]
+    if net in ("vdd", "vss", "long", "in", "out", "timed", "timing_long", "timing_short"):
+        return net
+    return f"{net}_{half}"
+
+
+def draw_cells(x, names, half):
+    """Abutted cells from x, with their rails' stubs on the side that half names."""
+    if half == "long":
+        x += 1.6
     start = x
-    for instance, name, nets in CELLS:
+    for instance in names:
+        name, nets = CELLS[instance]
         cell = drawing.stdcell(name)
         place(cell, x, CELLS_Y)
         pins = drawing.stdcell_pins(name)
@@ -158,33 +140,79 @@ def draw_cells(x):
             if step:
                 wire_h(2, pin_y, pin_x, pin_x + step)
                 pin_x += step
-            attach(net, pin_x, pin_y, 2)
+            attach(half_net(net, half), pin_x, pin_y, 2)
         x += cell.dbbox().right - 0.24
+    end = x
 
-    # rails, extended left to their stubs
-    rail_left = start - 1.3
-    box(METAL[1], rail_left, CELLS_Y - 0.22, x, CELLS_Y + 0.22)
-    box(METAL[1], rail_left, CELLS_Y + 3.56, x, CELLS_Y + 4.0)
-    via(1, rail_left + 0.25, CELLS_Y + 3.78)
-    attach("vdd", rail_left + 0.25, CELLS_Y + 3.78, 2)
-    via(1, rail_left + 0.8, CELLS_Y)
-    attach("vss", rail_left + 0.8, CELLS_Y, 2)
-    return x
+    # rails, extended to their stubs on the outer side
+    if half == "long":
+        rail_left, rail_right, stub_x = start - 1.3, x, start - 1.05
+        step = 0.55
+    else:
+        rail_left, rail_right, stub_x = start, x + 1.3, x + 1.05
+        step = -0.55
+    box(METAL[1], rail_left, CELLS_Y - 0.22, rail_right, CELLS_Y + 0.22)
+    box(METAL[1], rail_left, CELLS_Y + 3.56, rail_right, CELLS_Y + 4.0)
+    via(1, stub_x, CELLS_Y + 3.78)
+    attach("vdd", stub_x, CELLS_Y + 3.78, 2)
+    via(1, stub_x + step, CELLS_Y)
+    attach("vss", stub_x + step, CELLS_Y, 2)
+    return end + (1.6 if half != "long" else 0.5)
 
 
-# ladders: equal segments side by side in one orientation, a dummy at each end of the row
-def draw_ladders(base_y):
+def draw_half(x, half):
+    """Draws one half from x rightwards; returns the right end and the lowest device edge."""
+    items = HALF_ROW if half == "short" else list(reversed(HALF_ROW))
+    well = []
+    bottoms = []
+    for item in items:
+        kind = item[0]
+        if kind == "cells":
+            names = list(item[1]) if half == "short" else list(reversed(item[1]))
+            # clear of the n+ active beside the cells' own well (NW.d)
+            x = draw_cells(x + (0.5 if half == "short" else 0.0), names, half)
+        elif kind == "gap":
+            x += 1.0
+        elif kind == "ntap":
+            well.append(x - 0.4)
+            attach("vdd", *tap(x, -0.5, True), 2)
+            well.append(x + 0.9)
+            x += 1.5
+        elif kind == "ptap":
+            attach("vss", *tap(x, -0.5, False), 2)
+            x += 1.5
+        else:
+            _, _, width, length, gate, left, right = item
+            if half == "long":
+                left, right = right, left
+            device = mos(kind, width, length, x + 0.5, 0.0)
+            attach(half_net(gate, half), *device["gate"], 2)
+            attach(half_net(left, half), *device["left"], 2)
+            attach(half_net(right, half), *device["right"], 2)
+            bottoms.append(device["bottom"])
+            if kind == "pmos":
+                well.append(x - 0.2)
+                well.append(x + 0.5 + 1.6)
+            x += DEVICE_PITCH
+    box(NWELL, min(well), min(bottoms) - 0.5, max(well), 0.9)
+    return x, min(bottoms)
+
+
+# ladders: equal segments side by side in one orientation, a dummy at each end of the row. The
+# ramp ends meet in the middle of the row, so the short ladder runs leftwards from there.
+def draw_ladders(origin_x, base_y):
     segment = pcell("rppd", **SEGMENT)
     pads = shapes_of(segment, METAL[1])
     low_pad = min(pads, key=lambda b: b.bottom)
     high_pad = max(pads, key=lambda b: b.bottom)
+    short, long = dict(LADDERS)["short"], dict(LADDERS)["long"]
     order = [("dummy", 0)]
-    for half, count in LADDERS:
-        order += [(half, index) for index in range(count)]
+    order += [("short", short - 1 - index) for index in range(short)]
+    order += [("long", index) for index in range(long)]
     order.append(("dummy", 1))
 
     def pad_box(column, pad):
-        x = column * SEGMENT_PITCH
+        x = origin_x + column * SEGMENT_PITCH
         return x + pad.left, base_y + pad.bottom, x + pad.right, base_y + pad.top
 
     def pad_centre(column, pad):
@@ -197,7 +225,7 @@ def draw_ladders(base_y):
         attach(net, x, y, 4)
 
     for column, (half, index) in enumerate(order):
-        place(segment, column * SEGMENT_PITCH, base_y)
+        place(segment, origin_x + column * SEGMENT_PITCH, base_y)
         if half == "dummy":
             # both ends to ground, so the dummy is a shorted device
             top_x, top_y = pad_centre(column, high_pad)
@@ -207,71 +235,86 @@ def draw_ladders(base_y):
             drop("vss", column)
             continue
         count = dict(LADDERS)[half]
-        # series joints alternate top and bottom; an odd ladder ends at the top, and its metal4
-        # stub passes over the last segment
+        # index 0 is the ramp end, at the bottom; joints alternate from the top, so an odd
+        # ladder's feed end lies at the top and its metal4 stub passes over its own segment
         if index + 1 < count:
             pad = high_pad if index % 2 == 0 else low_pad
-            x0, y0, _, y1 = pad_box(column, pad)
-            _, _, x1, _ = pad_box(column + 1, pad)
+            neighbour = column - 1 if half == "short" else column + 1
+            x0, y0, x1, y1 = pad_box(min(column, neighbour), pad)
+            _, _, x1, _ = pad_box(max(column, neighbour), pad)
             box(METAL[1], x0, y0, x1, y1)
         if index == 0:
-            drop(f"feed_{half}", column)
+            drop(f"ramp_{half}", column)
         if index == count - 1:
-            drop(f"ramp_{half}", column, high_pad if count % 2 else low_pad)
-    return len(order) * SEGMENT_PITCH
+            drop(f"feed_{half}", column, high_pad if count % 2 else low_pad)
 
 
-# ramp capacitors, drawn alike
-def draw_ramps(x, y):
+# ramp capacitors, drawn alike and placed mirrored about the middle under their devices
+def draw_ramps(middle, top):
     cell = pcell("cmim", **RAMP)
-    for half in ("short", "long"):
+    y = top - 6.62
+    for half, centre in (("short", middle - 4.0), ("long", middle + 4.0)):
+        x = centre - 2.15
         place(cell, x, y)
         # top plate out on a TopMetal1 tab, down to a Metal5 island clear of the bottom plate
-        drop_x, drop_y = grid(x + 2.15), grid(y - 1.6)
-        box(TOPMETAL1, drop_x - STRAP / 2, drop_y - 0.82, drop_x + STRAP / 2, y + 0.6)
+        drop_x, drop_y = grid(centre), grid(y + 5.8)
+        box(TOPMETAL1, drop_x - STRAP / 2, y + 3.7, drop_x + STRAP / 2, drop_y + 0.82)
         box(TOPVIA1, drop_x - 0.21, drop_y - 0.21, drop_x + 0.21, drop_y + 0.21)
         box(METAL[5], drop_x - 0.52, drop_y - 0.52, drop_x + 0.52, drop_y + 0.52)
         via(4, drop_x, drop_y, 0.5)
         attach(f"ramp_{half}", drop_x, drop_y, 4)
-        # bottom plate to ground from a Metal5 tab at its left
-        tab_x, tab_y = grid(x - 1.1), grid(y + 2.15)
-        box(METAL[5], x - 1.5, tab_y - 0.5, x - 0.5, tab_y + 0.5)
+        # bottom plate to ground from a Metal5 tab on its outer side
+        side = -1 if half == "short" else 1
+        tab_x, tab_y = grid(centre + side * 3.85), grid(y + 2.15)
+        box(METAL[5], tab_x - 0.5, tab_y - 0.5, tab_x + 0.5, tab_y + 0.5)
+        box(METAL[5], min(tab_x, centre + side * 2.75), tab_y - 0.5, max(tab_x, centre + side * 2.75),
+            tab_y + 0.5)
         via(4, tab_x, tab_y, 0.5)
         attach("vss", tab_x, tab_y, 4)
-        x += 7.0
-    return x
 
 
 def draw_lanes():
-    nets = sorted(set(below) | set(above))
-    # the supplies take the outer lanes
-    nets.remove("vdd")
-    nets.remove("vss")
-    nets = ["vss"] + nets + ["vdd"]
-    for number, net in enumerate(nets):
+    """Packs the nets' lanes, supplies outermost; returns the top of the channel."""
+    points = {net: below.get(net, []) + above.get(net, []) for net in set(below) | set(above)}
+    spans = {net: (min(x for x, _ in spots), max(x for x, _ in spots)) for net, spots in points.items()}
+    tracks = [["vss"]]
+    critical = [f"{net}_{half}" for net in ("ramp", "sense") for half in ("short", "long")]
+    others = sorted((net for net in spans if net not in critical + ["vdd", "vss"]),
+                    key=lambda net: spans[net])
+    for net in critical + others:
+        for track in tracks[1:]:
+            if spans[track[-1]][1] + 1.0 < spans[net][0]:
+                track.append(net)
+                break
+        else:
+            tracks.append([net])
+    tracks.append(["vdd"])
+    for number, track in enumerate(tracks):
         lane_y = LANE_BASE + number * LANE_PITCH
-        xs = []
-        for x, y in below.get(net, []):
-            wire_v(2, x, y, lane_y)
-            via(2, x, lane_y)
-            xs.append(x)
-        for x, y in above.get(net, []):
-            wire_v(4, x, y, lane_y)
-            via(3, x, lane_y)
-            xs.append(x)
-        wire_h(3, lane_y, min(xs), max(max(xs), min(xs) + 0.3))
-        if net in ("in", "long", "out", "vdd", "vss"):
-            label(3, min(xs), lane_y, net)
-    return LANE_BASE + len(nets) * LANE_PITCH
+        for net in track:
+            for x, y in below.get(net, []):
+                wire_v(2, x, y, lane_y)
+                via(2, x, lane_y)
+            for x, y in above.get(net, []):
+                wire_v(4, x, y, lane_y)
+                via(3, x, lane_y)
+            low, high = spans[net]
+            wire_h(3, lane_y, low, max(high, low + 0.3))
+            if net in ("in", "long", "out", "vdd", "vss"):
+                label(3, low, lane_y, net)
+    return LANE_BASE + len(tracks) * LANE_PITCH
 
 
-devices_end = draw_devices()
-draw_cells(devices_end + 1.5)
-lanes_top = LANE_BASE + 17 * LANE_PITCH
-ladder_y = lanes_top + 2.0
-ladder_end = draw_ladders(ladder_y)
-draw_ramps(ladder_end + 3.5, ladder_y + 2.0)
-assert draw_lanes() <= lanes_top + 0.01, "more lanes than room for them"
+end, bottom_short = draw_half(0.0, "short")
+middle = end + 0.2
+end, bottom_long = draw_half(middle + 0.2, "long")
+draw_cells(end, ["xselect", "xfast"], "long")
+draw_ramps(middle, min(bottom_short, bottom_long) - 0.8)
+LANES = 9
+ladder_y = LANE_BASE + LANES * LANE_PITCH + 2.0
+short_count = dict(LADDERS)["short"]
+draw_ladders(middle - (short_count + 0.5) * SEGMENT_PITCH - 0.25, ladder_y)
+assert draw_lanes() <= ladder_y - 1.9, "more lanes than room for them"
 
 drawing.write(OUTPUT)
 print(f"wrote {OUTPUT}: {drawing.top.dbbox().width():.1f} x {drawing.top.dbbox().height():.1f} um")
