@@ -528,7 +528,7 @@ Plots
 -----
 
 The plots are drawn by ``make plots`` (``tools/datasheet_plots.py``) from the same CI run, and
-the array's picture by ``layout/cdac_png.py`` from the drawn GDS.
+the array's picture by ``layout/layout_png.py`` from the drawn GDS.
 
 .. figure:: datasheet_dc_error.png
 

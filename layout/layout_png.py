@@ -2,14 +2,17 @@ import sys
 
 import pya
 
-GDS = sys.argv[1] if len(sys.argv) > 1 else "build/gds/cdac.gds"
-PNG = sys.argv[2] if len(sys.argv) > 2 else "doc/cdac_layout.png"
+if len(sys.argv) not in (3, 5):
+    sys.exit("usage: layout_png.py GDS PNG [WIDTH HEIGHT]")
+GDS, PNG = sys.argv[1:3]
+WIDTH, HEIGHT = (int(value) for value in sys.argv[3:5]) if len(sys.argv) == 5 else (900, 370)
 
-# layer, colour, stipple: bottom plates, MIM, top plates, bank tracks and trunks, devices
+# layer, colour, stipple: diffusion, poly, wells, metals, MIM, top metal, poly resistors
 STYLE = [
     ((1, 0), 0x40a040, 5), ((5, 0), 0xd03030, 0), ((31, 0), 0x808080, 9),
-    ((8, 0), 0x3050d0, 9), ((30, 0), 0x20a0a0, 0), ((50, 0), 0xa020a0, 0),
-    ((67, 0), 0xb0b0b0, 0), ((36, 0), 0xe0a020, 0), ((126, 0), 0xd0d040, 3),
+    ((8, 0), 0x3050d0, 9), ((10, 0), 0x6080e0, 0), ((30, 0), 0x20a0a0, 0),
+    ((50, 0), 0xa020a0, 0), ((67, 0), 0xb0b0b0, 0), ((36, 0), 0xe0a020, 0),
+    ((126, 0), 0xd0d040, 3), ((128, 0), 0xe06020, 2),
 ]
 
 view = pya.LayoutView()
@@ -27,5 +30,5 @@ view.set_config("grid-visible", "false")
 view.set_config("text-visible", "false")
 view.max_hier()
 view.zoom_fit()
-view.save_image(PNG, 900, 370)
+view.save_image(PNG, WIDTH, HEIGHT)
 print(f"wrote {PNG}")

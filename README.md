@@ -108,7 +108,7 @@ and `input_free_codes`.
 ![Drawn capacitor array](doc/cdac_layout.png)
 
 `layout/cdac.py` draws the `cdac` cell, and `make gds` writes `build/gds/cdac.gds`; the picture
-above is made from it by `layout/cdac_png.py`. Every unit of every bank is drawn alike, so
+above is made from it by `layout/layout_png.py`. Every unit of every bank is drawn alike, so
 that the ratios hold by construction. A unit's Metal5 bottom plate is the MIM's enclosure
 (2.82 um square) with arms as tall as the plate reaching 2.2 um to each side, only under the
 unit's own TopMetal1 stubs, and every unit carries the same 1.64 um stubs halfway to its
