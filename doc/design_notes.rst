@@ -573,3 +573,51 @@ Time step stalled near a metastable decision
    half the time step (0.05 ns) and with a relative tolerance of 2e-4. A piece that stalls now
    starts again at once with half the step, and the runner names the stall in its own words,
    because signoff voids a command bench that prints an ngspice error line.
+
+Delay cell and bit clock layout
+-------------------------------
+
+The figures in this section come from the extracted layouts of ``delay_cell`` and ``bit_clock``
+(``signoff sim signoff/delay_cell.toml delay_cell_delay``), unless they name the schematic.
+
+Estimated wire loads refused by LVS
+   The first ``signoff run signoff/bit_clock.toml`` failed LVS, because the schematic still held
+   its three ``cparasitic`` wire loads, which no layout can hold. Both drawn schematics lost
+   their estimated wire loads, since the extraction now carries the wiring.
+
+Via cuts off the grid
+   Vias placed at the centres of the kit cells' pin boxes (``bit_clock``, DRC) came out 0.185 um
+   wide (V1.a, V2.a), because a centre on a 2.5 nm point puts both edges on the 5 nm grid
+   unevenly. Via centres are now rounded to 10 nm.
+
+Ladder split at its far end
+   The 9-segment ladder was first drawn with its joints alternating from the bottom, which
+   leaves an odd ladder's free end at the top, and LVS found three resistors where the
+   schematic has two. The ramp end of each ladder is now at the bottom, and the feed end of the
+   odd ladder leaves from the top on Metal4 over its own segment.
+
+Rules of the first delay-cell row
+   At a segment pitch of 1.3 um the SalBlock of adjacent segments was 0.4 um apart (Sal.b asks
+   0.42), the two-level via pads at the ladder's ends were under the Metal2 and Metal3 minimum
+   area, and an n+ active beside the cells' own n-well was 0.22 um from it (NW.d). The pitch is
+   now 1.4 um, the pads 0.4 um square, and the cells sit 0.5 um further out.
+
+Ramp wiring of the first delay-cell layout
+   The first layout joined every device through one channel, sorted by net name, and
+   ``ramp_short`` carried 18.3 fF of wiring where the schematic estimated 2 fF, most of it side
+   coupling to the lanes beside it. The short delay at tt rose from 5.50 ns (schematic) to
+   8.41 ns, and at ss_cold the long delay left the deck's window. The reset switch and the
+   detector now sit next to the ladders' ramp ends in the middle of the row, the detector's
+   inverter beside them, and the lanes are 0.9 um apart with ramp and sense on the lowest
+   tracks. That left 8.0 fF on each ramp and 3.9 fF on each sense node, and a short delay of
+   6.82 ns at tt and 8.97 ns at ss_cold, which in the converter's ``delay_cell_timing`` gave a
+   bit cycle of 10.92 ns at ss_cold against 9.07 ns on the schematic. Summed over the bit
+   cycles of one conversion, that would have taken most of the 26.8 ns of decision margin.
+   About 4.4 fF of each ramp's wiring is to ``vss``, and its source was not traced further.
+
+Ramp capacitor resized for the drawn wiring
+   To hold the bit cycle, the two ramp capacitors were reduced from 4.3 um to 3.1 um square,
+   which with the drawn wiring gives the delays of the first sizing. Side against short and
+   long delay at tt: 4.3 um, 6.82 and 12.62 ns; 3.8 um, 6.25 and 11.55 ns; 3.6 um, 6.01 and
+   11.09 ns; 3.2 um, 5.61 and 10.34 ns; 3.0 um, 5.43 and 10.00 ns. The schematic with its
+   2 fF estimate and the 4.3 um capacitors gave 5.50 and 10.13 ns.

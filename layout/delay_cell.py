@@ -10,7 +10,7 @@ OUTPUT = sys.argv[1] if len(sys.argv) > 1 else "build/gds/delay_cell.gds"
 SEGMENT = {"w": "0.5u", "l": "30u", "b": "0"}   # one straight segment, as in the schematic
 SEGMENT_PITCH = 1.4    # keeps the segments' SalBlock 0.5 um apart (Sal.b)
 LADDERS = [("short", 9), ("long", 8)]
-RAMP = {"w": "4.3u", "l": "4.3u"}
+RAMP_SIDE = 3.1        # as in the schematic
 DEVICE_PITCH = 2.2
 LANE_PITCH = 0.9      # wide, to keep the ramp and sense lanes' side coupling low
 LANE_BASE = 1.5
@@ -251,23 +251,25 @@ def draw_ladders(origin_x, base_y):
 
 # ramp capacitors, drawn alike and placed mirrored about the middle under their devices
 def draw_ramps(middle, top):
-    cell = pcell("cmim", **RAMP)
-    y = top - 6.62
+    cell = pcell("cmim", w=f"{RAMP_SIDE:g}u", l=f"{RAMP_SIDE:g}u")
+    height = RAMP_SIDE + 2.32
+    y = top - height
     for half, centre in (("short", middle - 4.0), ("long", middle + 4.0)):
-        x = centre - 2.15
+        x = centre - RAMP_SIDE / 2
         place(cell, x, y)
         # top plate out on a TopMetal1 tab, down to a Metal5 island clear of the bottom plate
-        drop_x, drop_y = grid(centre), grid(y + 5.8)
-        box(TOPMETAL1, drop_x - STRAP / 2, y + 3.7, drop_x + STRAP / 2, drop_y + 0.82)
+        drop_x, drop_y = grid(centre), grid(y + RAMP_SIDE + 1.5)
+        box(TOPMETAL1, drop_x - STRAP / 2, y + RAMP_SIDE - 0.6, drop_x + STRAP / 2, drop_y + 0.82)
         box(TOPVIA1, drop_x - 0.21, drop_y - 0.21, drop_x + 0.21, drop_y + 0.21)
         box(METAL[5], drop_x - 0.52, drop_y - 0.52, drop_x + 0.52, drop_y + 0.52)
         via(4, drop_x, drop_y, 0.5)
         attach(f"ramp_{half}", drop_x, drop_y, 4)
         # bottom plate to ground from a Metal5 tab on its outer side
         side = -1 if half == "short" else 1
-        tab_x, tab_y = grid(centre + side * 3.85), grid(y + 2.15)
+        edge = RAMP_SIDE / 2 + 0.6
+        tab_x, tab_y = grid(centre + side * (edge + 1.1)), grid(y + RAMP_SIDE / 2)
         box(METAL[5], tab_x - 0.5, tab_y - 0.5, tab_x + 0.5, tab_y + 0.5)
-        box(METAL[5], min(tab_x, centre + side * 2.75), tab_y - 0.5, max(tab_x, centre + side * 2.75),
+        box(METAL[5], min(tab_x, centre + side * edge), tab_y - 0.5, max(tab_x, centre + side * edge),
             tab_y + 0.5)
         via(4, tab_x, tab_y, 0.5)
         attach("vss", tab_x, tab_y, 4)

@@ -143,7 +143,7 @@ C {iopin.sym} -400 -360 0 1 {name=p_vss lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} -20 -640 0 0 {name=Mfeed_short model=sg13_lv_pmos w=1u l=0.13u ng=1 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1380 -500 0 1 {name=Mreset_short model=sg13_lv_nmos w=2u l=0.13u ng=1 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -20 -480 0 0 {name=Mclear_short model=sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 1080 -500 0 0 {name=Cramp_short model=cap_cmim w=4.3u l=4.3u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1080 -500 0 0 {name=Cramp_short model=cap_cmim w=3.1u l=3.1u m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1640 -480 0 0 {name=Mdetn_short model=sg13_lv_nmos w=0.15u l=0.5u ng=1 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1640 -640 0 0 {name=Mdetp_short model=sg13_lv_pmos w=0.3u l=0.5u ng=1 m=1 spiceprefix=X}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 1820 -560 0 0 {name=xsharp_short VDD=vdd VSS=vss prefix=sg13g2_}
@@ -160,7 +160,7 @@ C {sg13g2_pr/rppd.sym} 1000 -560 3 0 {name=Rladder_short8 model=rppd w=0.5e-6 l=
 C {sg13g2_pr/sg13_lv_pmos.sym} -20 -40 0 0 {name=Mfeed_long model=sg13_lv_pmos w=1u l=0.13u ng=1 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1380 100 0 1 {name=Mreset_long model=sg13_lv_nmos w=2u l=0.13u ng=1 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -20 120 0 0 {name=Mclear_long model=sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 1080 100 0 0 {name=Cramp_long model=cap_cmim w=4.3u l=4.3u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1080 100 0 0 {name=Cramp_long model=cap_cmim w=3.1u l=3.1u m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1640 120 0 0 {name=Mdetn_long model=sg13_lv_nmos w=0.15u l=0.5u ng=1 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1640 -40 0 0 {name=Mdetp_long model=sg13_lv_pmos w=0.3u l=0.5u ng=1 m=1 spiceprefix=X}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 1820 40 0 0 {name=xsharp_long VDD=vdd VSS=vss prefix=sg13g2_}
@@ -196,7 +196,7 @@ C {lab_wire.sym} 2080 40 0 0 {name=l18 sig_type=std_logic lab=timing_long}
 T {ron well below the ladder} -330 -660 0 0 0.2 0.2 {}
 T {empties the ladder too: no history} -330 -460 0 0 0.2 0.2 {}
 T {15.7 kohm units} 30 -550 0 0 0.2 0.2 {}
-T {30 fF: keeps cv2 power under 10 uW} 960 -430 0 0 0.2 0.2 {}
+T {3.1 um: about 15 fF, which with the drawn ramp wiring (8 fF) gives the delay of the first sizing} 960 -430 0 0 0.2 0.2 {}
 T {empties the ramp in 0.3 ns, ss} 1300 -430 0 0 0.2 0.2 {}
 T {trip near vdd/2} 1700 -710 0 0 0.2 0.2 {}
 T {long and narrow: little crowbar on the ramp} 1700 -430 0 0 0.2 0.2 {}
