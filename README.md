@@ -8,9 +8,9 @@ redundancy code pattern triggers one extra comparison, and the weights are corre
 upward through 5-bit signed sub-DACs of half-LSB step, each raising its own done flag.
 
 Every analog block is transistor level, and the controller is synthesisable SystemVerilog
-co-simulated in ngspice through `d_cosim` and Verilator. The capacitor array is drawn by a
-layout script and simulated from its extraction, and the other blocks are schematics with
-estimated wire loads. A real-number model around the same controller RTL carries the records
+co-simulated in ngspice through `d_cosim` and Verilator. The capacitor array, the delay cell
+and the bit clock are drawn by layout scripts and simulated from their extraction, and the
+sampling switch and the comparator are schematics with estimated wire loads. A real-number model around the same controller RTL carries the records
 that are too long for transistors (spectra and calibration), and the controller goes through
 the PDK's OpenROAD flow. The datasheet is `doc/datasheet.rst`.
 
@@ -148,6 +148,43 @@ nearest their own targets.
 | top-plate parasitic Cp, array alone | | 65.4 Cu |
 
 These come from `signoff run signoff/cdac.toml` on commit bd86d87.
+
+## Delay cell and bit clock layout
+
+![Drawn delay cell](doc/delay_cell_layout.png) ![Drawn bit clock](doc/bit_clock_layout.png)
+
+`layout/delay_cell.py` and `layout/bit_clock.py` draw the two blocks that time the bit cycles
+from kit PCells and kit standard cells. The 17 rppd segments of both ladders (0.5 by 30 um,
+each drawn by the PCell with its own l) stand side by side in one row and one orientation,
+with a shorted dummy segment tied to `vss` at each end. The two ramp ends meet in the middle
+of the row, so the short ladder runs leftwards and the long one rightwards from there. The
+device row below mirrors one half into the other, with the reset switch, the detector and its
+inverter of each half next to the middle, and the two ramp capacitors are drawn alike under
+them. Every net runs on its own Metal3 lane above the device row, with Metal2 stubs from the
+devices and Metal4 stubs from the ladders and capacitors. The bit clock is one abutted row of
+its three kit cells. The ramp capacitors are 3.1 um square, smaller than the 4.3 um of the
+unwired schematic, because the drawn wiring adds about 8 fF to each ramp (design notes,
+"Ramp capacitor resized for the drawn wiring").
+
+Figures from the extracted layouts on commit 242b91e. The block rows come from
+`signoff run -j 2 signoff/delay_cell.toml` and `signoff run -j 2 signoff/bit_clock.toml` (both
+SIGNOFF PASS, with DRC and LVS), and `bit_cycle` from
+`signoff sim -j 2 signoff/quanta_sentry.toml delay_cell_timing --corner CORNER`, with the
+comparator stand-in of that deck. The bit clock's run was made on 4ce9cd9, whose bit clock is
+the same.
+
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| `short_delay`, in fall to out fall | at most 9.5 ns | 5.52 ns | 7.19 ns | 4.52 ns |
+| long delay (printed, no row) | | 10.17 ns | 13.26 ns | 8.33 ns |
+| `clock_share`, three passes through the bit clock | at most 1 ns | 0.55 ns | 0.77 ns | 0.40 ns |
+| `bit_cycle`, extracted | at most 12 ns | 6.96 ns | 9.17 ns | 5.61 ns |
+| `bit_cycle`, schematic with wire estimates, on 0e96a74 | at most 12 ns | 6.91 ns | 9.07 ns | 5.55 ns |
+
+The limits of the two block rows split the 12 ns that a bit cycle has at ss: 9.5 ns for the
+delay cell, 1 ns for the bit clock and 1.5 ns for the comparator's decision and reset (1.1 ns
+for the stand-in at ss_cold). The delay cell's own supply power in `delay_cell_timing` rose
+with the drawn wiring, from 11.09 to 14.64 uW at tt, and `analog_power` was not run again.
 
 ## Real-number model
 
@@ -315,7 +352,7 @@ the boost capacitors, and the first conversion after reset gives no `eoc`.
 | `flow/` | the controller's OpenROAD flow settings and constraints |
 | `benches/` | ngspice benches; `converter.spice` attaches the controller to the converter |
 | `tools/` | measurements that the benches' scripts use |
-| `signoff/` | the sign-off configuration, its locked limits and the pending list |
-| `layout/` | the layout script of the capacitor array and its picture script |
+| `signoff/` | the sign-off configurations of the converter and of each drawn block, their locked limits and the pending list |
+| `layout/` | the layout scripts of the drawn blocks (`cdac`, `delay_cell`, `bit_clock`), their shared helpers and the picture script |
 | `crossings/` | the configuration of the crossings run (`make -j2 crossings`), outside CI; results in `doc/crossings.rst` |
 | `doc/` | datasheet, design review, design notes, the crossings results and the plots |
