@@ -621,3 +621,6 @@ Ramp capacitor resized for the drawn wiring
    long delay at tt: 4.3 um, 6.82 and 12.62 ns; 3.8 um, 6.25 and 11.55 ns; 3.6 um, 6.01 and
    11.09 ns; 3.2 um, 5.61 and 10.34 ns; 3.0 um, 5.43 and 10.00 ns. The schematic with its
    2 fF estimate and the 4.3 um capacitors gave 5.50 and 10.13 ns.
+   With 3.1 um the short delay is 5.52 ns at tt, 7.19 ns at ss_cold and 4.52 ns at ff_hot
+   (``signoff run signoff/delay_cell.toml`` on 242b91e), and the converter's bit cycle in
+   ``delay_cell_timing`` is 9.17 ns at ss_cold, 6.96 ns at tt and 5.61 ns at ff_hot.
