@@ -185,6 +185,10 @@ The limits of the two block rows split the 12 ns that a bit cycle has at ss: 9.5
 delay cell, 1 ns for the bit clock and 1.5 ns for the comparator's decision and reset (1.1 ns
 for the stand-in at ss_cold). The delay cell's own supply power in `delay_cell_timing` rose
 with the drawn wiring, from 11.09 to 14.64 uW at tt, and `analog_power` was not run again.
+`model_calibration` at tt on the extracted delay cell and bit clock
+(`signoff sim -j 2 signoff/quanta_sentry.toml model_calibration --corner tt`, 242b91e) gave
+`calibration_time` 18,706 conversions and 58.98 dB after calibration. The other corners, and
+the converter's other rows, were not run on these layouts.
 
 ## Real-number model
 
