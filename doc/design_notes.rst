@@ -572,7 +572,10 @@ Time step stalled near a metastable decision
    decision within a fraction of an LSB of its threshold. The same deck ran to the end with
    half the time step (0.05 ns) and with a relative tolerance of 2e-4. A piece that stalls now
    starts again at once with half the step, and the runner names the stall in its own words,
-   because signoff voids a command bench that prints an ngspice error line.
+   because signoff voids a command bench that prints an ngspice error line. The restart was
+   first written into ``adc_dc`` alone. It now sits in the shared deck runner
+   (``tools/spice_run.py``), so the pieces of ``adc_timing`` and ``adc_power``, the input-free
+   run and the model's block decks restart in the same way.
 
 Delay cell and bit clock layout
 -------------------------------
