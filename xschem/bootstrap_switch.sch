@@ -93,9 +93,9 @@ C {ipin.sym} -900 100 0 0 {name=p_sample lab=sample}
 C {opin.sym} 1500 -420 0 0 {name=p_boot lab=boot}
 C {iopin.sym} -900 -640 0 1 {name=p_vdd lab=vdd}
 C {iopin.sym} -900 240 0 1 {name=p_vss lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1180 -300 0 0 {name=Msw model=sg13_lv_nmos w=12u l=0.13u ng=6 m=1 spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1220 -180 2 0 {name=Mcross model=sg13_lv_nmos w=12u l=0.13u ng=6 m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 0 -300 0 0 {name=Cboost model=cap_cmim w=22u l=22u m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1180 -300 0 0 {name=Msw model=sg13_lv_nmos w=3u l=0.13u ng=2 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1220 -180 2 0 {name=Mcross model=sg13_lv_nmos w=3u l=0.13u ng=2 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 -300 0 0 {name=Cboost model=cap_cmim w=42u l=42u m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -470 -300 0 0 {name=Min model=sg13_lv_nmos w=1u l=0.13u ng=1 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -20 -20 0 0 {name=Mchgn model=sg13_lv_nmos w=8u l=0.13u ng=4 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} -20 -540 0 0 {name=Mchgp model=sg13_lv_pmos w=2u l=0.13u ng=1 m=1 spiceprefix=X}
@@ -147,7 +147,7 @@ C {lab_wire.sym} -200 100 0 0 {name=l30 sig_type=std_logic lab=sample_late}
 T {lifts cbot to vin, 1u: less of the turn-off} -870 -260 0 0 0.2 0.2 {}
 T {drag on cbot reaches the input} -870 -240 0 0 0.2 0.2 {}
 T {well on ctop, which rises above vdd} 40 -500 0 0 0.2 0.2 {}
-T {about 10x the boot node load} 30 -250 0 0 0.2 0.2 {}
+T {about 30x the boot node load: boost near 1.08 v at ss} 30 -250 0 0 0.2 0.2 {}
 T {8u: carries the boot charging current} 40 20 0 0 0.2 0.2 {}
 T {with under 30 mv drop} 40 40 0 0 0.2 0.2 {}
 T {turns mgate off once boot falls} 340 -450 0 0 0.2 0.2 {}
@@ -159,7 +159,8 @@ T {weaker than the turn-off stack, and} 840 -440 0 0 0.2 0.2 {}
 T {wider drags cbot at turn-off} 840 -420 0 0 0.2 0.2 {}
 T {stack of three: no vds above vdd} 900 -200 0 0 0.2 0.2 {}
 T {turn-off within 200 ps} 900 -60 0 0 0.2 0.2 {}
-T {main switch: ron 150 ohm at vin 0.9 v, ss} 1240 -370 0 0 0.2 0.2 {}
+T {main switch, 3u: ron 360 ohm at vin 0.9 v, ss. no wider, because the cross device} 1240 -370 0 0 0.2 0.2 {}
+T {must match it and its leakage in the first hold sets the hot cubic term} 1240 -350 0 0 0.2 0.2 {}
 T {always off, from the other side's input: its leakage} 1100 -20 0 0 0.2 0.2 {}
 T {matches the other switch's, so hold leakage cancels differentially} 1100 0 0 0 0.2 0.2 {}
 T {cbot is let go about 0.5 ns after sample rises, once boot has charged, because an earlier release} -880 300 0 0 0.2 0.2 {}
