@@ -5,24 +5,35 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from measure import print_figure, run_post  # noqa: E402
+from measure import MeasureError, print_figure, run_post  # noqa: E402
 from model_parameters import SIDES, block_decks, cubic  # noqa: E402
 from spice_run import run_decks, signoff_files  # noqa: E402
 
 DECKS = ["cdac_weights", "top_plate", "switch_distortion"]
+TERMS = ["offset", "gain", "square", "cubic"]
+
+
+def held_figures(held):
+    """Offset, gain, square and cubic term of each side's held value against its source."""
+    values = {}
+    for side in SIDES:
+        if f"vin_{side}" not in held or f"held_{side}" not in held:
+            raise MeasureError(f"no held values of side {side}")
+        for term, coefficient in zip(TERMS, cubic(held[f"vin_{side}"], held[f"held_{side}"])):
+            values[f"{term}_{side}"] = coefficient
+    return values
 
 
 def main():
     folder = os.environ.get("SIGNOFF_DIR", os.getcwd())
     header, netlist = signoff_files()
     decks = [deck for deck in block_decks(os.getcwd(), header, netlist) if deck.name in DECKS]
-    held = run_decks(folder, decks)["switch_distortion"]
-    for side in SIDES:
-        coefficients = cubic(held[f"vin_{side}"], held[f"held_{side}"])
-        print_figure(f"offset_{side}_mv", coefficients[0], 1e3)
-        print_figure(f"gain_{side}", coefficients[1])
-        print_figure(f"square_{side}", coefficients[2])
-        print_figure(f"cubic_{side}", coefficients[3])
+    values = held_figures(run_decks(folder, decks)["switch_distortion"])
+    for name, value in values.items():
+        if name.startswith("offset"):
+            print_figure(f"{name}_mv", value, 1e3)
+        else:
+            print_figure(name, value)
 
 
 if __name__ == "__main__":

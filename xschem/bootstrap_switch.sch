@@ -110,10 +110,6 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 780 20 0 0 {name=Moff3 model=sg13_lv_nmos w=8u l=
 C {sg13g2_stdcells/sg13g2_inv_2.sym} -760 100 0 0 {name=xinv VDD=vdd VSS=vss prefix=sg13g2_}
 C {sg13g2_stdcells/sg13g2_dlygate4sd1_1.sym} -540 100 0 0 {name=xdelay1 VDD=vdd VSS=vss prefix=sg13g2_}
 C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} -320 100 0 0 {name=xdelay2 VDD=vdd VSS=vss prefix=sg13g2_}
-C {sg13g2_pr/cap_cpara.sym} 920 -270 0 0 {name=Cw1 model=cparasitic C=5f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 140 -430 0 0 {name=Cw2 model=cparasitic C=3f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 140 -70 0 0 {name=Cw3 model=cparasitic C=3f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 680 -270 0 0 {name=Cw4 model=cparasitic C=1f spiceprefix=X}
 C {lab_pin.sym} -490 -300 0 0 {name=l1 sig_type=std_logic lab=boot}
 C {lab_pin.sym} -450 -300 2 0 {name=l2 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -40 -540 0 0 {name=l3 sig_type=std_logic lab=boot}
@@ -132,10 +128,6 @@ C {lab_pin.sym} 1200 -360 2 0 {name=l15 sig_type=std_logic lab=in}
 C {lab_pin.sym} 1200 -300 2 0 {name=l16 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1240 -180 2 0 {name=l17 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1200 -180 0 0 {name=l18 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 920 -240 0 0 {name=l19 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 140 -400 0 0 {name=l20 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 140 -40 0 0 {name=l21 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 680 -240 0 0 {name=l22 sig_type=std_logic lab=vss}
 C {lab_wire.sym} 0 -400 0 0 {name=l23 sig_type=std_logic lab=ctop}
 C {lab_wire.sym} 0 -200 0 0 {name=l24 sig_type=std_logic lab=cbot}
 C {lab_wire.sym} 300 -270 0 0 {name=l25 sig_type=std_logic lab=pgate}
@@ -166,8 +158,4 @@ T {matches the other switch's, so hold leakage cancels differentially} 1100 0 0 
 T {cbot is let go about 0.5 ns after sample rises, once boot has charged, because an earlier release} -880 300 0 0 0.2 0.2 {}
 T {lets the boost current pull it below ground. at turn-off the same delay keeps mchgn from pulling} -880 320 0 0 0.2 0.2 {}
 T {the input low through min while msw is still on.} -880 340 0 0 0.2 0.2 {}
-T {wire} 940 -250 0 0 0.2 0.2 {}
-T {wire} 160 -410 0 0 0.2 0.2 {}
-T {wire} 160 -50 0 0 0.2 0.2 {}
-T {wire} 700 -250 0 0 0.2 0.2 {}
 T {junction areas and perimeters are left to the kit model, which derives them from w, l and ng} -900 -800 0 0 0.25 0.25 {}
