@@ -573,3 +573,66 @@ Time step stalled near a metastable decision
    half the time step (0.05 ns) and with a relative tolerance of 2e-4. A piece that stalls now
    starts again at once with half the step, and the runner names the stall in its own words,
    because signoff voids a command bench that prints an ngspice error line.
+
+Sampling switch
+---------------
+
+The figures in this section come from the schematic unless they name the extracted switch.
+``switch_distortion`` is the command bench that runs the switch pair as ``model_dynamic``
+measures it (``signoff sim -j 2 signoff/quanta_sentry.toml switch_distortion --corner CORNER``)
+and prints each side's offset, gain, square and cubic term of the held value against the source.
+
+Cubic term of the held value at 125 C
+   On the 12 um switch and cross pair with the 22 um boost capacitor (schematic of 0e96a74,
+   bench of 9defda0), the cubic term of the p side was -0.00587 at ff_hot and -0.00011 at tt.
+   Hand-edited copies of the same deck at ff_hot separated process from temperature and the
+   cross device from the rest:
+
+   ===============================================  ==========
+   Switch pair at ff                                 Cubic term
+   ===============================================  ==========
+   12 um pair, 125 C                                 -0.00587
+   12 um pair, 27 C                                  -0.00057
+   12 um switch, cross device left out, 125 C        -0.00182
+   12 um pair, length 0.2 um, 125 C                  -0.01496
+   6 um pair, 42 um boost capacitor, 125 C           -0.00231
+   4 um pair, 42 um boost capacitor, 125 C           -0.00145
+   3 um pair, 42 um boost capacitor, 125 C           -0.00099
+   ===============================================  ==========
+
+   The boost ratio is not the cause: the boost across the gate at the end of track differs by
+   less than 20 mV between 27 and 125 C, and the boost capacitor changes the term by a few
+   percent only. The held plate drifts after the sampling edge instead. Fitted at 0.5 ns after
+   the edge the cubic term at ff_hot is +0.0005, at 10 ns (where the bench reads it) -0.0032
+   and at 30 ns -0.0102, while at 27 C it stays near +0.0015. At a full-scale sample the plate
+   moves by 0.24 mV in the first 10 ns, which is about 50 nA on the 2.1 pF plate. A 12 um
+   sg13_lv_nmos with its gate at ground and 0.84 V across it leaks 34 nA at ff and 125 C when
+   its source sits at 0.03 V, 71 nA at 0 V and 6 nA at 0.1 V, and 0.7 nA at 27 C.
+
+   Right after the sampling edge the switch has no voltage across it, but the cross device has
+   the whole differential input across it, with its low end at the input's extreme near
+   ground. Its leakage is therefore not cancelled at the start of the hold, it grows
+   exponentially towards full scale, and it moves the two plates in opposite directions, so it
+   adds to the differential error as an odd term. The cancellation that the cross device was
+   added for holds only late in the conversion, when both plates sit near ground
+   (``hold_leakage``). A longer channel makes the term worse (more charge and slower turn-off),
+   and the cross device cannot be narrowed alone, because it must match the switch's leakage.
+
+   The fix narrows the switch and the cross device together to 3 um (two fingers) and enlarges
+   the boost capacitor to 42 by 42 um, so the boost across the gate is 1.08 V at ss_cold and
+   the on-resistance at 0.9 V is 362 ohm (``bootstrap_idle``). The leakage falls with the
+   width. On commit 9defda0 (schematic with its estimated wire loads), ``switch_distortion``
+   gave a cubic term of -0.00099 at ff_hot and +0.00010 at tt, against -0.00587 and -0.00011
+   before.
+
+   ``bootstrap_idle`` and ``bootstrap_startup`` at tt, ff_hot and ss_cold on the same commit
+   gave ``idle_tracking`` 0.0052 mV (ff_hot), ``hold_leakage`` 0.00018 mV (ff_hot) and
+   ``switch_startup`` 1 period at every corner
+   (``signoff sim -j 2 signoff/quanta_sentry.toml bootstrap_idle bootstrap_startup --corner tt,ff_hot,ss_cold``).
+
+   ``model_dynamic`` at ff_hot, 10 samples, on 9defda0
+   (``signoff sim -j 2 signoff/quanta_sentry.toml model_dynamic --corner ff_hot``) gave
+   ``sndr`` 57.61 to 58.27 dB and the stretch ``sfdr`` 70.08 to 81.22 dB, two samples under
+   72 dB. The aim of 59 dB SNDR is not reached. On sample 8, the worst, the model run again
+   with the cubic terms set to zero gave 70.18 dB against 70.08 dB, and its largest spur sits
+   in bin 1949 in both runs, so that spur is not the switch's.
