@@ -636,3 +636,21 @@ Cubic term of the held value at 125 C
    72 dB. The aim of 59 dB SNDR is not reached. On sample 8, the worst, the model run again
    with the cubic terms set to zero gave 70.18 dB against 70.08 dB, and its largest spur sits
    in bin 1949 in both runs, so that spur is not the switch's.
+
+Well notches and a crowded drop in the first drawing
+   The first drawing, before commit 4b81bb8, failed DRC in
+   ``signoff run -j 2 signoff/bootstrap_switch.toml`` twice on NW.b, where the PCells' own wells
+   of the three ctop devices stood 0.31 um above the drawn well and left notches between them,
+   and once on M3.b, where the 0.5 um via pads of the top plate's drop on the ctop lane came
+   within 0.1 um of the cbot lane. The drawn wells now reach 0.5 um above the devices, and the
+   ctop lane has a free lane on either side. LVS matched in both runs.
+
+Switch distortion on the extraction
+   With the drawn switch in the converter (``[[cell]]`` with ``parasitics = "c"``),
+   ``switch_distortion`` at ff_hot on commit a05b1bf gave a cubic term of -0.00024 on either
+   side, a square term of -0.00116 and an offset of -3.58 mV, against -0.00099, -0.00052 and
+   -3.15 mV on the schematic with its estimated wire loads. ``bootstrap_idle`` and
+   ``bootstrap_startup`` on the same extraction at ff_hot and ss_cold gave ``idle_tracking``
+   0.0056 mV (ff_hot), ``hold_leakage`` 0.00018 mV (ff_hot) and ``switch_startup`` 1 period,
+   with an on-resistance of 311 ohm at ff_hot and 403 ohm at ss_cold. The extraction carries
+   195 fF of wiring in all.

@@ -149,6 +149,22 @@ nearest their own targets.
 
 These come from `signoff run signoff/cdac.toml` on commit bd86d87.
 
+## Sampling switch layout
+
+`layout/bootstrap_switch.py` draws one `bootstrap_switch`, and the converter places it once a
+side. The devices stand in one row as single fingers, each terminal rising on Metal2 to a
+Metal3 lane of its net that is only as long as its connections. The switch and its cross
+device sit at the left end, and `out` takes the lowest lane, so it runs beside neither
+`sample` nor the delayed sampling phases, which take the highest lanes. The kit cells that
+make the sampling phases sit in their own stretch of the row, and the boost capacitor (one
+42 by 42 um cap_cmim) stands beside the three PMOS of its own well, with its top plate
+strapped on TopMetal1 down to the `ctop` lane. Ports are labelled on Metal3 in the top cell.
+
+`signoff/bootstrap_switch.toml` holds the drawn switch to `idle_tracking` on its extraction
+(`switch_track`, a full-scale and a mid-scale pair from 200 ohm, each plate loaded with a
+cap_cmim the size of the whole array's top plate and a comparator input device). The switch's
+design and the runs behind its figures are in the design notes, "Sampling switch".
+
 ## Real-number model
 
 `model/sar_adc_model.sv` is a real-number SystemVerilog model of the converter around the same
