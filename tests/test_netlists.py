@@ -61,13 +61,14 @@ def test_converter_level_standard_cells_are_the_kits():
     assert used <= defined, f"not in the kit: {used - defined}"
 
 
-def test_drawn_array_carries_no_estimated_wire_loads():
-    body = elements(ROOT / "build" / "netlist" / "cdac.spice")
+@pytest.mark.parametrize("cell", ["cdac", "bootstrap_switch"])
+def test_drawn_blocks_carry_no_estimated_wire_loads(cell):
+    body = elements(ROOT / "build" / "netlist" / f"{cell}.spice")
     loads = [line for line in body if instance_model(line) == "cparasitic"]
-    assert not loads, f"cdac is simulated from its extraction, yet has wire loads: {loads[:2]}"
+    assert not loads, f"{cell} is simulated from its extraction, yet has wire loads: {loads[:2]}"
 
 
 def test_other_leaves_keep_estimated_wire_loads():
-    for cell in ["bootstrap_switch", "comparator", "delay_cell", "bit_clock"]:
+    for cell in ["comparator", "delay_cell", "bit_clock"]:
         body = elements(ROOT / "build" / "netlist" / f"{cell}.spice")
         assert any(instance_model(line) == "cparasitic" for line in body), cell
