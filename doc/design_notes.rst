@@ -633,9 +633,11 @@ Cubic term of the held value at 125 C
    ``model_dynamic`` at ff_hot, 10 samples, on 9defda0
    (``signoff sim -j 2 signoff/quanta_sentry.toml model_dynamic --corner ff_hot``) gave
    ``sndr`` 57.61 to 58.27 dB and the stretch ``sfdr`` 70.08 to 81.22 dB, two samples under
-   72 dB. The aim of 59 dB SNDR is not reached. On sample 8, the worst, the model run again
-   with the cubic terms set to zero gave 70.18 dB against 70.08 dB, and its largest spur sits
-   in bin 1949 in both runs, so that spur is not the switch's.
+   72 dB. The aim of 59 dB SNDR is not reached. On sample 8, the worst, ``build/model/model_bench``
+   was run by hand on that sample's ``model_parameters.txt`` with seed 8, once as measured and
+   once with both cubic terms set to zero. It gave 70.08 and 70.18 dB, and the largest spur
+   sits in bin 1949 in both runs, so that spur is not the switch's. SNDR moved from 57.83 to
+   57.90 dB.
 
 Well notches and a crowded drop in the first drawing
    The first drawing, before commit 4b81bb8, failed DRC in
@@ -654,3 +656,25 @@ Switch distortion on the extraction
    0.0056 mV (ff_hot), ``hold_leakage`` 0.00018 mV (ff_hot) and ``switch_startup`` 1 period,
    with an on-resistance of 311 ohm at ff_hot and 403 ohm at ss_cold. The extraction carries
    195 fF of wiring in all.
+
+Delay gate lost with the switch's schematic
+   The first ``model_dynamic`` run with the extracted switch (ff_hot and tt, commit a05b1bf)
+   failed every sample in ``delay_cell_timing`` with "unknown subckt" for
+   ``sg13g2_dlygate4sd1_1``. That bench places the gate itself, and the gate had reached the
+   command bench's netlist only as a child of the switch's schematic. The model benches now
+   list it among their cells.
+
+Converter model on the extracted switch
+   ``signoff sim -j 2 signoff/quanta_sentry.toml model_dynamic --corner ff_hot,tt`` on commit
+   3a783cc, 10 samples a corner, gave:
+
+   ======  ==================  ==================  ======================
+   Corner  ``sndr``            ``sfdr``            Samples under 72 dB
+   ======  ==================  ==================  ======================
+   ff_hot  57.63 to 58.19 dB   70.03 to 79.57 dB   1 (sample 8)
+   tt      58.61 to 59.18 dB   72.58 to 80.27 dB   0
+   ======  ==================  ==================  ======================
+
+   ``sndr`` is met at both corners, and the aim of 59 dB is reached by three samples at tt and
+   none at ff_hot. The worst ``sfdr`` is the sample whose largest spur was shown above not to
+   be the switch's.
