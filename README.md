@@ -160,6 +160,12 @@ make the sampling phases sit in their own stretch of the row, and the boost capa
 42 by 42 um cap_cmim) stands beside the three PMOS of its own well, with its top plate
 strapped on TopMetal1 down to the `ctop` lane. Ports are labelled on Metal3 in the top cell.
 
+In the C-only extraction of commit 3a783cc (`signoff extract signoff/bootstrap_switch.toml
+bootstrap_switch`), `out` carries 5.1 fF of wiring with no coupling to a clocked net, and the
+whole cell 195 fF. `boot` carries 42 fF, 14 fF of it to `cbot`, because its lane runs 64 um
+from the switch to the PMOS of the boosted well, and `ctop` and `cbot` carry 40 and 59 fF.
+Against the 2.6 pF boost capacitor this costs about 2 % of the boost.
+
 `signoff/bootstrap_switch.toml` holds the drawn switch to `idle_tracking` on its extraction
 (`switch_track`, a full-scale and a mid-scale pair from 200 ohm, each plate loaded with a
 cap_cmim the size of the whole array's top plate and a comparator input device). The switch's
