@@ -668,13 +668,17 @@ Converter model on the extracted switch
    ``signoff sim -j 2 signoff/quanta_sentry.toml model_dynamic --corner ff_hot,tt`` on commit
    3a783cc, 10 samples a corner, gave:
 
-   ======  ==================  ==================  ======================
-   Corner  ``sndr``            ``sfdr``            Samples under 72 dB
-   ======  ==================  ==================  ======================
-   ff_hot  57.63 to 58.19 dB   70.03 to 79.57 dB   1 (sample 8)
-   tt      58.61 to 59.18 dB   72.58 to 80.27 dB   0
-   ======  ==================  ==================  ======================
+   =======  =================  =================  ===================
+   Corner   ``sndr``           ``sfdr``           Samples under 72 dB
+   =======  =================  =================  ===================
+   ff_hot   57.63 to 58.19 dB  70.03 to 79.57 dB  1 (sample 8)
+   tt       58.61 to 59.18 dB  72.58 to 80.27 dB  0
+   ss_cold  58.97 to 59.41 dB  73.11 to 79.74 dB  0
+   =======  =================  =================  ===================
 
-   ``sndr`` is met at both corners, and the aim of 59 dB is reached by three samples at tt and
-   none at ff_hot. The worst ``sfdr`` is the sample whose largest spur was shown above not to
-   be the switch's.
+   The ss_cold row comes from ``--corner ss_cold`` on commit ae3d951, which differs from
+   3a783cc in tests only.
+
+   ``sndr`` is met at every corner. The aim of 59 dB is reached by nine samples at ss_cold,
+   four at tt and none at ff_hot. The worst ``sfdr`` is the sample whose largest spur was shown
+   above not to be the switch's.
