@@ -337,7 +337,7 @@ the boost capacitors, and the first conversion after reset gives no `eoc`.
 | `flow/` | the controller's OpenROAD flow settings and constraints |
 | `benches/` | ngspice benches; `converter.spice` attaches the controller to the converter |
 | `tools/` | measurements that the benches' scripts use |
-| `signoff/` | the sign-off configuration, its locked limits and the pending list |
-| `layout/` | the layout script of the capacitor array and its picture script |
+| `signoff/` | the sign-off configurations (the converter, the drawn array and the drawn switch), their locked limits and the pending list |
+| `layout/` | the layout scripts of the capacitor array and the sampling switch, their shared drawing helpers, and the array's picture script |
 | `crossings/` | the configuration of the crossings run (`make -j2 crossings`), outside CI; results in `doc/crossings.rst` |
 | `doc/` | datasheet, design review, design notes, the crossings results and the plots |
