@@ -682,3 +682,17 @@ Converter model on the extracted switch
    ``sndr`` is met at every corner. The aim of 59 dB is reached by nine samples at ss_cold,
    four at tt and none at ff_hot. The worst ``sfdr`` is the sample whose largest spur was shown
    above not to be the switch's.
+
+Converter DC inputs on the extracted switch, and a loss at 10 MS/s
+   ``ADC_DC_AT_ONCE=2 signoff sim -j 2 signoff/quanta_sentry.toml adc_dc --corner tt`` on
+   commit ae3d951 (extracted switch and array) gave ``dc_linearity_typ`` 0.77 LSB,
+   ``model_agreement`` 1 LSB and ``dc_saturation`` 0 at 5 MS/s. At 10 MS/s the stretch row
+   ``speed_10msps`` gave 2.70 LSB, over its 2 LSB, with a model agreement of 3 LSB. The same
+   bench at 10 MS/s with the earlier switch's schematic (12 um pair, 22 um boost capacitor,
+   ``--at fsample=1e7``) gave 1.26 LSB and 1 LSB. On the new switch the first input of each
+   piece is the one that moves (codes 27, 221, 416 and 998 against 24, 219, 414 and 1000 on
+   the earlier switch), and the later inputs agree within one code. Each piece starts from
+   zero charge and drops only one conversion, so the larger boost capacitor, charged through
+   the same 2 um Mchgp, is the likely cause. A switch pair alone from zero charge at 10 MS/s
+   tracks within 0.1 mV from its first edge, so the loss is not in the tracking. This is not
+   resolved.
