@@ -615,8 +615,8 @@ Cubic term of the held value at 125 C
    exponentially towards full scale, and it moves the two plates in opposite directions, so it
    adds to the differential error as an odd term. The cancellation that the cross device was
    added for holds only late in the conversion, when both plates sit near ground
-   (``hold_leakage``). A longer channel makes the term worse (more charge and slower turn-off),
-   and the cross device cannot be narrowed alone, because it must match the switch's leakage.
+   (``hold_leakage``). A longer channel made the term worse (table above), and the cross device
+   cannot be narrowed alone, because it must match the switch's leakage.
 
    The fix narrows the switch and the cross device together to 3 um (two fingers) and enlarges
    the boost capacitor to 42 by 42 um, so the boost across the gate is 1.08 V at ss_cold and
