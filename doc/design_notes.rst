@@ -627,3 +627,126 @@ Ramp capacitor resized for the drawn wiring
    With 3.1 um the short delay is 5.52 ns at tt, 7.19 ns at ss_cold and 4.52 ns at ff_hot
    (``signoff run signoff/delay_cell.toml`` on 242b91e), and the converter's bit cycle in
    ``delay_cell_timing`` is 9.17 ns at ss_cold, 6.96 ns at tt and 5.61 ns at ff_hot.
+
+Sampling switch
+---------------
+
+The figures in this section come from the schematic unless they name the extracted switch.
+``switch_distortion`` is the command bench that runs the switch pair as ``model_dynamic``
+measures it (``signoff sim -j 2 signoff/quanta_sentry.toml switch_distortion --corner CORNER``)
+and prints each side's offset, gain, square and cubic term of the held value against the source.
+
+Cubic term of the held value at 125 C
+   On the 12 um switch and cross pair with the 22 um boost capacitor (schematic of 0e96a74,
+   bench of 9defda0), the cubic term of the p side was -0.00587 at ff_hot and -0.00011 at tt.
+   Hand-edited copies of the same deck at ff_hot separated process from temperature and the
+   cross device from the rest:
+
+   ===============================================  ==========
+   Switch pair at ff                                 Cubic term
+   ===============================================  ==========
+   12 um pair, 125 C                                 -0.00587
+   12 um pair, 27 C                                  -0.00057
+   12 um switch, cross device left out, 125 C        -0.00182
+   12 um pair, length 0.2 um, 125 C                  -0.01496
+   6 um pair, 42 um boost capacitor, 125 C           -0.00231
+   4 um pair, 42 um boost capacitor, 125 C           -0.00145
+   3 um pair, 42 um boost capacitor, 125 C           -0.00099
+   ===============================================  ==========
+
+   The boost ratio is not the cause: the boost across the gate at the end of track differs by
+   less than 20 mV between 27 and 125 C, and the boost capacitor changes the term by a few
+   percent only. The held plate drifts after the sampling edge instead. Fitted at 0.5 ns after
+   the edge the cubic term at ff_hot is +0.0005, at 10 ns (where the bench reads it) -0.0032
+   and at 30 ns -0.0102, while at 27 C it stays near +0.0015. At a full-scale sample the plate
+   moves by 0.24 mV in the first 10 ns, which is about 50 nA on the 2.1 pF plate. A 12 um
+   sg13_lv_nmos with its gate at ground and 0.84 V across it leaks 34 nA at ff and 125 C when
+   its source sits at 0.03 V, 71 nA at 0 V and 6 nA at 0.1 V, and 0.7 nA at 27 C.
+
+   Right after the sampling edge the switch has no voltage across it, but the cross device has
+   the whole differential input across it, with its low end at the input's extreme near
+   ground. Its leakage is therefore not cancelled at the start of the hold, it grows
+   exponentially towards full scale, and it moves the two plates in opposite directions, so it
+   adds to the differential error as an odd term. The cancellation that the cross device was
+   added for holds only late in the conversion, when both plates sit near ground
+   (``hold_leakage``). A longer channel made the term worse (table above), and the cross device
+   cannot be narrowed alone, because it must match the switch's leakage.
+
+   The fix narrows the switch and the cross device together to 3 um (two fingers) and enlarges
+   the boost capacitor to 42 by 42 um, so the boost across the gate is 1.08 V at ss_cold and
+   the on-resistance at 0.9 V is 362 ohm (``bootstrap_idle``). The leakage falls with the
+   width. On commit 9defda0 (schematic with its estimated wire loads), ``switch_distortion``
+   gave a cubic term of -0.00099 at ff_hot and +0.00010 at tt, against -0.00587 and -0.00011
+   before.
+
+   ``bootstrap_idle`` and ``bootstrap_startup`` at tt, ff_hot and ss_cold on the same commit
+   gave ``idle_tracking`` 0.0052 mV (ff_hot), ``hold_leakage`` 0.00018 mV (ff_hot) and
+   ``switch_startup`` 1 period at every corner
+   (``signoff sim -j 2 signoff/quanta_sentry.toml bootstrap_idle bootstrap_startup --corner tt,ff_hot,ss_cold``).
+
+   ``model_dynamic`` at ff_hot, 10 samples, on 9defda0
+   (``signoff sim -j 2 signoff/quanta_sentry.toml model_dynamic --corner ff_hot``) gave
+   ``sndr`` 57.61 to 58.27 dB and the stretch ``sfdr`` 70.08 to 81.22 dB, two samples under
+   72 dB. The aim of 59 dB SNDR is not reached. On sample 8, the worst, ``build/model/model_bench``
+   was run by hand on that sample's ``model_parameters.txt`` with seed 8, once as measured and
+   once with both cubic terms set to zero. It gave 70.08 and 70.18 dB, and the largest spur
+   sits in bin 1949 in both runs, so that spur is not the switch's. SNDR moved from 57.83 to
+   57.90 dB.
+
+Well notches and a crowded drop in the first drawing
+   The first drawing, before commit 4b81bb8, failed DRC in
+   ``signoff run -j 2 signoff/bootstrap_switch.toml`` twice on NW.b, where the PCells' own wells
+   of the three ctop devices stood 0.31 um above the drawn well and left notches between them,
+   and once on M3.b, where the 0.5 um via pads of the top plate's drop on the ctop lane came
+   within 0.1 um of the cbot lane. The drawn wells now reach 0.5 um above the devices, and the
+   ctop lane has a free lane on either side. LVS matched in both runs.
+
+Switch distortion on the extraction
+   With the drawn switch in the converter (``[[cell]]`` with ``parasitics = "c"``),
+   ``switch_distortion`` at ff_hot on commit a05b1bf gave a cubic term of -0.00024 on either
+   side, a square term of -0.00116 and an offset of -3.58 mV, against -0.00099, -0.00052 and
+   -3.15 mV on the schematic with its estimated wire loads. ``bootstrap_idle`` and
+   ``bootstrap_startup`` on the same extraction at ff_hot and ss_cold gave ``idle_tracking``
+   0.0056 mV (ff_hot), ``hold_leakage`` 0.00018 mV (ff_hot) and ``switch_startup`` 1 period,
+   with an on-resistance of 311 ohm at ff_hot and 403 ohm at ss_cold. The extraction carries
+   195 fF of wiring in all.
+
+Delay gate lost with the switch's schematic
+   The first ``model_dynamic`` run with the extracted switch (ff_hot and tt, commit a05b1bf)
+   failed every sample in ``delay_cell_timing`` with "unknown subckt" for
+   ``sg13g2_dlygate4sd1_1``. That bench places the gate itself, and the gate had reached the
+   command bench's netlist only as a child of the switch's schematic. The model benches now
+   list it among their cells.
+
+Converter model on the extracted switch
+   ``signoff sim -j 2 signoff/quanta_sentry.toml model_dynamic --corner ff_hot,tt`` on commit
+   3a783cc, 10 samples a corner, gave:
+
+   =======  =================  =================  ===================
+   Corner   ``sndr``           ``sfdr``           Samples under 72 dB
+   =======  =================  =================  ===================
+   ff_hot   57.63 to 58.19 dB  70.03 to 79.57 dB  1 (sample 8)
+   tt       58.61 to 59.18 dB  72.58 to 80.27 dB  0
+   ss_cold  58.97 to 59.41 dB  73.11 to 79.74 dB  0
+   =======  =================  =================  ===================
+
+   The ss_cold row comes from ``--corner ss_cold`` on commit ae3d951, which differs from
+   3a783cc in tests only.
+
+   ``sndr`` is met at every corner. The aim of 59 dB is reached by nine samples at ss_cold,
+   four at tt and none at ff_hot. The worst ``sfdr`` is the sample whose largest spur was shown
+   above not to be the switch's.
+
+Converter DC inputs on the extracted switch, and a loss at 10 MS/s
+   ``ADC_DC_AT_ONCE=2 signoff sim -j 2 signoff/quanta_sentry.toml adc_dc --corner tt`` on
+   commit ae3d951 (extracted switch and array) gave ``dc_linearity_typ`` 0.77 LSB,
+   ``model_agreement`` 1 LSB and ``dc_saturation`` 0 at 5 MS/s. At 10 MS/s the stretch row
+   ``speed_10msps`` gave 2.70 LSB, over its 2 LSB, with a model agreement of 3 LSB. The same
+   bench at 10 MS/s with the earlier switch's schematic (12 um pair, 22 um boost capacitor,
+   ``--at fsample=1e7``) gave 1.26 LSB and 1 LSB. On the new switch the first input of each
+   piece is the one that moves (codes 27, 221, 416 and 998 against 24, 219, 414 and 1000 on
+   the earlier switch), and the later inputs agree within one code. Each piece starts from
+   zero charge and drops only one conversion, so the larger boost capacitor, charged through
+   the same 2 um Mchgp, is the likely cause. A switch pair alone from zero charge at 10 MS/s
+   tracks within 0.1 mV from its first edge, so the loss is not in the tracking. This is not
+   resolved.

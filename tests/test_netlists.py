@@ -61,7 +61,7 @@ def test_converter_level_standard_cells_are_the_kits():
     assert used <= defined, f"not in the kit: {used - defined}"
 
 
-DRAWN = ["cdac", "delay_cell", "bit_clock"]
+DRAWN = ["cdac", "bootstrap_switch", "delay_cell", "bit_clock"]
 
 
 @pytest.mark.parametrize("cell", DRAWN)

@@ -190,6 +190,28 @@ with the drawn wiring, from 11.09 to 14.64 uW at tt, and `analog_power` was not 
 `calibration_time` 18,706 conversions and 58.98 dB after calibration. The other corners, and
 the converter's other rows, were not run on these layouts.
 
+## Sampling switch layout
+
+`layout/bootstrap_switch.py` draws one `bootstrap_switch`, and the converter places it once a
+side. The devices stand in one row as single fingers, each terminal rising on Metal2 to a
+Metal3 lane of its net that is only as long as its connections. The switch and its cross
+device sit at the left end, and `out` takes the lowest lane, so it runs beside neither
+`sample` nor the delayed sampling phases, which take the highest lanes. The kit cells that
+make the sampling phases sit in their own stretch of the row, and the boost capacitor (one
+42 by 42 um cap_cmim) stands beside the three PMOS of its own well, with its top plate
+strapped on TopMetal1 down to the `ctop` lane. Ports are labelled on Metal3 in the top cell.
+
+In the C-only extraction of commit 3a783cc (`signoff extract signoff/bootstrap_switch.toml
+bootstrap_switch`), `out` carries 5.1 fF of wiring with no coupling to a clocked net, and the
+whole cell 195 fF. `boot` carries 42 fF, 14 fF of it to `cbot`, because its lane runs 64 um
+from the switch to the PMOS of the boosted well, and `ctop` and `cbot` carry 40 and 59 fF.
+Against the 2.6 pF boost capacitor this costs about 2 % of the boost.
+
+`signoff/bootstrap_switch.toml` holds the drawn switch to `idle_tracking` on its extraction
+(`switch_track`, a full-scale and a mid-scale pair from 200 ohm, each plate loaded with a
+cap_cmim the size of the whole array's top plate and a comparator input device). The switch's
+design and the runs behind its figures are in the design notes, "Sampling switch".
+
 ## Real-number model
 
 `model/sar_adc_model.sv` is a real-number SystemVerilog model of the converter around the same
@@ -357,6 +379,6 @@ the boost capacitors, and the first conversion after reset gives no `eoc`.
 | `benches/` | ngspice benches; `converter.spice` attaches the controller to the converter |
 | `tools/` | measurements that the benches' scripts use |
 | `signoff/` | the sign-off configurations of the converter and of each drawn block, their locked limits and the pending list |
-| `layout/` | the layout scripts of the drawn blocks (`cdac`, `delay_cell`, `bit_clock`), their shared helpers and the picture script |
+| `layout/` | the layout scripts of the drawn blocks, their shared drawing helpers (`drawing.py`) and the picture script |
 | `crossings/` | the configuration of the crossings run (`make -j2 crossings`), outside CI; results in `doc/crossings.rst` |
 | `doc/` | datasheet, design review, design notes, the crossings results and the plots |
