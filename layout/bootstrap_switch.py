@@ -28,8 +28,8 @@ points = {net: [] for net in LANES if net}
 # devices left to right as fingers: kind, finger width, length, fingers, drain, gate, source
 # msw and mcross sit at the far left, away from the clocked cells
 NMOS = [
-    ("Mcross", 1.5, 0.13, 2, "cross", "vss", "out"),
-    ("Msw", 1.5, 0.13, 2, "in", "boot", "out"),
+    ("Mcross", 1.5, 0.13, 4, "cross", "vss", "out"),
+    ("Msw", 1.5, 0.13, 4, "in", "boot", "out"),
     ("Min", 1.0, 0.13, 1, "in", "boot", "cbot"),
     ("Mpgdn2", 0.15, 1.0, 1, "pgate", "boot", "cbot"),
     ("Mpgdn1", 1.0, 0.13, 1, "pgate", "sample", "cbot"),
@@ -114,7 +114,15 @@ def build():
     x = 0.0
     tap(x, -1.0, False, "vss")
     x += 1.4
-    x, low = devices("nmos", NMOS, x)
+    last_tap, low = 0.0, 0.0
+    for row in NMOS:
+        # latch-up: no n+ active more than 20 um from a substrate tie (LU.b)
+        if x - last_tap > 12.0:
+            last_tap = x - 0.6
+            tap(last_tap, -1.0, False, "vss")
+            x += 0.8
+        x, row_low = devices("nmos", [row], x)
+        low = min(low, row_low)
     tap(x - 0.6, -1.0, False, "vss")
     x += 1.6
 
