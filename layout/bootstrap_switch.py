@@ -28,8 +28,8 @@ points = {net: [] for net in LANES if net}
 # devices left to right as fingers: kind, finger width, length, fingers, drain, gate, source
 # msw and mcross sit at the far left, away from the clocked cells
 NMOS = [
-    ("Mcross", 1.5, 0.13, 4, "cross", "vss", "out"),
-    ("Msw", 1.5, 0.13, 4, "in", "boot", "out"),
+    ("Mcross", 1.5, 0.13, 3, "cross", "vss", "out"),
+    ("Msw", 1.5, 0.13, 3, "in", "boot", "out"),
     ("Min", 1.0, 0.13, 1, "in", "boot", "cbot"),
     ("Mpgdn2", 0.15, 1.0, 1, "pgate", "boot", "cbot"),
     ("Mpgdn1", 1.0, 0.13, 1, "pgate", "sample", "cbot"),

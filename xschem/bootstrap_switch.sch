@@ -93,8 +93,8 @@ C {ipin.sym} -900 100 0 0 {name=p_sample lab=sample}
 C {opin.sym} 1500 -420 0 0 {name=p_boot lab=boot}
 C {iopin.sym} -900 -640 0 1 {name=p_vdd lab=vdd}
 C {iopin.sym} -900 240 0 1 {name=p_vss lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1180 -300 0 0 {name=Msw model=sg13_lv_nmos w=6u l=0.13u ng=4 m=1 spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1220 -180 2 0 {name=Mcross model=sg13_lv_nmos w=6u l=0.13u ng=4 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1180 -300 0 0 {name=Msw model=sg13_lv_nmos w=4.5u l=0.13u ng=3 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1220 -180 2 0 {name=Mcross model=sg13_lv_nmos w=4.5u l=0.13u ng=3 m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 0 -300 0 0 {name=Cboost model=cap_cmim w=42u l=42u m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -470 -300 0 0 {name=Min model=sg13_lv_nmos w=1u l=0.13u ng=1 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -20 -20 0 0 {name=Mchgn model=sg13_lv_nmos w=8u l=0.13u ng=4 m=1 spiceprefix=X}
@@ -151,7 +151,7 @@ T {weaker than the turn-off stack, and} 840 -440 0 0 0.2 0.2 {}
 T {wider drags cbot at turn-off} 840 -420 0 0 0.2 0.2 {}
 T {stack of three: no vds above vdd} 900 -200 0 0 0.2 0.2 {}
 T {turn-off within 200 ps} 900 -60 0 0 0.2 0.2 {}
-T {main switch, 6u: the plate settles a full-scale step in the 15 ns track of 10 ms/s. no wider,} 1240 -370 0 0 0.2 0.2 {}
+T {main switch, 4.5u: the plate settles a full-scale step in the 15 ns track of 10 ms/s. no wider,} 1240 -370 0 0 0.2 0.2 {}
 T {because the cross device must match it and its leakage in the first hold sets the hot cubic term} 1240 -350 0 0 0.2 0.2 {}
 T {always off, from the other side's input: its leakage} 1100 -20 0 0 0.2 0.2 {}
 T {matches the other switch's, so hold leakage cancels differentially} 1100 0 0 0 0.2 0.2 {}
