@@ -750,3 +750,30 @@ Converter DC inputs on the extracted switch, and a loss at 10 MS/s
    the same 2 um Mchgp, is the likely cause. A switch pair alone from zero charge at 10 MS/s
    tracks within 0.1 mV from its first edge, so the loss is not in the tracking. This is not
    resolved.
+
+Track settling of the first kept input at 10 MS/s
+   The boost capacitor is not the cause. In a copy of the first piece's deck (``adc_dc`` at tt,
+   10 MS/s, extracted switch and array, run folder of ae3d951, with the plates and the boost
+   capacitor saved and the run cut after the first kept conversion), both boost capacitors
+   stand at 1.2000 V from 20 ns on and again in the first hold, long before the first kept
+   sample. Four times the charging PMOS (8 um) moved that input's code from 27 to 26 only, where
+   the model gives 24.
+
+   The track phase is short. At 10 MS/s the dropped conversion ends 84 ns after its sampling
+   edge, so the first kept input is tracked for 15.6 ns (``sample`` high from 184.8 to
+   200.4 ns). The dropped conversion holds a zero input, so the plates must then move about
+   0.43 V each, where the later inputs of a piece step by 57 mV. The plates settle through the
+   200 ohm source and the switch with a time constant of about 2.9 ns, and 0.5 ns before the
+   sampling edge ``top_p`` was still 4.5 mV above its source and ``top_n`` 1.4 mV below. The
+   earlier 12 um pair had about a third of the on-resistance and settled in time. A real
+   converter shows the same error on any large step between consecutive samples, so it is not
+   a start-up effect of the bench.
+
+   With the switch and cross device widened in the same copied deck, the first input read 24 at
+   4.5 um (plates 1.9 and -0.6 mV from their sources before the edge) and 24 at 6 um (1.1 and
+   -0.3 mV). The wider pair leaks more in the first hold, and ``switch_distortion`` at ff_hot
+   on the extraction gave a cubic term of -0.00103 at 6 um (commit 2d60d6c) and -0.00065 at
+   4.5 um (commit 82ffbc4), against -0.00024 at 3 um. The pair is now 4.5 um in three
+   fingers, the smaller of the two costs. At 6 um the longer NMOS row failed LU.b in
+   ``signoff run -j 2 signoff/bootstrap_switch.toml``, with the middle fingers more than 20 um
+   from the substrate ties at the row's ends, so the row now takes a tie every 12 um or so.

@@ -194,8 +194,9 @@ the converter's other rows, were not run on these layouts.
 
 `layout/bootstrap_switch.py` draws one `bootstrap_switch`, and the converter places it once a
 side. The devices stand in one row as single fingers, each terminal rising on Metal2 to a
-Metal3 lane of its net that is only as long as its connections. The switch and its cross
-device sit at the left end, and `out` takes the lowest lane, so it runs beside neither
+Metal3 lane of its net that is only as long as its connections. Substrate ties stand at both
+ends of the NMOS part of the row and between its devices about every 12 um. The switch and
+its cross device sit at the left end, and `out` takes the lowest lane, so it runs beside neither
 `sample` nor the delayed sampling phases, which take the highest lanes. The kit cells that
 make the sampling phases sit in their own stretch of the row, and the boost capacitor (one
 42 by 42 um cap_cmim) stands beside the three PMOS of its own well, with its top plate
