@@ -777,3 +777,8 @@ Track settling of the first kept input at 10 MS/s
    fingers, the smaller of the two costs. At 6 um the longer NMOS row failed LU.b in
    ``signoff run -j 2 signoff/bootstrap_switch.toml``, with the middle fingers more than 20 um
    from the substrate ties at the row's ends, so the row now takes a tie every 12 um or so.
+
+   ``ADC_DC_AT_ONCE=2 signoff sim -j 1 signoff/quanta_sentry.toml adc_dc --corner tt --at
+   fsample=1e7`` on commit 82ffbc4 (extracted switch, array, delay cell and bit clock) gave
+   ``fit_error_lsb`` 1.26 and ``model_error_lsb`` 1, so ``speed_10msps`` is met again. The
+   first inputs of the pieces read 24, 219, 414 and 1000 (model 23, 218, 413 and 1000).
