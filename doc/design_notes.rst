@@ -781,4 +781,9 @@ Track settling of the first kept input at 10 MS/s
    ``ADC_DC_AT_ONCE=2 signoff sim -j 1 signoff/quanta_sentry.toml adc_dc --corner tt --at
    fsample=1e7`` on commit 82ffbc4 (extracted switch, array, delay cell and bit clock) gave
    ``fit_error_lsb`` 1.26 and ``model_error_lsb`` 1, so ``speed_10msps`` is met again. The
-   first inputs of the pieces read 24, 219, 414 and 1000 (model 23, 218, 413 and 1000).
+   first inputs of the pieces read 24, 219, 414 and 1000 (model 23, 218, 413 and 1000). The
+   same at 5 MS/s (``--at fsample=5e6``) gave ``fit_error_lsb`` 0.52 and ``model_error_lsb`` 1,
+   so ``dc_linearity_typ`` and ``model_agreement`` stay met. ``signoff run -j 2
+   signoff/bootstrap_switch.toml`` on the same commit passed, with DRC clean, LVS matched and
+   ``idle_tracking`` at 0.0057 mV. ``bootstrap_idle`` and ``bootstrap_startup`` (``hold_leakage``
+   and ``switch_startup``) were not run on the 4.5 um pair.
