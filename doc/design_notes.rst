@@ -237,6 +237,38 @@ Offset spread at ff, 125 C
    comparator's energy per decision (about 820 fJ). The remaining part, about 4 mV, is not
    explained by either the input pair or the latch, and the schematic is left as it was.
 
+Offset by device group
+   Copies of the schematic netlist (commit 0e96a74, 12/0.13 um input pair) with ``mm_ok=0`` on
+   every device but one group gave these offset sigmas at ff_hot, 15 fixed-seed samples a group
+   (30 for every device), from ``comparator_offset``:
+
+   =====================  ==========
+   Group with mismatch    Sigma
+   =====================  ==========
+   every device           6.77 mV
+   input pair             7.14 mV
+   second-stage inputs    1.62 mV
+   latch NMOS             0.79 mV
+   latch PMOS             0.49 mV
+   preamplifier reset     0.18 mV
+   =====================  ==========
+
+   The input pair dominates. The kit draws each device's length with a fixed sigma of 2 nm
+   whatever its size, which at 0.13 um is a large share. The tt column, the latch-reset,
+   capacitor, output-inverter and tail groups, and the 2 ps time-step check were not run.
+
+Drawn comparator against the model
+   A comparator with a 24/0.2 um input pair in eight fingers a side, 6 um2 integration
+   capacitors and a 2.4 um tail was drawn with a common-centroid pair and passed its own DRC,
+   LVS and noise row (0.247 to 0.288 mV extracted). Its offset sigma over 15 samples was
+   4.41 mV at ff_hot and 2.19 mV at ss_cold. In the converter at tt, ``adc_dc`` gave 0.45 LSB of
+   fit error but 2 LSB of model agreement, the transistors' gain about 0.3 % above the model's.
+   The model's top-plate capacitance comes from ``top_plate``, which drives both plates in phase;
+   an opposite-phase drive adds 15 fF a side (67.9 against 52.9 fF at 0.25 V, 67.1 against
+   52.1 fF at 0.45 V) and moved the model 2 LSB the other way. A 16/0.2 um pair gave 3 LSB with
+   the in-phase drive. The cause is not found, so the converter keeps the schematic comparator
+   and the drawn one is not part of the design.
+
 Sampling switch and bit clock
 -----------------------------
 

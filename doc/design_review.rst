@@ -6,7 +6,7 @@ cases through it by hand and with small arithmetic models. A second reading of t
 requirements added the cases R1 to R4, and a reading of the first converter, with its runs
 repeated, added RV1 to RV6. A reading of the converter with its model, logic bench, flow and
 drawn array, with the model run on the parameter files of a sign-off run in cases that its
-benches did not cover, added RV7 to RV17; the rows below hold those that are fixed. Every case below was accepted; the fix column says what changed
+benches did not cover, added RV7 to RV17; the rows below hold those that are fixed. RV9, RV16 and RV17 are still open. Every case below was accepted; the fix column says what changed
 and the last column names the test or run that covers it.
 
 .. list-table::
@@ -210,3 +210,15 @@ and the last column names the test or run that covers it.
        about 3 pF from the bottom plates to ground, so the share is lower but above its aim.
      - ``adc_power`` on the extracted array, which prints ``reference_uw`` beside
        ``analog_uw``
+   * - RV11
+     - The co-simulated controller switched the array 0.36 ns after ``valid`` at every corner,
+       while the constraints allow 1.5 ns and the routed controller takes 1.05 ns at the slow
+       corner, so the DAC settling margin at ss was not shown.
+     - serious
+     - The bridges and the co-simulation take the corner's delay (``tools/controller_timing.py``):
+       the constraints' 1.5 ns bound at ss, the routed controller's latest array output at tt
+       (0.661 ns) and its earliest at ff (0.329 ns), both printed by ``logic_flow``.
+     - ``adc_timing`` at ss_cold: ``decision_margin`` 22.5 ns (125 C) and 23.2 ns (-40 C), drawn
+       switch, delay cell and bit clock, extracted array, schematic comparator (commit c94cb80,
+       ``signoff sim signoff/quanta_sentry.toml adc_timing --corner ss_cold``); ``adc_dc`` at
+       ss_cold, 0.60 LSB fit error and 1 LSB model agreement (commit 1403150)
