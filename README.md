@@ -8,10 +8,13 @@ redundancy code pattern triggers one extra comparison, and the weights are corre
 upward through 5-bit signed sub-DACs of half-LSB step, each raising its own done flag.
 
 Every analog block is transistor level, and the controller is synthesisable SystemVerilog
-co-simulated in ngspice through `d_cosim` and Verilator. The capacitor array, the delay cell
-and the bit clock are drawn by layout scripts and simulated from their extraction, and the
-sampling switch and the comparator are schematics with estimated wire loads. A real-number model around the same controller RTL carries the records
-that are too long for transistors (spectra and calibration), and the controller goes through
+co-simulated in ngspice through `d_cosim` and Verilator. The sampling switch, the capacitor
+array, the delay cell and the bit clock are drawn by layout scripts and simulated from their
+extractions, and the comparator is a schematic with estimated wire loads. The co-simulated
+controller switches the array after the delay of the corner (`tools/controller_timing.py`):
+1.5 ns at ss, the constraints' bound, and the routed controller's 0.661 ns at tt and 0.329 ns
+at ff, as `logic_flow` prints them. A real-number model around the same controller RTL carries
+the records that are too long for transistors (spectra and calibration), and the controller goes through
 the PDK's OpenROAD flow. The datasheet is `doc/datasheet.rst`.
 
 ```
