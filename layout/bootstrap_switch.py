@@ -2,7 +2,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from drawing import (ACTIV, CONT, GATPOLY, METAL, NWELL, PSD, TOPMETAL1, TOPVIA1,  # noqa: E402
+from drawing import (ACTIV, CONT, GATPOLY, METAL, NWELL, TOPMETAL1, TOPVIA1,  # noqa: E402
                      Drawing, snap)
 
 OUTPUT = sys.argv[1] if len(sys.argv) > 1 else "build/gds/bootstrap_switch.gds"
@@ -100,13 +100,7 @@ def devices(kind, rows, x):
 
 
 def tap(x, y, well, net):
-    box(ACTIV, x, y, x + 0.5, y + 0.5)
-    box(CONT, x + 0.17, y + 0.17, x + 0.33, y + 0.33)
-    box(METAL[1], x + 0.07, y + 0.07, x + 0.43, y + 0.43)
-    if not well:
-        box(PSD, x - 0.1, y - 0.1, x + 0.6, y + 0.6)
-    via(1, x + 0.25, y + 0.25)
-    attach(net, x + 0.25, y + 0.25)
+    attach(net, *drawing.tap(x, y, well))
 
 
 def build():

@@ -3,7 +3,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from drawing import (ACTIV, CONT, GATPOLY, METAL, NWELL, PSD, TOPMETAL1, TOPVIA1,  # noqa: E402
+from drawing import (ACTIV, CONT, GATPOLY, METAL, NWELL, TOPMETAL1, TOPVIA1,  # noqa: E402
                      Drawing, snap)
 
 OUTPUT = sys.argv[1] if len(sys.argv) > 1 else "build/gds/cdac.gds"
@@ -21,7 +21,7 @@ drawing = Drawing("cdac")
 ly, top = drawing.layout, drawing.top
 layer, box, label, via, stack = drawing.layer, drawing.box, drawing.label, drawing.via, drawing.stack
 wire_v, wire_h = drawing.wire_v, drawing.wire_h
-pcell, place, shapes_of, stdcell = drawing.pcell, drawing.place, drawing.shapes_of, drawing.stdcell
+pcell, place, shapes_of, stdcell, tap = drawing.pcell, drawing.place, drawing.shapes_of, drawing.stdcell, drawing.tap
 
 
 # vertical metal4 runs, kept apart by this register
@@ -356,16 +356,6 @@ def mos(kind, width, x, y, gate_up):
         via(1, column_x, middle)
         box(METAL[1], column_x - 0.145, middle - 0.17, column_x + 0.145, middle + 0.17)
     return {"gate": (gate_x, gate_y), "left": (left_x, middle), "right": (right_x, middle)}
-
-
-def tap(x, y, well):
-    box(ACTIV, x, y, x + 0.5, y + 0.5)
-    box(CONT, x + 0.17, y + 0.17, x + 0.33, y + 0.33)
-    box(METAL[1], x + 0.07, y + 0.07, x + 0.43, y + 0.43)
-    if not well:
-        box(PSD, x - 0.1, y - 0.1, x + 0.6, y + 0.6)
-    via(1, x + 0.25, y + 0.25)
-    return (x + 0.25, y + 0.25)
 
 
 def draw_drivers(origin_x, base_y, side, trunks, trunk_top, ring_tap, jog_top, lanes, drop_x):

@@ -2,7 +2,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from drawing import (ACTIV, CONT, GATPOLY, METAL, NWELL, PSD, TOPMETAL1, TOPVIA1,  # noqa: E402
+from drawing import (ACTIV, CONT, GATPOLY, METAL, NWELL, TOPMETAL1, TOPVIA1,  # noqa: E402
                      Drawing)
 
 OUTPUT = sys.argv[1] if len(sys.argv) > 1 else "build/gds/delay_cell.gds"
@@ -19,7 +19,7 @@ STRAP = 1.64           # TM1.a
 drawing = Drawing("delay_cell")
 box, label, via, stack = drawing.box, drawing.label, drawing.via, drawing.stack
 wire_v, wire_h = drawing.wire_v, drawing.wire_h
-pcell, place, shapes_of = drawing.pcell, drawing.place, drawing.shapes_of
+pcell, place, shapes_of, tap = drawing.pcell, drawing.place, drawing.shapes_of, drawing.tap
 
 # points on each net: metal2 stubs come up from the device row, metal4 stubs down from the
 # ladder and the ramp capacitors, and each net's lane joins them on metal3
@@ -70,16 +70,6 @@ def mos(kind, width, length, x, top):
         box(METAL[1], column_x - 0.145, middle - 0.17, column_x + 0.145, middle + 0.17)
         columns.append((column_x, middle))
     return {"gate": (gate_x, gate_y), "left": columns[0], "right": columns[1], "bottom": low}
-
-
-def tap(x, y, well):
-    box(ACTIV, x, y, x + 0.5, y + 0.5)
-    box(CONT, x + 0.17, y + 0.17, x + 0.33, y + 0.33)
-    box(METAL[1], x + 0.07, y + 0.07, x + 0.43, y + 0.43)
-    if not well:
-        box(PSD, x - 0.1, y - 0.1, x + 0.6, y + 0.6)
-    via(1, x + 0.25, y + 0.25)
-    return x + 0.25, y + 0.25
 
 
 # one half of the device row, outer end first: the ramp's devices lie next to the middle of the

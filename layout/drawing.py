@@ -66,6 +66,16 @@ class Drawing:
     def wire_h(self, level, y, x0, x1, width=0.29):
         self.box(METAL[level], min(x0, x1) - 0.145, y - width / 2, max(x0, x1) + 0.145, y + width / 2)
 
+    def tap(self, x, y, well):
+        """A substrate (or, in a well, well) tie of 0.5 um at x, y; returns its via point."""
+        self.box(ACTIV, x, y, x + 0.5, y + 0.5)
+        self.box(CONT, x + 0.17, y + 0.17, x + 0.33, y + 0.33)
+        self.box(METAL[1], x + 0.07, y + 0.07, x + 0.43, y + 0.43)
+        if not well:
+            self.box(PSD, x - 0.1, y - 0.1, x + 0.6, y + 0.6)
+        self.via(1, x + 0.25, y + 0.25)
+        return x + 0.25, y + 0.25
+
     # kit cells
     def pcell(self, kind, **params):
         key = (kind, tuple(sorted(params.items())))
